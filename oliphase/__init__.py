@@ -1,0 +1,1 @@
+"""Measurement, model and bench code of the oliphase clock IP."""

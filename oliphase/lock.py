@@ -1,0 +1,77 @@
+"""Phase error and lock, from the reference and divided edges of a run."""
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from oliphase.edges import WaveformError
+
+
+def phase_errors(ref_edges, fb_edges):
+    """Divided edge minus reference edge for each reference edge, in seconds (> 0: divided late).
+
+    Each reference edge is paired with the nearest divided edge within half the reference period.
+    A reference edge without one gets NaN, so a missing or slipped edge is never read as locked.
+    """
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    fb_edges = np.asarray(fb_edges, dtype=float)
+    if len(ref_edges) < 2:
+        raise WaveformError("fewer than two reference edges")
+    half_period = 0.5 * np.median(np.diff(ref_edges))
+    errors = np.full(len(ref_edges), np.nan)
+    if len(fb_edges) == 0:
+        return errors
+    nearest = np.clip(np.searchsorted(fb_edges, ref_edges), 1, len(fb_edges) - 1)
+    for k, t_ref in enumerate(ref_edges):
+        candidates = fb_edges[max(nearest[k] - 1, 0):nearest[k] + 1]
+        best = candidates[np.argmin(np.abs(candidates - t_ref))]
+        if abs(best - t_ref) < half_period:
+            errors[k] = best - t_ref
+    return errors
+
+
+def cycle_counts(ref_edges, ring_edges):
+    """Ring edges in each reference period [ref_k, ref_k+1)."""
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    ring_edges = np.asarray(ring_edges, dtype=float)
+    return np.diff(np.searchsorted(ring_edges, ref_edges))
+
+
+@dataclass
+class Lock:
+    locked: bool
+    lock_time: float        # from the first reference edge to the start of the lasting lock, s
+    rms_error: float        # about the mean, over the last WINDOW cycles, s
+    mean_error: float       # static offset over the same cycles, s
+    window: int             # reference cycles in the window
+
+
+def lock(ref_edges, fb_edges, ring_edges, n, step, window=64, limit_steps=3.0):
+    """Lock as the plan defines it.
+
+    The last WINDOW reference cycles each have a phase error of at most LIMIT_STEPS TDC steps and
+    exactly N ring cycles. The lock time is taken from the first reference edge to the first cycle
+    from which that holds to the end of the run.
+    """
+    if step <= 0 or n < 1 or window < 1:
+        raise ValueError("step, n and window must be positive")
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    errors = phase_errors(ref_edges, fb_edges)[:-1]
+    counts = cycle_counts(ref_edges, ring_edges)
+    good = np.abs(np.nan_to_num(errors, nan=np.inf)) <= limit_steps * step
+    good &= counts == n
+
+    if len(good) < window:
+        raise WaveformError(f"only {len(good)} reference cycles, {window} needed")
+    tail = errors[-window:]
+    locked = bool(np.all(good[-window:]))
+
+    bad = np.flatnonzero(~good)
+    first = 0 if len(bad) == 0 else bad[-1] + 1
+    lock_time = ref_edges[first] - ref_edges[0] if first < len(good) else np.nan
+    if not locked:
+        lock_time = np.nan
+    finite = tail[np.isfinite(tail)]
+    if len(finite) == 0:
+        return Lock(False, np.nan, np.nan, np.nan, window)
+    return Lock(locked, float(lock_time), float(np.std(finite)), float(np.mean(finite)), window)
