@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Closed loop of oliphase on transistors at one corner (bench `loop`)."""
+"""Closed loop of oliphase at one corner (bench `loop`), in the specification's two-run form."""
 
 import json
 import sys
@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 from oliphase import spice  # noqa: E402
 from oliphase.bench import BenchError, Corner, cpu_seconds, fail, figure, note  # noqa: E402
 from oliphase.edges import crossings, frequency  # noqa: E402
-from oliphase.lock import lock, phase_errors  # noqa: E402
+from oliphase.lock import cycle_counts, lock, phase_errors  # noqa: E402
 from oliphase.loop_model import (REFERENCE_FREQUENCY as F_REF, gain_word, integral_gain,  # noqa: E402
                                  ki_word, kp_word, proportional_gain)
 from oliphase.power import average_power  # noqa: E402
@@ -24,9 +24,12 @@ from oliphase.tuning import code_for, local_gain, pick_band  # noqa: E402
 N = 16
 F_TARGET = N * F_REF
 T_REF = 1 / F_REF
-PHASE_STEP_STEPS = 14
-CYCLES = 100
-STEP_SETTLE = 2e-12
+STEP = 2e-12                # fixed step wherever the ring runs on transistors
+# Where only the TDC is on transistors it idles between reference edges, so the step follows the
+# truncation error instead. Its charge tolerance is set below a node's charge (fF at 0.1 V), since
+# the default of 10 fC leaves the error control blind. On the TDC fit this gave the same counts as
+# fixed 2 ps steps, within one code at one boundary, with a third of the points.
+TRUNCATION = (20e-12, ".option trtol=1 chgtol=1e-16")
 TOP = ROOT / "circuits/oliphase_analog.sp"
 COSIM = ROOT / "build/cosim/loop_cosim.so"
 
@@ -34,20 +37,29 @@ RING_RELEASE = 0.1e-9
 DIVIDER_RELEASE = 2.0e-9
 EDGE = 20e-12
 
+PHASE_STEP_STEPS = 14       # settling run: phase error at the first reference edge
+SETTLE_CYCLES = 90
+CHECK_CYCLES = 10           # transistor run, started in lock
+CHECK_OFFSET_STEPS = 2      # within the lock bound, so that the correction shows its sign
+SPUR_CYCLES = 8
+
 
 def bits(value, width):
     return [(value >> k) & 1 for k in range(width)]
 
 
+def rising(table, node, vdd):
+    return crossings(table["time"], table[f"v({node})"], vdd / 2, hysteresis=0.05)
+
+
 class Deck:
-    """A deck around the analog top, its logic output cells and the lane and logic loads."""
+    """A deck of the analog top or its parts, with logic output cells and logic input loads."""
 
     def __init__(self, corner, title):
         self.corner = corner
         self.vdd = corner.vdd
         self.lines = [title, f".include {corner.header}", f".include {corner.netlist}",
-                      f".include {TOP}", ".option method=trap",
-                      "Vsupply vdd 0 {vdd}"]
+                      f".include {TOP}", ".option method=trap", "Vsupply vdd 0 {vdd}"]
 
     def add(self, *lines):
         self.lines.extend(lines)
@@ -62,17 +74,27 @@ class Deck:
         self.add(f"V{node} {node}_n 0 {source}",
                  f"X{node}_cell vdd 0 {node}_n {node} logic_driver")
 
-    def reference(self, first_edge):
-        """312.5 MHz from a 100 ohm source with 20 ps edges, through a two-inverter receiver."""
-        if first_edge is None:
-            self.add("Vref ref_src 0 0")
+    def clock(self, name, width, edges=(), first=None):
+        """A clock from a 100 ohm source with 20 ps edges, through a two-inverter receiver.
+
+        Periodic at the reference from FIRST on, or rising at each of EDGES, or held low. Times are
+        the 50% points at the source."""
+        if first is not None:
+            source = (f"PULSE(0 {self.vdd:g} {first - EDGE / 2:.6g} {EDGE:g} {EDGE:g} "
+                      f"{width - EDGE:.6g} {T_REF:.6g})")
+        elif len(edges):
+            points = ["0 0"]
+            for t in edges:
+                points += [f"{t - EDGE / 2:.6g} 0", f"{t + EDGE / 2:.6g} {self.vdd:g}",
+                           f"{t + width - EDGE / 2:.6g} {self.vdd:g}",
+                           f"{t + width + EDGE / 2:.6g} 0"]
+            source = f"PWL({' '.join(points)})"
         else:
-            high = T_REF / 2 - EDGE
-            self.add(f"Vref ref_src 0 PULSE(0 {self.vdd:g} {first_edge - EDGE / 2:.6g} "
-                     f"{EDGE:g} {EDGE:g} {high:.6g} {T_REF:.6g})")
-        self.add("Rref ref_src ref_pad 100",
-                 "Xref_in vdd 0 ref_pad ref_mid logic_driver",
-                 "Xref_buf vdd 0 ref_mid ref logic_driver")
+            source = "0"
+        self.add(f"V{name} {name}_src 0 {source}",
+                 f"R{name} {name}_src {name}_pad 100",
+                 f"X{name}_in vdd 0 {name}_pad {name}_mid logic_driver",
+                 f"X{name}_buf vdd 0 {name}_mid {name} logic_driver")
 
     def static_codes(self, band, code, n=N):
         for k, bit in enumerate(bits(code, 10)):
@@ -104,25 +126,104 @@ class Deck:
         for node in outputs:
             self.add(f"X{node}_cell vdd 0 {node}_n {node} logic_driver")
 
-    def top(self, ring_release=RING_RELEASE, divider_release=DIVIDER_RELEASE):
+    def controls(self):
         self.driven("settle", 0)
-        self.driven("ring_rst", [(0, 1), (ring_release, 1), (ring_release + EDGE, 0)])
-        self.driven("div_rst", [(0, 1), (divider_release, 1), (divider_release + EDGE, 0)])
+        self.driven("ring_rst", [(0, 1), (RING_RELEASE, 1), (RING_RELEASE + EDGE, 0)])
+        self.driven("div_rst", [(0, 1), (DIVIDER_RELEASE, 1), (DIVIDER_RELEASE + EDGE, 0)])
+
+    def top(self, part="oliphase_analog"):
         ports = (["vdd", "0", "ref", "settle", "ring_rst", "div_rst"]
                  + [f"d{k}" for k in range(10)] + [f"b{k}" for k in range(4)]
                  + [f"n{k}" for k in range(5)] + [f"ph{k}" for k in range(8)]
                  + [f"q{k}" for k in range(16)] + ["lead", "sat", "fb"])
-        self.add(f"Xtop {' '.join(ports)} oliphase_analog")
+        self.add(f"Xtop {' '.join(ports)} {part}")
         self.add(*[f"Clane{k} ph{k} 0 {{clane}}" for k in range(8)])
+        self.logic_pins()
+
+    def tdc(self):
+        self.add(f"Xtdc vdd 0 ref fb {' '.join(f'q{k}' for k in range(16))} lead sat tdc")
+        self.logic_pins()
+
+    def logic_pins(self):
         self.add(*[f"X{x}_pin vdd 0 {x} {x}_pin logic_driver"
                    for x in [f"q{k}" for k in range(16)] + ["lead", "sat"]])
 
-    def transient(self, stop, step, vectors, table="wave.txt"):
+    def behavioural_oscillator(self, line, divider_delay):
+        """DAC, ring and bank as a code-controlled oscillator on the fitted line, and the divider as
+        a digital counter with the measured delay. Their edges are events, exact in time; the
+        divided clock reaches the TDC through two inverters, as from the divider's output stage."""
+        f_at_0, f_at_1023 = line
+        weights = " + ".join(f"{2 ** k}*(v(d{k}) > {self.vdd / 2:g} ? 1 : 0)" for k in range(10))
+        self.add(f"Bcode code 0 V = {weights}",
+                 "Aoscillator code ring_d oscillator",
+                 f".model oscillator d_osc(cntl_array=[0 1023] freq_array=[{f_at_0:.9g} "
+                 f"{f_at_1023:.9g}] duty_cycle=0.5 init_phase=0 rise_delay=1e-12 fall_delay=1e-12)",
+                 "Adivider ring_d fb_d divider",
+                 f".model divider d_fdiv(div_factor={N} high_cycles=1 i_count=0 "
+                 f"rise_delay={divider_delay:.6g} fall_delay={divider_delay:.6g})",
+                 "Abehavioural [ring_d fb_d] [ph0 fb_early] behavioural_out",
+                 f".model behavioural_out dac_bridge(out_low=0 out_high={self.vdd:g} "
+                 "t_rise=15e-12 t_fall=15e-12)",
+                 "Xfb_stage1 vdd 0 fb_early fb_mid logic_driver",
+                 "Xfb_stage2 vdd 0 fb_mid fb logic_driver",
+                 "Cph0 ph0 0 {clane}")
+
+    def transient(self, stop, vectors, start=None, table="wave.txt", truncation=False):
+        """A transient from START (node voltages of an operating point), or from zero, at the fixed
+        step or, with TRUNCATION, at a step set by the truncation error."""
+        if start:
+            self.add(*[f".ic v({node})={value:.9g}" for node, value in sorted(start.items())])
+        largest = STEP
+        if truncation:
+            largest, options = TRUNCATION
+            self.add(options)
         self.add(f".save {' '.join(vectors)}",
-                 f".tran {step:g} {stop:.6g} 0 {step:g}",
+                 f".tran {STEP:g} {stop:.6g} 0 {largest:g} uic",
                  ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12", "run",
                  f"wrdata {table} {' '.join(vectors)}", ".endc", ".end")
         return "\n".join(self.lines) + "\n"
+
+    def operating_point(self, table="op.txt"):
+        """Every node has a path to ground here, since the core leaves the TDC's nets open."""
+        self.add(".option rshunt=1e12", ".control", "op", f"print all > {table}", ".endc", ".end")
+        return "\n".join(self.lines) + "\n"
+
+
+def part_of_top(folder, name, drop):
+    """The analog top without some instances (Xdiv, Xtdc), as subcircuit NAME."""
+    lines = [line for line in TOP.read_text().splitlines() if not line.startswith(drop)]
+    text = "\n".join(lines).replace("oliphase_analog", name)
+    if "Xring " not in text or f".ends {name}" not in text:
+        raise BenchError(f"{TOP} does not hold the expected top")
+    path = Path(folder) / f"{name}.sp"
+    path.write_text(text + "\n")
+    return path
+
+
+def start_point(corner, band, code, folder):
+    """Node voltages at rest, ring and divider in reset, to start a transient from.
+
+    The TDC and the divider are left out: their dynamic nodes have no DC solution, and they start
+    from zero in reset."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = Deck(corner, f"rest at band {band} code {code}")
+    deck.add(f".include {part_of_top(folder, 'oliphase_core', ('Xdiv ', 'Xtdc '))}")
+    deck.clock("ref", T_REF / 2)
+    deck.static_codes(band, code)
+    deck.controls()
+    deck.top("oliphase_core")
+    spice.run(deck.operating_point(), folder, f"rest_b{band}_c{code}")
+    voltages = {}
+    for line in (folder / "op.txt").read_text().splitlines():
+        name, _, value = line.partition("=")
+        name = name.strip()
+        if not value or "#" in name or "(" in name:
+            continue
+        voltages[name] = float(value)
+    if "xtop.vbp" not in voltages or "xtop.iring" not in voltages:
+        raise BenchError("the operating point lacks the bias and ring nodes")
+    return voltages
 
 
 def run_table(deck, folder, name, vectors, stop):
@@ -134,19 +235,28 @@ def run_table(deck, folder, name, vectors, stop):
 
 # Ring frequency against code, in the band that holds the target
 
-def ring_frequency(corner, band, code, folder):
-    stop = 4e-9
+def ring_point(corner, band, code, folder):
+    """Frequency and divider delay, with every ring load but the TDC, which the ring does not see."""
+    stop = 3e-9
+    rest = start_point(corner, band, code, folder)
     deck = Deck(corner, f"ring at band {band} code {code}")
-    deck.reference(None)
+    deck.add(f".include {part_of_top(folder, 'oliphase_ring', ('Xtdc ',))}")
+    deck.clock("ref", T_REF / 2)
     deck.static_codes(band, code)
-    deck.top()
-    table = run_table(deck.transient(stop, STEP_SETTLE, ["v(ph0)"]), folder,
-                      f"ring_b{band}_c{code}", ["v(ph0)"], stop)
-    rising = crossings(table["time"], table["v(ph0)"], corner.vdd / 2, hysteresis=0.05)
-    rising = rising[rising > stop / 2]
-    if len(rising) < 5:
-        raise BenchError(f"ring at band {band}, code {code}: {len(rising)} edges after start-up")
-    return frequency(rising)
+    deck.controls()
+    deck.top("oliphase_ring")
+    vectors = ["v(ph0)", "v(fb)"]
+    table = run_table(deck.transient(stop, vectors, rest), folder, f"ring_b{band}_c{code}",
+                      vectors, stop)
+    ring = rising(table, "ph0", corner.vdd)
+    ring = ring[ring > stop / 2]
+    if len(ring) < 5:
+        raise BenchError(f"ring at band {band}, code {code}: {len(ring)} edges after start-up")
+    fb = rising(table, "fb", corner.vdd)
+    fb = fb[fb > DIVIDER_RELEASE + 0.2e-9]
+    every = rising(table, "ph0", corner.vdd)
+    delays = [t - every[every < t][-1] for t in fb if np.any(every < t)]
+    return frequency(ring), (np.mean(delays) if delays else np.nan)
 
 
 def fit_ring(corner, folder):
@@ -154,79 +264,140 @@ def fit_ring(corner, folder):
 
     def measure(band, code):
         if (band, code) not in measured:
-            measured[band, code] = ring_frequency(corner, band, code, folder)
-            note(f"ring band {band} code {code}: {measured[band, code] / 1e9:.4f} GHz")
-        return measured[band, code]
+            measured[band, code] = ring_point(corner, band, code, folder)
+            note(f"ring band {band} code {code}: {measured[band, code][0] / 1e9:.4f} GHz")
+        return measured[band, code][0]
 
     band = pick_band(lambda b: measure(b, 512), F_TARGET)
     code = code_for(lambda c: measure(band, c), F_TARGET)
     if code is None:
         raise BenchError(f"no code of band {band} reaches {F_TARGET / 1e9:.3f} GHz")
     kdco, code = local_gain(lambda c: measure(band, c), code, F_TARGET)
-    return band, code, kdco, measured
+    delays = [d for (b, _), (_, d) in measured.items() if b == band and np.isfinite(d)]
+    if not delays:
+        raise BenchError("the divider gave no edge in the ring runs")
+    frequencies = {key: value[0] for key, value in measured.items()}
+    return band, code, kdco, float(np.mean(delays)), frequencies
 
 
 # TDC step
 
 def fit_tdc(corner, folder):
     """Count against the divided edge's offset over several reference cycles of one run."""
-    offsets = np.arange(-90e-12, 91e-12, 15e-12)
+    offsets = np.arange(-75e-12, 76e-12, 15e-12)
     start = 1e-9
     ref_edges = start + T_REF * np.arange(len(offsets))
-    fb_edges = ref_edges + offsets
     stop = ref_edges[-1] + T_REF
 
     deck = Deck(corner, "tdc step")
-    deck.add(f"Vref ref_src 0 PULSE(0 {corner.vdd:g} {start - EDGE / 2:.6g} {EDGE:g} {EDGE:g} "
-             f"{T_REF / 2 - EDGE:.6g} {T_REF:.6g})")
-    points = ["0 0"]
-    for t in fb_edges:
-        points += [f"{t - EDGE / 2:.6g} 0", f"{t + EDGE / 2:.6g} {corner.vdd:g}",
-                   f"{t + 0.4e-9 - EDGE / 2:.6g} {corner.vdd:g}", f"{t + 0.4e-9 + EDGE / 2:.6g} 0"]
-    deck.add(f"Vfb fb_src 0 PWL({' '.join(points)})")
-    for name in ("ref", "fb"):
-        deck.add(f"R{name} {name}_src {name}_pad 100",
-                 f"X{name}_in vdd 0 {name}_pad {name}_mid logic_driver",
-                 f"X{name}_buf vdd 0 {name}_mid {name} logic_driver")
+    deck.clock("ref", T_REF / 2, first=start)
+    deck.clock("fb", 0.2e-9, edges=ref_edges + offsets)
+    deck.tdc()
     outputs = [f"q{k}" for k in range(16)] + ["lead", "sat"]
-    deck.add(f"Xtdc vdd 0 ref fb {' '.join(outputs)} tdc")
-    deck.add(*[f"X{x}_pin vdd 0 {x} {x}_pin logic_driver" for x in outputs])
-    vectors = [f"v({x})" for x in outputs]
-    table = run_table(deck.transient(stop, STEP_SETTLE, vectors), folder, "tdc_step", vectors, stop)
+    vectors = [f"v({x})" for x in outputs] + ["v(ref)"]
+    # from zero volts: the PFD and sense amplifiers have no DC solution, and settle within 1 ns
+    table = run_table(deck.transient(stop, vectors, truncation=True), folder, "tdc_step", vectors,
+                      stop)
 
     sample = ref_edges + T_REF / 2
     level = {x: np.interp(sample, table["time"], table[f"v({x})"]) > corner.vdd / 2 for x in outputs}
     count = sum(level[f"q{k}"].astype(int) for k in range(16))
-    sign = np.where(level["lead"], 1.0, -1.0)
-    error = sign * (count + 0.5)
+    error = np.where(level["lead"], 1.0, -1.0) * (count + 0.5)
     usable = ~level["sat"] & (count < 15)
     if usable.sum() < 5:
         raise BenchError(f"only {usable.sum()} unsaturated TDC samples")
-    # divided edge late (offset > 0) must read as a positive error
+    # a late divided edge (offset > 0) must read as a positive error
     slope, _ = np.polyfit(offsets[usable], error[usable], 1)
     if slope <= 0:
         raise BenchError(f"TDC reads a late divided edge as negative (slope {slope:.3g}/s)")
-    return 1 / slope, offsets, error
+
+    # the reference's delay from its source to the TDC, which the loop decks share
+    arrivals = rising(table, "ref", corner.vdd)
+    delay = arrivals[0] - start
+    if not 0 < delay < T_REF / 4:
+        raise BenchError(f"reference receiver delay of {delay:.3g} s")
+    return 1 / slope, delay, offsets, error
 
 
-# Closed loop
+# The two runs
 
-LOOP_VECTORS = ["v(ref)", "v(fb)", "v(ph0)", "i(vsupply)"] + [f"v(d{k})" for k in range(10)]
-
-
-def closed_loop_deck(corner, first_ref_edge, stop):
-    deck = Deck(corner, "oliphase closed loop")
-    deck.reference(first_ref_edge)
-    deck.cosim_codes()
-    deck.top()
-    vectors = LOOP_VECTORS if first_ref_edge is not None else ["v(fb)"]
-    return deck.transient(stop, STEP_SETTLE, vectors), vectors
-
-
-def write_settings(folder, words, band, code):
+def write_settings(folder, words, band, code, jump):
     folder.mkdir(parents=True, exist_ok=True)
-    values = [words["kp"], words["ki"], words["gain"], code, band, N, 1]
+    values = [words["kp"], words["ki"], words["gain"], code, band, N, int(jump)]
     (folder / "loop_settings.hex").write_text("".join(f"{v:x}\n" for v in values))
+
+
+def codes_at(table, times, vdd):
+    return sum((np.interp(times, table["time"], table[f"v(d{k})"]) > vdd / 2).astype(int) << k
+               for k in range(10))
+
+
+CODE_VECTORS = [f"v(d{k})" for k in range(10)]
+
+
+def settling_run(corner, folder, line, divider_delay, step, receiver_delay):
+    """Behavioural oscillator and divider, transistor TDC, the filter in Verilator."""
+
+    def deck(first_ref, with_tdc):
+        deck = Deck(corner, "oliphase settling run, behavioural oscillator and divider")
+        deck.clock("ref", T_REF / 2, first=first_ref)
+        deck.cosim_codes()
+        deck.behavioural_oscillator(line, divider_delay)
+        if with_tdc:
+            deck.tdc()
+        else:
+            deck.add(*[f"R{x}_hold {x} 0 1k" for x in [f"q{k}" for k in range(16)] + ["lead", "sat"]])
+        return deck
+
+    # the divided clock's first edge, with the reference held low and no TDC, which it does not see
+    probe_stop = 8e-9
+    table = run_table(deck(None, False).transient(probe_stop, ["v(fb)"], truncation=True),
+                      folder, "first_edge", ["v(fb)"], probe_stop)
+    fb = rising(table, "fb", corner.vdd)
+    fb = fb[fb > 1e-9]
+    if len(fb) == 0:
+        raise BenchError("no divided edge in the settling run's probe")
+    first_ref = fb[0] - PHASE_STEP_STEPS * step - receiver_delay
+
+    stop = first_ref + SETTLE_CYCLES * T_REF + 0.2e-9
+    vectors = ["v(ref)", "v(fb)", "v(ph0)"] + CODE_VECTORS
+    table = run_table(deck(first_ref, True).transient(stop, vectors, truncation=True), folder,
+                      "settle", vectors, stop)
+    ref = rising(table, "ref", corner.vdd)
+    ref = ref[ref > first_ref - T_REF / 4]
+    fb = rising(table, "fb", corner.vdd)
+    ring = rising(table, "ph0", corner.vdd)
+    return ref, fb, ring, codes_at(table, ref + 0.9 * T_REF, corner.vdd)
+
+
+def transistor_run(corner, folder, band, code, offset, receiver_delay):
+    """The whole transistor deck, started in lock with a phase error OFFSET, for a few cycles."""
+    rest = start_point(corner, band, code, folder / "rest")
+
+    def deck(first_ref):
+        deck = Deck(corner, "oliphase transistor run, started in lock")
+        deck.clock("ref", T_REF / 2, first=first_ref)
+        deck.cosim_codes()
+        deck.controls()
+        deck.top()
+        return deck
+
+    probe_stop = DIVIDER_RELEASE + 5e-9
+    table = run_table(deck(None).transient(probe_stop, ["v(fb)"], rest), folder, "first_edge",
+                      ["v(fb)"], probe_stop)
+    fb = rising(table, "fb", corner.vdd)
+    fb = fb[fb > DIVIDER_RELEASE]
+    if len(fb) == 0:
+        raise BenchError("no divided edge after the divider's reset")
+    first_ref = fb[0] - offset - receiver_delay
+
+    stop = first_ref + CHECK_CYCLES * T_REF + 0.2e-9
+    vectors = ["v(ref)", "v(fb)", "v(ph0)", "i(vsupply)"] + CODE_VECTORS
+    table = run_table(deck(first_ref).transient(stop, vectors, rest), folder, "check", vectors,
+                      stop)
+    ref = rising(table, "ref", corner.vdd)
+    ref = ref[ref > first_ref - T_REF / 4]
+    return table, ref
 
 
 def main():
@@ -235,67 +406,76 @@ def main():
     folder = corner.folder
     note(f"corner {corner.name}: {corner.vdd} V, {corner.temp} C")
 
-    band, code, kdco, tuning = fit_ring(corner, folder / "ring")
-    step, offsets, errors = fit_tdc(corner, folder / "tdc")
+    # fits at this corner
+    band, code, kdco, divider_delay, tuning = fit_ring(corner, folder / "ring")
+    step, receiver_delay, offsets, tdc_errors = fit_tdc(corner, folder / "tdc")
     g = kdco / (N * F_REF ** 2 * step)
     kp, ki = proportional_gain(g), integral_gain(g)
     words = {"kp": kp_word(kp), "ki": ki_word(ki), "gain": gain_word(g)}
+    line = (F_TARGET - kdco * code, F_TARGET + kdco * (1023 - code))
     figure("kdco_mhz_per_lsb", kdco / 1e6)
     figure("tdc_step_ps", step * 1e12)
     figure("loop_gain", g)
-    figure("kp", kp)
-    figure("ki", ki)
     figure("preset_band", band)
     figure("preset_code", code)
+    figure("divider_delay_ps", divider_delay * 1e12)
 
-    # the divided clock's first edge, with the reference held low
-    loop = folder / "closed"
-    write_settings(loop, words, band, code)
-    probe_stop = DIVIDER_RELEASE + 8e-9
-    deck, vectors = closed_loop_deck(corner, None, probe_stop)
-    probe = run_table(deck, loop, "first_edge", vectors, probe_stop)
-    fb = crossings(probe["time"], probe["v(fb)"], corner.vdd / 2, hysteresis=0.05)
-    fb = fb[fb > DIVIDER_RELEASE]
-    if len(fb) == 0:
-        raise BenchError("no divided edge after the divider's reset")
-    first_ref = fb[0] - PHASE_STEP_STEPS * step
-
-    stop = first_ref + CYCLES * T_REF + 0.2e-9
-    deck, vectors = closed_loop_deck(corner, first_ref, stop)
-    wave = run_table(deck, loop, "loop", vectors, stop)
-
-    t = wave["time"]
-    half = corner.vdd / 2
-    ref_edges = crossings(t, wave["v(ref)"], half, hysteresis=0.05)
-    fb_edges = crossings(t, wave["v(fb)"], half, hysteresis=0.05)
-    ring_edges = crossings(t, wave["v(ph0)"], half, hysteresis=0.05)
-    ref_edges = ref_edges[ref_edges > first_ref - T_REF / 4]
-    result = lock(ref_edges, fb_edges, ring_edges, N, step)
-    errors = phase_errors(ref_edges, fb_edges)
+    # settling run: behavioural oscillator and divider, from the preset code with a phase error
+    note("settling run: behavioural oscillator and divider fitted above, TDC on transistors")
+    settle = folder / "settle"
+    write_settings(settle, words, band, code, jump=True)
+    ref, fb, ring, codes = settling_run(corner, settle, line, divider_delay, step, receiver_delay)
+    settled = lock(ref, fb, ring, N, step)
+    errors = phase_errors(ref, fb)
     figure("phase_step_steps", errors[0] / step)
-    figure("locked", int(result.locked))
-    if result.locked:
-        figure("lock_time_ns", result.lock_time * 1e9)
-    figure("phase_error_rms_ps", result.rms_error * 1e12)
-    figure("phase_error_mean_ps", result.mean_error * 1e12)
+    figure("settle_locked", int(settled.locked))
+    if settled.locked:
+        figure("lock_time_ns", settled.lock_time * 1e9)
+    figure("phase_error_rms_ps", settled.rms_error * 1e12)
+    figure("phase_error_mean_ps", settled.mean_error * 1e12)
+    locked_code = int(round(np.mean(codes[-settled.window:])))
+    figure("locked_code", locked_code)
 
-    window_start = ref_edges[-result.window - 1]
-    window_stop = ref_edges[-1]
-    locked_ring = ring_edges[(ring_edges >= window_start) & (ring_edges < window_stop)]
+    # transistor run: every block on transistors, started in lock
+    note(f"transistor run: {CHECK_CYCLES} reference cycles started in lock, "
+         f"phase error {CHECK_OFFSET_STEPS} steps above the settled mean")
+    check = folder / "check"
+    write_settings(check, words, band, locked_code, jump=False)
+    offset = settled.mean_error + CHECK_OFFSET_STEPS * step
+    table, check_ref = transistor_run(corner, check, band, locked_code, offset, receiver_delay)
+    check_fb = rising(table, "fb", corner.vdd)
+    check_ring = rising(table, "ph0", corner.vdd)
+    counts = cycle_counts(check_ref, check_ring)
+    check_errors = phase_errors(check_ref, check_fb)
+    check_codes = codes_at(table, check_ref + 0.9 * T_REF, corner.vdd)
+    count_right = len(counts) >= CHECK_CYCLES - 1 and bool(np.all(counts == N))
+    first, last = check_errors[0], check_errors[-1]
+    correction_right = bool(np.isfinite(first) and np.isfinite(last) and first > 0
+                            and check_codes[0] > locked_code and abs(last) < abs(first))
+    figure("check_count_right", int(count_right))
+    figure("check_correction_right", int(correction_right))
+    figure("check_first_error_steps", first / step)
+    figure("check_last_error_steps", last / step)
+    figure("check_first_code_step", check_codes[0] - locked_code)
+
+    window_start, window_stop = check_ref[-SPUR_CYCLES - 1], check_ref[-1]
+    locked_ring = check_ring[(check_ring >= window_start) & (check_ring < window_stop)]
     figure("spur_dbc", reference_spur_dbc(locked_ring, N))
     figure("ring_ghz", frequency(locked_ring) / 1e9)
-    figure("power_mw", average_power(t, wave["i(vsupply)"], corner.vdd, window_start,
+    figure("power_mw", average_power(table["time"], table["i(vsupply)"], corner.vdd, window_start,
                                      window_stop) * 1e3)
+    figure("locked", int(settled.locked and count_right and correction_right))
 
-    code_trace = sum((np.interp(ref_edges, t, wave[f"v(d{k})"]) > half).astype(int) << k
-                     for k in range(10))
     summary = {
         "corner": corner.name, "band": band, "preset_code": code, "kdco_hz_per_lsb": kdco,
-        "tdc_step_s": step, "loop_gain": g, "kp": kp, "ki": ki,
+        "tdc_step_s": step, "loop_gain": g, "kp": kp, "ki": ki, "divider_delay_s": divider_delay,
         "tuning": [[b, c, f] for (b, c), f in sorted(tuning.items())],
-        "tdc": [[float(o), float(e)] for o, e in zip(offsets, errors)],
-        "ref_edges": ref_edges.tolist(), "phase_error_s": np.nan_to_num(errors).tolist(),
-        "code": code_trace.tolist(), "locked": result.locked,
+        "tdc": [[float(o), float(e)] for o, e in zip(offsets, tdc_errors)],
+        "settle": {"ref_edges": ref.tolist(), "phase_error_s": np.nan_to_num(errors).tolist(),
+                   "code": codes.tolist(), "locked": settled.locked},
+        "check": {"ref_edges": check_ref.tolist(),
+                  "phase_error_s": np.nan_to_num(check_errors).tolist(),
+                  "code": check_codes.tolist(), "counts": counts.tolist()},
     }
     (folder / "loop_summary.json").write_text(json.dumps(summary))
     note(f"wall time {time.time() - started:.0f} s")

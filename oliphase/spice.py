@@ -79,8 +79,10 @@ def read_table(path, names):
         raise SimulationError(f"{path}: {data.shape} values, expected {len(wanted)} columns")
     if not np.all(np.isfinite(data)):
         raise SimulationError(f"{path}: a value is not finite")
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise SimulationError(f"{path}: time does not increase")
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise SimulationError(f"{path}: time runs backwards")
+    # ngspice writes a breakpoint twice at one time: keep the later point
+    data = data[np.append(np.diff(data[:, 0]) > 0, True)]
     return {name: data[:, column] for column, name in enumerate(["time"] + list(names))}
 
 

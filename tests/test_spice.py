@@ -1,0 +1,50 @@
+"""Reading what ngspice wrote."""
+
+import pytest
+
+from oliphase.spice import SimulationError, check_end, measures, read_table
+
+
+def write(tmp_path, text):
+    path = tmp_path / "wave.txt"
+    path.write_text(text)
+    return path
+
+
+def test_table_with_a_repeated_breakpoint(tmp_path):
+    path = write(tmp_path, " time v(a) v(b)\n0 0 1\n1e-12 0.1 0.9\n1e-12 0.2 0.8\n2e-12 0.3 0.7\n")
+    table = read_table(path, ["v(a)", "v(b)"])
+    assert list(table["time"]) == [0, 1e-12, 2e-12]
+    assert list(table["v(a)"]) == [0, 0.2, 0.3]
+    assert list(table["v(b)"]) == [1, 0.8, 0.7]
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    " time v(b) v(a)\n0 0 1\n1e-12 0 1\n",
+    " time v(a) v(b)\n0 0 1\n1e-12 0 x\n",
+    " time v(a) v(b)\n0 0 1\n1e-12 0\n",
+    " time v(a) v(b)\n0 0 1\n2e-12 0 1\n1e-12 0 1\n",
+    " time v(a) v(b)\n0 0 1\n1e-12 nan 1\n",
+])
+def test_garbled_tables_fail(tmp_path, text):
+    with pytest.raises(SimulationError):
+        read_table(write(tmp_path, text), ["v(a)", "v(b)"])
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(SimulationError):
+        read_table(tmp_path / "none.txt", ["v(a)"])
+
+
+def test_run_that_stopped_early_fails(tmp_path):
+    table = read_table(write(tmp_path, " time v(a)\n0 0\n1e-9 0\n"), ["v(a)"])
+    check_end(table, 1e-9)
+    with pytest.raises(SimulationError):
+        check_end(table, 2e-9)
+
+
+def test_measures_and_a_failed_one():
+    assert measures("tpd = 2.5e-12\nnoise\n  f = 5e9 at=1\n") == {"tpd": 2.5e-12, "f": 5e9}
+    with pytest.raises(SimulationError):
+        measures("tpd = failed\n")
