@@ -6,7 +6,7 @@ CORNER ?= tt
 BUILD := build
 COSIM := $(BUILD)/cosim/loop_cosim.so
 RTL := rtl/loop_filter.sv benches/loop_cosim.sv
-BENCHES := loop bias dac startup divider tdc
+BENCHES := loop bias dac startup startup_latched divider tdc
 
 .PHONY: all setup cosim test signoff pending plots clean $(BENCHES)
 
@@ -40,6 +40,14 @@ signoff: setup cosim
 
 pending:
 	@cat signoff/pending
+
+# PNG plots in doc/ from the loop bench's run at tt (make loop first)
+plots: setup
+	$(PYTHON) benches/plots.py $(BUILD)/signoff/oliphase.sim.loop/spec/loop/tt doc
+
+# the TDC bench deck is generated
+benches/tdc.sp: benches/tdc_deck.py
+	$(PYTHON) benches/tdc_deck.py $@
 
 clean:
 	rm -rf $(BUILD)

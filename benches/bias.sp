@@ -31,19 +31,27 @@ Xdac vdd 0 vbp d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 ring dac
 .ic v(vbp)={vdd}
 
 .control
+* values carried between analyses, -1 until their analysis succeeds
+setplot const
+let vsup = -1
+let vfinal = -1
+let low = -1
+let mid = -1
+let high = -1
+
 op
-let supply = v(vdd)
-set vh = "$&supply"
+let const.vsup = v(vdd)
+set vh = "$&const.vsup"
 
 * settling with the filter bypassed (settle = 1 from 1 ns, time counted from 0)
 alter @vsettle[pwl] = [ 0 0 1 0 ]
+destroy all
 op
-let vdc = v(vbp)
-set vfinal = "$&vdc"
+let const.vfinal = v(vbp)
 alter @vsettle[pwl] = [ 0 $vh 1e-9 $vh 1.02e-9 0 ]
 destroy all
 tran 0.2n 2u
-let err = abs(v(vbp) - $vfinal)
+let err = abs(v(vbp) - const.vfinal)
 meas tran settle_time when err=1m cross=last
 meas tran err_end find err at=2u
 if err_end < 1m
@@ -54,13 +62,14 @@ else
 end
 
 * settling through the filter (settle = 0), run to the end, about six RC time constants
+let const.vfinal = -1
 alter @vsettle[pwl] = [ 0 $vh 1 $vh ]
+destroy all
 op
-let vdc = v(vbp)
-set vfinal = "$&vdc"
+let const.vfinal = v(vbp)
 destroy all
 tran 20n 300u 0 50n
-let err = abs(v(vbp) - $vfinal)
+let err = abs(v(vbp) - const.vfinal)
 meas tran open_time when err=1m cross=last
 meas tran err_end find err at=300u
 if err_end < 1m
@@ -72,30 +81,55 @@ end
 
 * code 0 current at three temperatures, filter in place
 * The solver is tightened here only, because the first transient point with vbp forced to vdd
-* does not converge at the fast corner with a tight reltol.
+* does not converge at the fast corner with a tight reltol. Each current is checked against the
+* drain current of the DAC base (ids is per unit of m), because a converged point was once seen
+* with a wrong branch current in the ring source.
 option reltol=1e-5
+
 option temp=-40
 destroy all
 op
 let current_m40_ua = i(vring)*1e6
-print current_m40_ua
-set low = "$&current_m40_ua"
+let base_ua = -256e6*@n.xdac.nbase[ids]
+if abs(current_m40_ua - base_ua) < 1e-3*base_ua
+  print current_m40_ua
+  let const.low = current_m40_ua
+else
+  echo "error: no valid ring current at -40 C"
+end
 
 option temp=25
 destroy all
 op
 let current_25_ua = i(vring)*1e6
-print current_25_ua
-set mid = "$&current_25_ua"
+let base_ua = -256e6*@n.xdac.nbase[ids]
+if abs(current_25_ua - base_ua) < 1e-3*base_ua
+  print current_25_ua
+  let const.mid = current_25_ua
+else
+  echo "error: no valid ring current at 25 C"
+end
 
 option temp=125
 destroy all
 op
 let current_125_ua = i(vring)*1e6
-print current_125_ua
-set high = "$&current_125_ua"
+let base_ua = -256e6*@n.xdac.nbase[ids]
+if abs(current_125_ua - base_ua) < 1e-3*base_ua
+  print current_125_ua
+  let const.high = current_125_ua
+else
+  echo "error: no valid ring current at 125 C"
+end
 
-let drift_pct = 100*max(abs($low - $mid), abs($high - $mid))/$mid
-print drift_pct
+setplot const
+if low > 0
+  if mid > 0
+    if high > 0
+      let drift_pct = 100*max(abs(low - mid), abs(high - mid))/mid
+      print drift_pct
+    end
+  end
+end
 .endc
 .end

@@ -1,7 +1,7 @@
 divider testbench: count at 5 and 7.5 GHz, clk to fb delay
 * The kit's OSDI transistors add no gmin, so a node between two off transistors leaves the
-* operating point singular at -40 C. A 1e10 ohm shunt on every node settles it.
-.option rshunt=1e10
+* operating point singular at -40 C. A 1 Gohm shunt on every node settles it.
+.option rshunt=1e9
 
 .param fclk=5e9
 .param tclk={1/fclk}

@@ -13,8 +13,8 @@ sys.path.insert(0, str(ROOT))
 
 from oliphase import spice  # noqa: E402
 from oliphase.bench import BenchError, Corner, cpu_seconds, fail, figure, note  # noqa: E402
-from oliphase.edges import crossings, frequency  # noqa: E402
-from oliphase.lock import cycle_counts, lock, phase_errors  # noqa: E402
+from oliphase.edges import crossings, event_rising, frequency  # noqa: E402
+from oliphase.lock import correction_right, cycle_counts, lock, phase_errors  # noqa: E402
 from oliphase.loop_model import (REFERENCE_FREQUENCY as F_REF, gain_word, integral_gain,  # noqa: E402
                                  ki_word, kp_word, proportional_gain)
 from oliphase.power import average_power  # noqa: E402
@@ -35,6 +35,12 @@ COSIM = ROOT / "build/cosim/loop_cosim.so"
 
 RING_RELEASE = 0.1e-9
 DIVIDER_RELEASE = 2.0e-9
+# The ring's top node keeps settling for about 4 ns after release from the rest point, and its
+# frequency falls by about 0.1% on the way. So ring points are taken from 4 ns to 6 ns, and the
+# transistor run releases the divider only at 6 ns, so that it starts in lock.
+RING_STOP = 6e-9
+BAND_STOP = 3e-9            # enough to tell the bands apart
+CHECK_RELEASE = 6e-9
 EDGE = 20e-12
 
 PHASE_STEP_STEPS = 14       # settling run: phase error at the first reference edge
@@ -42,6 +48,9 @@ SETTLE_CYCLES = 90
 CHECK_CYCLES = 10           # transistor run, started in lock
 CHECK_OFFSET_STEPS = 2      # within the lock bound, so that the correction shows its sign
 SPUR_CYCLES = 8
+# The code sampled in cycle k answers the word of cycle k - 1. The filter leaves reset at the first
+# reference edge and idle at the second, so the code of cycle 2 is the first answer.
+FIRST_ANSWER = 2
 
 
 def bits(value, width):
@@ -126,10 +135,10 @@ class Deck:
         for node in outputs:
             self.add(f"X{node}_cell vdd 0 {node}_n {node} logic_driver")
 
-    def controls(self):
+    def controls(self, divider_release=DIVIDER_RELEASE):
         self.driven("settle", 0)
         self.driven("ring_rst", [(0, 1), (RING_RELEASE, 1), (RING_RELEASE + EDGE, 0)])
-        self.driven("div_rst", [(0, 1), (DIVIDER_RELEASE, 1), (DIVIDER_RELEASE + EDGE, 0)])
+        self.driven("div_rst", [(0, 1), (divider_release, 1), (divider_release + EDGE, 0)])
 
     def top(self, part="oliphase_analog"):
         ports = (["vdd", "0", "ref", "settle", "ring_rst", "div_rst"]
@@ -151,7 +160,9 @@ class Deck:
     def behavioural_oscillator(self, line, divider_delay):
         """DAC, ring and bank as a code-controlled oscillator on the fitted line, and the divider as
         a digital counter with the measured delay. Their edges are events, exact in time; the
-        divided clock reaches the TDC through two inverters, as from the divider's output stage."""
+        divided clock reaches the TDC through two inverters, as from the divider's output stage.
+        The ring stays an event node (ring_d), listed after the run, because an analog copy of
+        it at 5 GHz took four fifths of the time points."""
         f_at_0, f_at_1023 = line
         weights = " + ".join(f"{2 ** k}*(v(d{k}) > {self.vdd / 2:g} ? 1 : 0)" for k in range(10))
         self.add(f"Bcode code 0 V = {weights}",
@@ -161,16 +172,16 @@ class Deck:
                  "Adivider ring_d fb_d divider",
                  f".model divider d_fdiv(div_factor={N} high_cycles=1 i_count=0 "
                  f"rise_delay={divider_delay:.6g} fall_delay={divider_delay:.6g})",
-                 "Abehavioural [ring_d fb_d] [ph0 fb_early] behavioural_out",
+                 "Abehavioural [fb_d] [fb_early] behavioural_out",
                  f".model behavioural_out dac_bridge(out_low=0 out_high={self.vdd:g} "
                  "t_rise=15e-12 t_fall=15e-12)",
                  "Xfb_stage1 vdd 0 fb_early fb_mid logic_driver",
-                 "Xfb_stage2 vdd 0 fb_mid fb logic_driver",
-                 "Cph0 ph0 0 {clane}")
+                 "Xfb_stage2 vdd 0 fb_mid fb logic_driver")
 
-    def transient(self, stop, vectors, start=None, table="wave.txt", truncation=False):
+    def transient(self, stop, vectors, start=None, table="wave.txt", truncation=False, events=()):
         """A transient from START (node voltages of an operating point), or from zero, at the fixed
-        step or, with TRUNCATION, at a step set by the truncation error."""
+        step or, with TRUNCATION, at a step set by the truncation error. Each event node in EVENTS
+        is listed into NODE.txt."""
         if start:
             self.add(*[f".ic v({node})={value:.9g}" for node, value in sorted(start.items())])
         largest = STEP
@@ -180,7 +191,8 @@ class Deck:
         self.add(f".save {' '.join(vectors)}",
                  f".tran {STEP:g} {stop:.6g} 0 {largest:g} uic",
                  ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12", "run",
-                 f"wrdata {table} {' '.join(vectors)}", ".endc", ".end")
+                 f"wrdata {table} {' '.join(vectors)}",
+                 *[f"eprint {node} > {node}.txt" for node in events], ".endc", ".end")
         return "\n".join(self.lines) + "\n"
 
     def operating_point(self, table="op.txt"):
@@ -213,7 +225,11 @@ def start_point(corner, band, code, folder):
     deck.static_codes(band, code)
     deck.controls()
     deck.top("oliphase_core")
-    spice.run(deck.operating_point(), folder, f"rest_b{band}_c{code}")
+    (folder / "op.txt").unlink(missing_ok=True)
+    # A singular matrix on the way to the operating point is a gmin step that ngspice recovers
+    # from; the point itself is checked below.
+    spice.run(deck.operating_point(), folder, f"rest_b{band}_c{code}",
+              tolerate=r"^Warning: singular matrix")
     voltages = {}
     for line in (folder / "op.txt").read_text().splitlines():
         name, _, value = line.partition("=")
@@ -223,6 +239,8 @@ def start_point(corner, band, code, folder):
         voltages[name] = float(value)
     if "xtop.vbp" not in voltages or "xtop.iring" not in voltages:
         raise BenchError("the operating point lacks the bias and ring nodes")
+    if not all(np.isfinite(list(voltages.values()))):
+        raise BenchError("the operating point holds a value that is not finite")
     return voltages
 
 
@@ -235,49 +253,68 @@ def run_table(deck, folder, name, vectors, stop):
 
 # Ring frequency against code, in the band that holds the target
 
-def ring_point(corner, band, code, folder):
-    """Frequency and divider delay, with every ring load but the TDC, which the ring does not see."""
-    stop = 3e-9
-    rest = start_point(corner, band, code, folder)
+def ring_deck(corner, band, code, folder, divider_release=DIVIDER_RELEASE):
+    """Every ring load but the TDC, which the ring does not see."""
     deck = Deck(corner, f"ring at band {band} code {code}")
     deck.add(f".include {part_of_top(folder, 'oliphase_ring', ('Xtdc ',))}")
     deck.clock("ref", T_REF / 2)
     deck.static_codes(band, code)
-    deck.controls()
+    deck.controls(divider_release)
     deck.top("oliphase_ring")
+    return deck
+
+
+def ring_frequency(corner, band, code, folder, stop=RING_STOP):
+    rest = start_point(corner, band, code, folder)
+    deck = ring_deck(corner, band, code, folder)
+    table = run_table(deck.transient(stop, ["v(ph0)"], rest), folder, f"ring_b{band}_c{code}",
+                      ["v(ph0)"], stop)
+    ring = rising(table, "ph0", corner.vdd)
+    ring = ring[ring > stop - 2e-9]
+    if len(ring) < 3:
+        raise BenchError(f"ring at band {band}, code {code}: {len(ring)} edges after start-up")
+    return frequency(ring)
+
+
+def divider_delay(corner, band, code, folder):
+    """From a ring edge at the phase output to the divided edge at the TDC's input."""
+    release = 0.5e-9
+    stop = release + (N + 6) / F_TARGET + 0.5e-9
+    rest = start_point(corner, band, code, folder)
+    deck = ring_deck(corner, band, code, folder, release)
     vectors = ["v(ph0)", "v(fb)"]
-    table = run_table(deck.transient(stop, vectors, rest), folder, f"ring_b{band}_c{code}",
+    table = run_table(deck.transient(stop, vectors, rest), folder, f"divider_b{band}_c{code}",
                       vectors, stop)
     ring = rising(table, "ph0", corner.vdd)
-    ring = ring[ring > stop / 2]
-    if len(ring) < 5:
-        raise BenchError(f"ring at band {band}, code {code}: {len(ring)} edges after start-up")
     fb = rising(table, "fb", corner.vdd)
-    fb = fb[fb > DIVIDER_RELEASE + 0.2e-9]
-    every = rising(table, "ph0", corner.vdd)
-    delays = [t - every[every < t][-1] for t in fb if np.any(every < t)]
-    return frequency(ring), (np.mean(delays) if delays else np.nan)
+    fb = fb[fb > release]
+    if len(fb) == 0 or not np.any(ring < fb[0]):
+        raise BenchError("the divider gave no edge after its reset")
+    return fb[0] - ring[ring < fb[0]][-1]
 
 
 def fit_ring(corner, folder):
     measured = {}
+    at_mid = {}
+
+    def measure_mid(band):
+        if band not in at_mid:
+            at_mid[band] = ring_frequency(corner, band, 512, folder, BAND_STOP)
+            note(f"ring band {band} code 512, short run: {at_mid[band] / 1e9:.4f} GHz")
+        return at_mid[band]
 
     def measure(band, code):
         if (band, code) not in measured:
-            measured[band, code] = ring_point(corner, band, code, folder)
-            note(f"ring band {band} code {code}: {measured[band, code][0] / 1e9:.4f} GHz")
-        return measured[band, code][0]
+            measured[band, code] = ring_frequency(corner, band, code, folder)
+            note(f"ring band {band} code {code}: {measured[band, code] / 1e9:.4f} GHz")
+        return measured[band, code]
 
-    band = pick_band(lambda b: measure(b, 512), F_TARGET)
+    band = pick_band(measure_mid, F_TARGET)
     code = code_for(lambda c: measure(band, c), F_TARGET)
     if code is None:
         raise BenchError(f"no code of band {band} reaches {F_TARGET / 1e9:.3f} GHz")
     kdco, code = local_gain(lambda c: measure(band, c), code, F_TARGET)
-    delays = [d for (b, _), (_, d) in measured.items() if b == band and np.isfinite(d)]
-    if not delays:
-        raise BenchError("the divider gave no edge in the ring runs")
-    frequencies = {key: value[0] for key, value in measured.items()}
-    return band, code, kdco, float(np.mean(delays)), frequencies
+    return band, code, kdco, measured
 
 
 # TDC step
@@ -360,13 +397,14 @@ def settling_run(corner, folder, line, divider_delay, step, receiver_delay):
     first_ref = fb[0] - PHASE_STEP_STEPS * step - receiver_delay
 
     stop = first_ref + SETTLE_CYCLES * T_REF + 0.2e-9
-    vectors = ["v(ref)", "v(fb)", "v(ph0)"] + CODE_VECTORS
-    table = run_table(deck(first_ref, True).transient(stop, vectors, truncation=True), folder,
-                      "settle", vectors, stop)
+    vectors = ["v(ref)", "v(fb)"] + CODE_VECTORS
+    table = run_table(deck(first_ref, True).transient(stop, vectors, truncation=True,
+                                                      events=["ring_d"]),
+                      folder, "settle", vectors, stop)
     ref = rising(table, "ref", corner.vdd)
     ref = ref[ref > first_ref - T_REF / 4]
     fb = rising(table, "fb", corner.vdd)
-    ring = rising(table, "ph0", corner.vdd)
+    ring = event_rising(Path(folder) / "ring_d.txt")
     return ref, fb, ring, codes_at(table, ref + 0.9 * T_REF, corner.vdd)
 
 
@@ -378,26 +416,31 @@ def transistor_run(corner, folder, band, code, offset, receiver_delay):
         deck = Deck(corner, "oliphase transistor run, started in lock")
         deck.clock("ref", T_REF / 2, first=first_ref)
         deck.cosim_codes()
-        deck.controls()
+        deck.controls(CHECK_RELEASE)
         deck.top()
         return deck
 
-    probe_stop = DIVIDER_RELEASE + 5e-9
-    table = run_table(deck(None).transient(probe_stop, ["v(fb)"], rest), folder, "first_edge",
+    # The first divided edge is found without the TDC and the filter, which it does not wait for,
+    # so this probe costs about half of the same stretch of the whole deck.
+    probe_stop = CHECK_RELEASE + 5e-9
+    probe = ring_deck(corner, band, code, folder, CHECK_RELEASE)
+    table = run_table(probe.transient(probe_stop, ["v(fb)"], rest), folder, "first_edge",
                       ["v(fb)"], probe_stop)
     fb = rising(table, "fb", corner.vdd)
-    fb = fb[fb > DIVIDER_RELEASE]
+    fb = fb[fb > CHECK_RELEASE]
     if len(fb) == 0:
         raise BenchError("no divided edge after the divider's reset")
     first_ref = fb[0] - offset - receiver_delay
 
     stop = first_ref + CHECK_CYCLES * T_REF + 0.2e-9
     vectors = ["v(ref)", "v(fb)", "v(ph0)", "i(vsupply)"] + CODE_VECTORS
+    spent = cpu_seconds()
     table = run_table(deck(first_ref).transient(stop, vectors, rest), folder, "check", vectors,
                       stop)
+    cpu_per_second = (cpu_seconds() - spent) / stop
     ref = rising(table, "ref", corner.vdd)
     ref = ref[ref > first_ref - T_REF / 4]
-    return table, ref
+    return table, ref, cpu_per_second
 
 
 def main():
@@ -407,7 +450,8 @@ def main():
     note(f"corner {corner.name}: {corner.vdd} V, {corner.temp} C")
 
     # fits at this corner
-    band, code, kdco, divider_delay, tuning = fit_ring(corner, folder / "ring")
+    band, code, kdco, tuning = fit_ring(corner, folder / "ring")
+    delay = divider_delay(corner, band, code, folder / "ring")
     step, receiver_delay, offsets, tdc_errors = fit_tdc(corner, folder / "tdc")
     g = kdco / (N * F_REF ** 2 * step)
     kp, ki = proportional_gain(g), integral_gain(g)
@@ -418,13 +462,13 @@ def main():
     figure("loop_gain", g)
     figure("preset_band", band)
     figure("preset_code", code)
-    figure("divider_delay_ps", divider_delay * 1e12)
+    figure("divider_delay_ps", delay * 1e12)
 
     # settling run: behavioural oscillator and divider, from the preset code with a phase error
     note("settling run: behavioural oscillator and divider fitted above, TDC on transistors")
     settle = folder / "settle"
     write_settings(settle, words, band, code, jump=True)
-    ref, fb, ring, codes = settling_run(corner, settle, line, divider_delay, step, receiver_delay)
+    ref, fb, ring, codes = settling_run(corner, settle, line, delay, step, receiver_delay)
     settled = lock(ref, fb, ring, N, step)
     errors = phase_errors(ref, fb)
     figure("phase_step_steps", errors[0] / step)
@@ -436,13 +480,31 @@ def main():
     locked_code = int(round(np.mean(codes[-settled.window:])))
     figure("locked_code", locked_code)
 
+    summary = {
+        "corner": corner.name, "vdd": corner.vdd, "temp": corner.temp, "band": band,
+        "preset_code": code, "kdco_hz_per_lsb": kdco,
+        "tdc_step_s": step, "loop_gain": g, "kp": kp, "ki": ki, "divider_delay_s": delay,
+        "tuning": [[b, c, f] for (b, c), f in sorted(tuning.items())],
+        "tdc": [[float(o), float(e)] for o, e in zip(offsets, tdc_errors)],
+        "settle": {"ref_edges": ref.tolist(), "phase_error_s": np.nan_to_num(errors).tolist(),
+                   "code": codes.tolist(), "locked": settled.locked},
+    }
+    if not settled.locked:
+        note("the settling run did not lock, so the transistor run has no lock to start from")
+        figure("locked", 0)
+        finish(folder, summary, started)
+        return
+
     # transistor run: every block on transistors, started in lock
     note(f"transistor run: {CHECK_CYCLES} reference cycles started in lock, "
          f"phase error {CHECK_OFFSET_STEPS} steps above the settled mean")
     check = folder / "check"
     write_settings(check, words, band, locked_code, jump=False)
     offset = settled.mean_error + CHECK_OFFSET_STEPS * step
-    table, check_ref = transistor_run(corner, check, band, locked_code, offset, receiver_delay)
+    table, check_ref, cpu_per_second = transistor_run(corner, check, band, locked_code, offset,
+                                                      receiver_delay)
+    # the settling run's length on transistors, priced at the transistor run's CPU per simulated ns
+    figure("full_run_estimate_min", cpu_per_second * (SETTLE_CYCLES * T_REF + 2e-9) / 60)
     check_fb = rising(table, "fb", corner.vdd)
     check_ring = rising(table, "ph0", corner.vdd)
     counts = cycle_counts(check_ref, check_ring)
@@ -450,13 +512,17 @@ def main():
     check_codes = codes_at(table, check_ref + 0.9 * T_REF, corner.vdd)
     count_right = len(counts) >= CHECK_CYCLES - 1 and bool(np.all(counts == N))
     first, last = check_errors[0], check_errors[-1]
-    correction_right = bool(np.isfinite(first) and np.isfinite(last) and first > 0
-                            and check_codes[0] > locked_code and abs(last) < abs(first))
+    # The phase is not expected to come back within ten cycles: the integrator needs about a hundred
+    # to take up what is left between the fitted line and the transistor ring.
+    correction_ok = correction_right(check_errors, check_codes, locked_code, FIRST_ANSWER)
     figure("check_count_right", int(count_right))
-    figure("check_correction_right", int(correction_right))
-    figure("check_first_error_steps", first / step)
-    figure("check_last_error_steps", last / step)
-    figure("check_first_code_step", check_codes[0] - locked_code)
+    figure("check_correction_right", int(correction_ok))
+    for name, value in (("check_first_error_steps", first), ("check_last_error_steps", last)):
+        if np.isfinite(value):
+            figure(name, value / step)
+        else:
+            note(f"{name} not measured: no divided edge next to that reference edge")
+    figure("check_first_code_step", check_codes[FIRST_ANSWER] - locked_code)
 
     window_start, window_stop = check_ref[-SPUR_CYCLES - 1], check_ref[-1]
     locked_ring = check_ring[(check_ring >= window_start) & (check_ring < window_stop)]
@@ -464,19 +530,15 @@ def main():
     figure("ring_ghz", frequency(locked_ring) / 1e9)
     figure("power_mw", average_power(table["time"], table["i(vsupply)"], corner.vdd, window_start,
                                      window_stop) * 1e3)
-    figure("locked", int(settled.locked and count_right and correction_right))
+    figure("locked", int(settled.locked and count_right and correction_ok))
 
-    summary = {
-        "corner": corner.name, "band": band, "preset_code": code, "kdco_hz_per_lsb": kdco,
-        "tdc_step_s": step, "loop_gain": g, "kp": kp, "ki": ki, "divider_delay_s": divider_delay,
-        "tuning": [[b, c, f] for (b, c), f in sorted(tuning.items())],
-        "tdc": [[float(o), float(e)] for o, e in zip(offsets, tdc_errors)],
-        "settle": {"ref_edges": ref.tolist(), "phase_error_s": np.nan_to_num(errors).tolist(),
-                   "code": codes.tolist(), "locked": settled.locked},
-        "check": {"ref_edges": check_ref.tolist(),
-                  "phase_error_s": np.nan_to_num(check_errors).tolist(),
-                  "code": check_codes.tolist(), "counts": counts.tolist()},
-    }
+    summary["check"] = {"ref_edges": check_ref.tolist(),
+                        "phase_error_s": np.nan_to_num(check_errors).tolist(),
+                        "code": check_codes.tolist(), "counts": counts.tolist()}
+    finish(folder, summary, started)
+
+
+def finish(folder, summary, started):
     (folder / "loop_summary.json").write_text(json.dumps(summary))
     note(f"wall time {time.time() - started:.0f} s")
     figure("cpu_s", cpu_seconds())

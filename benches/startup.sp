@@ -1,4 +1,4 @@
-* oliphase ring start-up: supply ramp from zero, and release from the latched state
+* oliphase ring start-up: supply ramp from zero
 
 * bias, DAC and ring with their product loads
 .subckt oscillator vdd vss rst_in settle_in o0 o1 o2 o3 o4 o5 o6 o7
@@ -89,14 +89,8 @@ Vsupplya vdda 0 pwl(0 0 2n {vdd})
 Vrsta rsta 0 pwl(0 0 4n 0 4.015n {vdd})
 Xa vdda 0 rsta 0 ao0 ao1 ao2 ao3 ao4 ao5 ao6 ao7 oscillator
 
-* case b: full supply, ring set into its latched state, rst pulsed from 2 ns to 3 ns
-Vsupplyb vddb 0 {vdd}
-Vrstb rstb 0 pwl(0 {vdd} 2n {vdd} 2.015n 0 3n 0 3.015n {vdd})
-Xb vddb 0 rstb vddb bo0 bo1 bo2 bo3 bo4 bo5 bo6 bo7 oscillator
-.ic v(xb.p0)=0 v(xb.p2)=0 v(xb.p4)=0 v(xb.p6)=0 v(xb.p1)=0.35 v(xb.p3)=0.35 v(xb.p5)=0.35 v(xb.p7)=0.35
-
 .option method=trap
-.save v(ao0) v(bo0) v(xb.p0)
+.save v(ao0)
 * 4 ps at most keeps 90 steps a cycle at 2.5 GHz through the long bias settling
 .tran 1p 156n 0 4p
 
@@ -104,11 +98,5 @@ Xb vddb 0 rstb vddb bo0 bo1 bo2 bo3 bo4 bo5 bo6 bo7 oscillator
 .meas tran zero_t1 when v(ao0)={vdd/2} rise=1 td=150n
 .meas tran zero_t9 when v(ao0)={vdd/2} rise=9 td=150n
 .meas tran zero_supply_ghz param='8/(zero_t9-zero_t1)/1e9'
-.meas tran latched_t1 when v(bo0)={vdd/2} rise=1 td=150n
-.meas tran latched_t9 when v(bo0)={vdd/2} rise=9 td=150n
-.meas tran latched_ghz param='8/(latched_t9-latched_t1)/1e9'
 
-* swing of p0 before the pulse, near zero when the latched state held
-.meas tran latched_p0_pp pp v(xb.p0) from=1n to=2n
-.meas tran latched_swing_mv param='latched_p0_pp*1e3'
 .end

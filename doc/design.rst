@@ -53,6 +53,77 @@ more gets no jump, and the loop goes straight to tracking. The jump is computed 
 interpolated from a 256-entry table every cycle because g is a setting, so no divider sits in the
 sample path.
 
+Blocks
+------
+
+Every block is a hand-written subcircuit in ``circuits/`` with the reason for each size beside its
+devices. Every local net carries ``{cwire}`` and every ideal R and C is scaled by ``res_scale`` and
+``cap_scale``, so the corners move the passives too.
+
+Bias
+  A beta multiplier in weak inversion gives a PTAT current, and a second leg holds a VGS across a
+  resistor for a CTAT current. Their sum feeds a replica of 256 DAC units, so the DAC's base current
+  is set by resistors alone and stays within 0.6% from -40 to 125 C at tt. The DAC gate bias vbp
+  goes through an 8 kHz RC low-pass against the bias noise. A switch across the filter resistor,
+  closed while ``settle`` is high, lets vbp settle in about 180 ns instead of about 100 us.
+
+DAC
+  A base of 2560 units plus ten binary bits of 1 to 512 units, each unit a one-fin slvt PMOS of
+  100 nm over 409.6 kohm. The 0.12 V across the resistor cuts the current error of a 15 mV offset
+  from about 35% to about 9%. Each bit is steered into the ring or dumped, so the bias node sees a
+  steady load. One LSB is about 0.3 uA, on a base of about 0.77 mA.
+
+Ring and bank
+  Four pseudo-differential stages of 120/150-fin lvt inverters at 40 nm, with cross-coupled keepers,
+  run from the DAC current on their top node (iring, about 0.4 V at 5 GHz). Reset holds p0 low and
+  p4 high, a state the ring cannot keep, and dummy switches give the other six nodes the same load.
+  Each node carries a 4-bit binary bank of switched capacitors to vss. Band 2 holds 5 GHz at tt with
+  about 1 MHz per LSB.
+
+Buffers
+  The ring swings from 0 to about 0.4 V, so the phase and tap buffers start with a skewed inverter
+  (slvt NMOS twice the rvt PMOS) that trips near 0.2 V. Each phase buffer drives the 15 fF lane load
+  with a 25 ps edge. Tap 0 clocks the divider and the other seven tap buffers drive equal dummies,
+  so every ring node sees one load.
+
+Divider
+  A chain of TSPC divide-by-2/3 cells counts N = 8 to 16 ring cycles. The clock gate lets a released
+  reset take effect only while the clock is low, so a release never makes an edge of its own.
+
+TDC
+  Two flip-flops with D tied high form the PFD, reset through a short delay once both are set. The
+  first edge of either starts a true and a complement line of inverters, and the second edge, or the
+  end of the line, clocks 16 StrongARM sense amplifiers. Each compares tap k of one line with tap k of
+  the other, whose crossing is the middle of that tap's transition in either direction. An arbiter
+  between the two flops gives lead, and sat is set when the second edge comes after the last tap.
+  The step is one inverter delay, about 6.5 to 6.8 ps at tt.
+
+The loop bench
+--------------
+
+A whole loop on transistors takes far longer than 30 minutes a corner, so ``benches/loop.py`` uses
+the specification's two-run form. It first fits what it needs at its corner on transistors: the ring
+frequency against code in the band that holds 5 GHz (from which it takes the preset band and code and
+Kdco), the divider's delay and the TDC step. From these it forms g, Kp, KI and the filter's settings.
+
+The settling run keeps the TDC on transistors and the filter in Verilator, and replaces the DAC,
+ring, bank and divider by an XSPICE oscillator on the fitted line and a counter with the measured
+delay. It starts from the preset code with the reference 14 TDC steps early and runs 90 reference
+cycles. Lock means that the last 64 cycles have a phase error of at most 3 TDC steps, measured from
+the reference and divided edges in the waveforms, with exactly N ring cycles in each. The transistor
+run then puts every block on transistors at the settled code, releases the divider once the ring's
+top node has settled (about 4 ns after the ring's reset), places the reference two TDC steps away
+from the settled phase, and runs ten reference cycles. It must count N ring cycles in every one, and
+the first code that answers a word must move in the direction that the phase error asks for. The
+phase is not expected to return within ten cycles, because the integrator needs about a hundred to
+take up the small difference between the fitted line and the transistor ring. The spur and the
+power come from its last eight cycles. When the settling run has not locked, the bench prints
+``locked = 0`` and stops there.
+
+Each ring point of the fit runs 6 ns from the rest point and takes its frequency from the last
+2 ns. The first transistor run showed why: the frequency falls by about 0.1% over the first 4 ns
+while iring settles, and a fit over 1.5 to 3 ns left the transistor run 2 MHz off its line.
+
 Rules for the parts still to come
 ---------------------------------
 

@@ -1,5 +1,7 @@
 """Edge times of sampled waveforms."""
 
+from pathlib import Path
+
 import numpy as np
 
 
@@ -49,3 +51,31 @@ def frequency(edge_times):
     if len(edge_times) < 2:
         raise WaveformError("fewer than two edges")
     return (len(edge_times) - 1) / (edge_times[-1] - edge_times[0])
+
+
+def event_rising(path):
+    """Rising edges of one digital node from an ngspice 'eprint NODE > PATH' listing.
+
+    Each data line is a time and a state such as 0s, 1s or Xu. A rise is a 1 after a 0; a line that
+    is neither, an unknown state after the start, or time running backwards fails.
+    """
+    lines = Path(path).read_text().splitlines() if Path(path).is_file() else None
+    if lines is None:
+        raise WaveformError(f"no event listing {path}")
+    times, states = [], []
+    for line in lines:
+        fields = line.split()
+        if len(fields) != 2 or not fields[0][:1].isdigit():
+            continue
+        try:
+            times.append(float(fields[0]))
+        except ValueError as error:
+            raise WaveformError(f"{path}: unparsed line '{line}'") from error
+        states.append(fields[1][:1])
+    if len(times) < 2:
+        raise WaveformError(f"{path}: fewer than two events")
+    if np.any(np.diff(times) < 0):
+        raise WaveformError(f"{path}: time runs backwards")
+    if any(state not in "01" for state in states[1:]):
+        raise WaveformError(f"{path}: a state other than 0 or 1 after the start")
+    return np.array([t for k, t in enumerate(times) if k and states[k] == "1" and states[k - 1] == "0"])

@@ -75,3 +75,22 @@ def lock(ref_edges, fb_edges, ring_edges, n, step, window=64, limit_steps=3.0):
     if len(finite) == 0:
         return Lock(False, np.nan, np.nan, np.nan, window)
     return Lock(locked, float(lock_time), float(np.std(finite)), float(np.mean(finite)), window)
+
+
+def correction_right(errors, codes, start_code, first):
+    """The code's first answer to a phase error has that error's sign.
+
+    ERRORS are phase errors (positive: divided edge late) at each reference edge and CODES the DAC
+    code sampled in each cycle. With one cycle of latency codes[k] answers errors[k - 1], and
+    codes[FIRST] is the first code that answers a word. A late divided edge needs a higher code. A
+    zero error or move, or too few samples, is not a correction.
+    """
+    errors = np.asarray(errors, dtype=float)
+    codes = np.asarray(codes, dtype=float)
+    if first < 1 or len(errors) < first or len(codes) <= first:
+        raise WaveformError("too few samples to see the first correction")
+    error = errors[first - 1]
+    if not np.isfinite(error):
+        raise WaveformError("the first answered phase error is missing")
+    move = codes[first] - start_code
+    return bool(error != 0 and move != 0 and np.sign(move) == np.sign(error))

@@ -30,10 +30,11 @@ def spiceinit(folder):
     Path(folder, ".spiceinit").write_text(f"set num_threads=1\nosdi {model}\n")
 
 
-def run(deck, folder, name="run", timeout=None):
+def run(deck, folder, name="run", timeout=None, tolerate=None):
     """Write deck text to FOLDER/NAME.sp, run ngspice there, return the log text.
 
-    Raises SimulationError on a non-zero exit, a time-out or a fatal line in the log.
+    Raises SimulationError on a non-zero exit, a time-out or a fatal line in the log. TOLERATE is a
+    pattern of fatal-looking lines that a deck checks by itself (a solve that it repeats).
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -51,7 +52,7 @@ def run(deck, folder, name="run", timeout=None):
     if result.returncode != 0:
         raise SimulationError(f"{path}: ngspice exit {result.returncode}, see {log}")
     for line in text.splitlines():
-        if FATAL.search(line):
+        if FATAL.search(line) and not (tolerate and re.search(tolerate, line)):
             raise SimulationError(f"{path}: '{line.strip()}' in {log}")
     return text
 

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from oliphase.edges import WaveformError, crossings, frequency
+from oliphase.edges import WaveformError, crossings, event_rising, frequency
 from oliphase.lock import lock, phase_errors
 from oliphase.power import average_power
 from oliphase.spur import reference_spur_dbc, spur_levels
@@ -176,3 +176,65 @@ def test_power_refuses_a_supply_that_takes_power_or_a_window_outside():
         average_power(t, np.full(11, 1e-3), 0.7, 0, 1e-9)
     with pytest.raises(WaveformError):
         average_power(t, np.full(11, -1e-3), 0.7, 0, 2e-9)
+
+
+EVENTS = """
+**** Results Data ****
+
+Time or Step
+ring_d
+
+
+0.000000000e+00    0u
+1.0e-10    1s
+2.0e-10    0s
+3.0e-10    1s
+4.5e-10    0s
+5.0e-10    1s
+"""
+
+
+def test_event_rises_of_a_known_listing(tmp_path):
+    path = tmp_path / "ring.txt"
+    path.write_text(EVENTS)
+    assert list(event_rising(path)) == [1.0e-10, 3.0e-10, 5.0e-10]
+    path.write_text(EVENTS.replace("1s", "Q").replace("0s", "1s").replace("Q", "0s"))
+    assert list(event_rising(path)) == [2.0e-10, 4.5e-10]
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    EVENTS.replace("3.0e-10    1s", "3.0e-10    Xu"),
+    EVENTS.replace("4.5e-10", "2.5e-10"),
+    EVENTS.replace("5.0e-10    1s", "5.0e-10x   1s"),
+])
+def test_event_listing_garbled_fails(tmp_path, text):
+    path = tmp_path / "ring.txt"
+    path.write_text(text)
+    with pytest.raises(WaveformError):
+        event_rising(path)
+
+
+def test_event_listing_missing_fails(tmp_path):
+    with pytest.raises(WaveformError):
+        event_rising(tmp_path / "none.txt")
+
+
+def test_correction_sign_follows_the_error():
+    from oliphase.lock import correction_right
+    assert correction_right([7e-12, 8e-12, 9e-12], [781, 781, 782], 781, 2)
+    assert not correction_right([7e-12, 8e-12, 9e-12], [781, 781, 780], 781, 2)
+    assert correction_right([-7e-12, -8e-12, -9e-12], [781, 781, 779], 781, 2)
+    assert not correction_right([-7e-12, -8e-12, -9e-12], [781, 781, 782], 781, 2)
+    assert not correction_right([7e-12, 8e-12, 9e-12], [781, 783, 781], 781, 2)
+    # the answered error is the one a cycle before the code, not the first
+    assert correction_right([-7e-12, 8e-12, 9e-12], [781, 781, 782], 781, 2)
+    assert not correction_right([7e-12, -8e-12, 9e-12], [781, 781, 782], 781, 2)
+
+
+def test_correction_needs_its_samples():
+    from oliphase.lock import correction_right
+    with pytest.raises(WaveformError):
+        correction_right([7e-12], [781, 782], 781, 2)
+    with pytest.raises(WaveformError):
+        correction_right([1e-12, float("nan"), 1e-12], [781, 781, 782], 781, 2)

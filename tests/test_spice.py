@@ -48,3 +48,15 @@ def test_measures_and_a_failed_one():
     assert measures("tpd = 2.5e-12\nnoise\n  f = 5e9 at=1\n") == {"tpd": 2.5e-12, "f": 5e9}
     with pytest.raises(SimulationError):
         measures("tpd = failed\n")
+
+
+def test_fatal_line_fails_unless_the_deck_checks_it(tmp_path):
+    from oliphase.spice import run
+    deck = "* t\nv1 a 0 1\nr1 a 0 1k\n.control\nop\necho Warning: singular matrix: check node a\n.endc\n.end\n"
+    with pytest.raises(SimulationError):
+        run(deck, tmp_path / "strict")
+    text = run(deck, tmp_path / "checked", tolerate=r"^Warning: singular matrix")
+    assert "singular" in text
+    with pytest.raises(SimulationError):
+        run(deck.replace("Warning: singular", "error: singular"), tmp_path / "other",
+            tolerate=r"^Warning: singular matrix")
