@@ -27,8 +27,8 @@ doc/design.rst explains the loop and doc/design_review.rst the review findings.
 ## Results
 
 Release 0.1 locks the whole loop on transistors at the typical corner. The figures below come from
-`signoff run signoff/oliphase.toml` on the schematic (transistor netlists of the cells, no layout),
-corner tt (0.7 V, 25 C), except where another corner is named.
+the benches of signoff/oliphase.toml, which `signoff run` runs, on the schematic (transistor netlists
+of the cells, no layout), corner tt (0.7 V, 25 C), except where another corner is named.
 
 | Figure | Value | Specification | Run |
 |---|---|---|---|
@@ -45,6 +45,18 @@ corner tt (0.7 V, 25 C), except where another corner is named.
 | DAC major carry step over 16 seeds | -2.87 to 4.77 LSB | 0 to 3 (own rows) | dac, tt |
 | ring start from zero supply, from the latched state | 2.68, 2.66 GHz | at least 1 (own rows) | startup and startup_latched, tt |
 | CPU time of the loop bench | 25.0 min | | loop, tt |
+
+The same bench locks at the other two corners as well (rows `lock_corners` and `spur`):
+
+| Corner | Band, code | Kdco | TDC step | Lock time | Locked rms | Spur | Power | Loop CPU |
+|---|---|---|---|---|---|---|---|---|
+| tt, 0.7 V, 25 C | 2, 783 | 0.983 MHz/LSB | 6.52 ps | 73.6 ns | 3.91 ps | -94.2 dBc | 1.19 mW | 25.0 min |
+| ss, 0.665 V, 125 C | 0, 252 | 1.033 MHz/LSB | 9.12 ps | 73.6 ns | 6.54 ps | -85.2 dBc | 1.00 mW | 29.3 min |
+| ff, 0.735 V, -40 C | 4, 573 | 1.107 MHz/LSB | 4.74 ps | 73.6 ns | 3.10 ps | -91.1 dBc | 1.48 mW | 29.9 min |
+
+The lock time is the same at every corner because Kp and KI are scaled by the measured g, so the
+loop moves alike in TDC steps. The locked rms is the mid-rise quantizer's limit cycle of about half a
+step, in a noiseless run, so it is not random jitter.
 
 A whole loop on transistors would have run for about 70 CPU minutes at tt, priced from the
 transistor run's CPU per simulated nanosecond, so the loop bench uses the specification's two-run
