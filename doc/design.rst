@@ -63,22 +63,22 @@ devices. Every local net carries ``{cwire}`` and every ideal R and C is scaled b
 Bias
   A beta multiplier in weak inversion gives a PTAT current, and a second leg holds a VGS across a
   resistor for a CTAT current. Their sum feeds a replica of 256 DAC units, so the DAC's base current
-  is set by resistors alone and stays within 0.6% from -40 to 125 C at tt. The DAC gate bias vbp
+  is set by resistors alone and stays within 0.6% from -40 to 125 C (bench bias, schematic, tt). The DAC gate bias vbp
   goes through an 8 kHz RC low-pass against the bias noise. A switch across the filter resistor,
-  closed while ``settle`` is high, lets vbp settle in about 180 ns instead of about 100 us.
+  closed while ``settle`` is high, lets vbp settle in 178 ns instead of 115 us (same run).
 
 DAC
   A base of 2560 units plus ten binary bits of 1 to 512 units, each unit a one-fin slvt PMOS of
   100 nm over 409.6 kohm. The 0.12 V across the resistor cuts the current error of a 15 mV offset
   from about 35% to about 9%. Each bit is steered into the ring or dumped, so the bias node sees a
-  steady load. One LSB is about 0.3 uA, on a base of about 0.77 mA.
+  steady load. One LSB is 0.30 uA on a base of 0.77 mA (bench dac, schematic, tt).
 
 Ring and bank
   Four pseudo-differential stages of 120/150-fin lvt inverters at 40 nm, with cross-coupled keepers,
   run from the DAC current on their top node (iring, about 0.4 V at 5 GHz). Reset holds p0 low and
   p4 high, a state the ring cannot keep, and dummy switches give the other six nodes the same load.
-  Each node carries a 4-bit binary bank of switched capacitors to vss. Band 2 holds 5 GHz at tt with
-  about 1 MHz per LSB.
+  Each node carries a 4-bit binary bank of switched capacitors to vss. Band 2 holds 5 GHz with
+  0.98 MHz per LSB (ring fit of the loop bench, schematic, tt).
 
 Buffers
   The ring swings from 0 to about 0.4 V, so the phase and tap buffers start with a skewed inverter
@@ -96,7 +96,7 @@ TDC
   end of the line, clocks 16 StrongARM sense amplifiers. Each compares tap k of one line with tap k of
   the other, whose crossing is the middle of that tap's transition in either direction. An arbiter
   between the two flops gives lead, and sat is set when the second edge comes after the last tap.
-  The step is one inverter delay, about 6.5 to 6.8 ps at tt.
+  The step is one inverter delay, 6.50 ps (bench tdc, schematic, tt).
 
 The loop bench
 --------------

@@ -85,7 +85,8 @@ First review
      - The loop bench fits only what it needs, and a corner whose full run passes 30 minutes uses
        the two-run form.
      - The loop and DAC benches print ``cpu_s``, and the loop bench prices a whole transistor run
-       (70 CPU minutes at tt, schematic), so it uses the two-run form. The block decks do
+       (89 CPU minutes at tt in the CI run, schematic), so it uses the two-run form. The whole CI run
+       took 205 CPU minutes, over 100 minutes on two cores (listed). The block decks do
        not print their CPU time yet.
 
 Second review

@@ -44,23 +44,25 @@ of the cells, no layout), corner tt (0.7 V, 25 C), except where another corner i
 | bias current drift, -40 to 125 C | 0.59 % | at most 5 (own row) | bias, tt |
 | DAC major carry step over 16 seeds | -2.87 to 4.77 LSB | 0 to 3 (own rows) | dac, tt |
 | ring start from zero supply, from the latched state | 2.68, 2.66 GHz | at least 1 (own rows) | startup and startup_latched, tt |
-| CPU time of the loop bench | 25.0 min | | loop, tt |
+| CPU time of the loop bench | 33.1 min | | loop, tt, CI run |
 
 The same bench locks at the other two corners as well (rows `lock_corners` and `spur`):
 
 | Corner | Band, code | Kdco | TDC step | Lock time | Locked rms | Spur | Power | Loop CPU |
 |---|---|---|---|---|---|---|---|---|
-| tt, 0.7 V, 25 C | 2, 783 | 0.983 MHz/LSB | 6.52 ps | 73.6 ns | 3.91 ps | -94.2 dBc | 1.19 mW | 25.0 min |
-| ss, 0.665 V, 125 C | 0, 252 | 1.033 MHz/LSB | 9.12 ps | 73.6 ns | 6.54 ps | -85.2 dBc | 1.00 mW | 29.3 min |
-| ff, 0.735 V, -40 C | 4, 573 | 1.107 MHz/LSB | 4.74 ps | 73.6 ns | 3.10 ps | -91.1 dBc | 1.48 mW | 29.9 min |
+| tt, 0.7 V, 25 C | 2, 783 | 0.983 MHz/LSB | 6.52 ps | 73.6 ns | 3.91 ps | -94.2 dBc | 1.19 mW | 33.1 min |
+| ss, 0.665 V, 125 C | 0, 252 | 1.033 MHz/LSB | 9.12 ps | 73.6 ns | 6.54 ps | -85.2 dBc | 1.00 mW | 31.1 min |
+| ff, 0.735 V, -40 C | 4, 573 | 1.107 MHz/LSB | 4.74 ps | 73.6 ns | 3.10 ps | -91.1 dBc | 1.48 mW | 36.2 min |
 
 The lock time is the same at every corner because Kp and KI are scaled by the measured g, so the
 loop moves alike in TDC steps. The locked rms is the mid-rise quantizer's limit cycle of about half a
 step, in a noiseless run, so it is not random jitter.
 
-A whole loop on transistors would have run for about 70 CPU minutes at tt, priced from the
+A whole loop on transistors would have run for about 89 CPU minutes at tt, priced from the
 transistor run's CPU per simulated nanosecond, so the loop bench uses the specification's two-run
-form. The settling run has the ring, DAC, bank and divider as a behavioural oscillator and counter
+form. CPU figures are those of the CI run, on an 8-core machine with every bench side by side; the
+same bench alone took 25.0 CPU minutes at tt and priced the whole run at 70. That CI run took
+37 minutes and 205 CPU minutes in all, so a 2-core machine would need over 100 minutes. The settling run has the ring, DAC, bank and divider as a behavioural oscillator and counter
 fitted to their transistor benches at that corner, with the TDC on transistors and the filter in
 Verilator. The transistor run has every block on transistors for ten reference cycles, started in
 lock, and shows the right count and a correction of the right sign.
