@@ -56,8 +56,9 @@ def frequency(edge_times):
 def event_rising(path):
     """Rising edges of one digital node from an ngspice 'eprint NODE > PATH' listing.
 
-    Each data line is a time and a state such as 0s, 1s or Xu. A rise is a 1 after a 0; a line that
-    is neither, an unknown state after the start, or time running backwards fails.
+    Each data line is a time and a state such as 0s, 1s or Xu, and lines of any other shape (the
+    header, the row count) are passed over. A rise is a 1 after a 0. A time that does not parse, an
+    unknown state after the start, or time running backwards fails.
     """
     lines = Path(path).read_text().splitlines() if Path(path).is_file() else None
     if lines is None:
