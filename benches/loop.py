@@ -546,6 +546,12 @@ def finish(folder, summary, started):
 
 if __name__ == "__main__":
     try:
-        main()
+        if sys.argv[1:] == ["model"]:
+            from oliphase import modelbench
+            modelbench.main()
+        elif sys.argv[1:]:
+            raise BenchError(f"unknown arguments {sys.argv[1:]}")
+        else:
+            main()
     except (BenchError, spice.SimulationError, ValueError) as error:
         fail(str(error))
