@@ -5,12 +5,13 @@ CONFIG := signoff/oliphase.toml
 CORNER ?= tt
 BUILD := build
 COSIM := $(BUILD)/cosim/loop_cosim.so
-RTL := rtl/loop_filter.sv benches/loop_cosim.sv
-BENCHES := loop bias dac startup startup_latched divider tdc
+FILTER_RTL := rtl/tdc_decode.sv rtl/error_product.sv rtl/filter_update.sv rtl/loop_filter.sv
+RTL := $(FILTER_RTL) benches/loop_cosim.sv
+BENCHES := loop bias dac startup startup_latched divider tdc ring
 
-.PHONY: all setup cosim test signoff pending plots clean $(BENCHES)
+.PHONY: all setup cosim model model-filter model-cases test signoff pending plots clean $(BENCHES)
 
-all: cosim
+all: cosim model model-filter
 
 setup: $(BUILD)/setup.stamp
 
@@ -25,11 +26,47 @@ cosim: $(COSIM)
 $(COSIM): $(RTL)
 	rm -rf $(BUILD)/cosim && mkdir -p $(BUILD)/cosim
 	cd $(BUILD)/cosim && ln -s ../../benches/loop_cosim.sv loop_cosim.v \
-	  && ngspice vlnggen -- --top-module loop_cosim ../../rtl/loop_filter.sv loop_cosim.v > vlnggen.log 2>&1 \
+	  && ngspice vlnggen -- --top-module loop_cosim $(addprefix ../../,$(FILTER_RTL)) loop_cosim.v > vlnggen.log 2>&1 \
 	  || (cat vlnggen.log; exit 1)
 	test -f $@
 
-test: setup cosim
+# Real-number model around the logic top, and around the loop filter alone for the loop bench
+MODEL_BLOCKS := model/model_pkg.sv model/model_setup.sv model/bias_model.sv model/ring_model.sv \
+  model/divider_model.sv model/tdc_model.sv
+MODEL_FLAGS := --cc --exe --build -j 2 -O3 --x-assign fast --x-initial fast --top-module model_bench \
+  -Wno-fatal -Wno-lint -Wno-style
+MODEL := $(BUILD)/model/logic/Vmodel_bench
+MODEL_FILTER := $(BUILD)/model/filter/Vmodel_bench
+
+model: $(MODEL)
+
+model-filter: $(MODEL_FILTER)
+
+$(MODEL): $(MODEL_BLOCKS) model/model_bench.sv model/main.cpp $(wildcard rtl/*.sv)
+	mkdir -p $(BUILD)/model
+	verilator $(MODEL_FLAGS) -Mdir $(BUILD)/model/logic $(MODEL_BLOCKS) $(wildcard rtl/*.sv) \
+	  model/model_bench.sv model/main.cpp > $(BUILD)/model/logic.log 2>&1 \
+	  || (tail -30 $(BUILD)/model/logic.log; exit 1)
+
+$(MODEL_FILTER): $(MODEL_BLOCKS) model/model_bench.sv model/main.cpp $(FILTER_RTL)
+	mkdir -p $(BUILD)/model
+	verilator $(MODEL_FLAGS) -DFILTER_ONLY -Mdir $(BUILD)/model/filter $(MODEL_BLOCKS) \
+	  $(FILTER_RTL) model/model_bench.sv model/main.cpp > $(BUILD)/model/filter.log 2>&1 \
+	  || (tail -30 $(BUILD)/model/filter.log; exit 1)
+
+# Model parameters of every corner for the logic bench, from the model bench's fits. The old file
+# goes first, so that the bench measures all 16 DAC seeds. Its later stages may fail without harm
+# to the fits, so only the export's own check counts.
+model-cases: setup model
+	for corner in tt ss ff; do \
+	  rm -f tests/cases/model_$$corner.json; \
+	  signoff sim $(CONFIG) model --corner $$corner; \
+	  $(PYTHON) -m oliphase.model_run export \
+	    $(BUILD)/signoff/oliphase.sim.model/spec/model/$$corner/model_parameters.json \
+	    tests/cases/model_$$corner.json || exit 1; \
+	done
+
+test: setup cosim model model-filter
 	$(PYTHON) -m pytest -q tests
 
 $(BENCHES): setup cosim
@@ -42,12 +79,22 @@ pending:
 	@cat signoff/pending
 
 # PNG plots in doc/ from the loop bench's run at tt (make loop first)
+# and the ring's bands from a ring bench run (make ring first)
+RING_RUN ?= $(BUILD)/signoff/oliphase.sim.ring/spec/ring/$(CORNER)_temp_125
 plots: setup
 	$(PYTHON) benches/plots.py $(BUILD)/signoff/oliphase.sim.loop/spec/loop/tt doc
+	$(PYTHON) benches/plot_tuning.py $(RING_RUN) doc/tuning_bands.png
 
-# the TDC bench deck is generated
-benches/tdc.sp: benches/tdc_deck.py
-	$(PYTHON) benches/tdc_deck.py $@
+
+# phases bench at one corner, and the same run with its sensitivity table, a design aid that CI
+# does not run
+.PHONY: phases phases-sensitivity
+phases: setup
+	signoff sim $(CONFIG) phases --corner $(CORNER)
+
+phases-sensitivity: setup
+	PHASES_SENSITIVITY=1 signoff sim $(CONFIG) phases --corner $(CORNER) --out $(BUILD)/phases_sensitivity
+	cat $(BUILD)/phases_sensitivity/spec/phases/$(CORNER)/phases/sensitivity.md
 
 clean:
 	rm -rf $(BUILD)

@@ -38,10 +38,31 @@ let vfinal = -1
 let low = -1
 let mid = -1
 let high = -1
+let ilow = -1
+let iheld = -1
 
 op
 let const.vsup = v(vdd)
 set vh = "$&const.vsup"
+
+* step of the DAC current when settle falls, at the corner's own temperature
+* The DAC's gate leakage flows through Rf once settle is low, so the current then sits below its
+* held value. Both points are solved tightly, because the step is a fraction of a percent.
+option reltol=1e-6
+op
+let const.ilow = i(vring)
+alter @vsettle[pwl] = [ 0 0 1 0 ]
+op
+let const.iheld = i(vring)
+alter @vsettle[pwl] = [ 0 $vh 1e-9 $vh 1.02e-9 0 ]
+option reltol=1e-3
+setplot const
+if iheld > 0
+  let settle_step_pct = 100*(ilow/iheld - 1)
+  print settle_step_pct
+else
+  echo "error: no held DAC current"
+end
 
 * settling with the filter bypassed (settle = 1 from 1 ns, time counted from 0)
 alter @vsettle[pwl] = [ 0 0 1 0 ]
@@ -90,7 +111,7 @@ option temp=-40
 destroy all
 op
 let current_m40_ua = i(vring)*1e6
-let base_ua = -256e6*@n.xdac.nbase[ids]
+let base_ua = -192e6*@n.xdac.nbase[ids]
 if abs(current_m40_ua - base_ua) < 1e-3*base_ua
   print current_m40_ua
   let const.low = current_m40_ua
@@ -102,7 +123,7 @@ option temp=25
 destroy all
 op
 let current_25_ua = i(vring)*1e6
-let base_ua = -256e6*@n.xdac.nbase[ids]
+let base_ua = -192e6*@n.xdac.nbase[ids]
 if abs(current_25_ua - base_ua) < 1e-3*base_ua
   print current_25_ua
   let const.mid = current_25_ua
@@ -114,7 +135,7 @@ option temp=125
 destroy all
 op
 let current_125_ua = i(vring)*1e6
-let base_ua = -256e6*@n.xdac.nbase[ids]
+let base_ua = -192e6*@n.xdac.nbase[ids]
 if abs(current_125_ua - base_ua) < 1e-3*base_ua
   print current_125_ua
   let const.high = current_125_ua
@@ -131,5 +152,6 @@ if low > 0
     end
   end
 end
+rusage time
 .endc
 .end

@@ -4,6 +4,7 @@
 import json
 import sys
 import time
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -12,45 +13,65 @@ ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
 
 from oliphase import spice  # noqa: E402
+from oliphase.agreement import AgreementError, fitted_gain, gain_error_pct  # noqa: E402
 from oliphase.bench import BenchError, Corner, cpu_seconds, fail, figure, note  # noqa: E402
 from oliphase.edges import crossings, event_rising, frequency  # noqa: E402
 from oliphase.lock import correction_right, cycle_counts, lock, phase_errors  # noqa: E402
 from oliphase.loop_model import (REFERENCE_FREQUENCY as F_REF, gain_word, integral_gain,  # noqa: E402
                                  ki_word, kp_word, proportional_gain)
 from oliphase.power import average_power  # noqa: E402
+from oliphase.ringsweep import RingSweep, SweepError  # noqa: E402
 from oliphase.spur import reference_spur_dbc  # noqa: E402
 from oliphase.tuning import code_for, local_gain, pick_band  # noqa: E402
 
 N = 16
 F_TARGET = N * F_REF
 T_REF = 1 / F_REF
-STEP = 2e-12                # fixed step wherever the ring runs on transistors
+# Largest step wherever the ring runs on transistors, 50 steps a ring cycle, for 56% of the Newton
+# iterations of a 2 ps step. Against 1 ps it reads the ring 0.15% slow and adds 0.02 ps rms to its
+# periods. The probe that anchors the settling run's line runs at the same step, so the locked code
+# carries the same offset.
+STEP = 4e-12
 # Where only the TDC is on transistors it idles between reference edges, so the step follows the
 # truncation error instead. Its charge tolerance is set below a node's charge (fF at 0.1 V), since
-# the default of 10 fC leaves the error control blind. On the TDC fit this gave the same counts as
-# fixed 2 ps steps, within one code at one boundary, with a third of the points.
-TRUNCATION = (20e-12, ".option trtol=1 chgtol=1e-16")
+# the default of 10 fC leaves the error control blind. On the TDC fit at tt this read the same eleven
+# words as trtol=1 with 20 ps steps at most, in 40% fewer iterations. The default trtol of 7 did not.
+TRUNCATION = (100e-12, ".option trtol=3 chgtol=1e-16")
 TOP = ROOT / "circuits/oliphase_analog.sp"
 COSIM = ROOT / "build/cosim/loop_cosim.so"
 
-RING_RELEASE = 0.1e-9
-DIVIDER_RELEASE = 2.0e-9
-# The ring's top node keeps settling for about 4 ns after release from the rest point, and its
-# frequency falls by about 0.1% on the way. So ring points are taken from 4 ns to 6 ns, and the
-# transistor run releases the divider only at 6 ns, so that it starts in lock.
-RING_STOP = 6e-9
-BAND_STOP = 3e-9            # enough to tell the bands apart
-CHECK_RELEASE = 6e-9
-EDGE = 20e-12
+# Supply grid from the bumps to the IP, and the IP's own decoupling
+GRID_RESISTANCE = 1.0
+DECOUPLING = 20e-12
 
-PHASE_STEP_STEPS = 14       # settling run: phase error at the first reference edge
-SETTLE_CYCLES = 90
-CHECK_CYCLES = 10           # transistor run, started in lock
-CHECK_OFFSET_STEPS = 2      # within the lock bound, so that the correction shows its sign
+RING_RELEASE = 0.1e-9
+EDGE = 20e-12
+# The bank's floating plates find their level within about 0.3 ns of the ring's release. The probe
+# releases the divider at 1.5 ns and keeps every node from just after that, so that the transistor
+# run can start from any point before the first divided edge. That edge comes after about N / 2
+# ring cycles at tt, but the probe runs N + 2 to be sure of it.
+PROBE_RELEASE = 1.5e-9
+SNAPSHOT_FROM = PROBE_RELEASE + 0.2e-9
+PROBE_DRIFT = 1e-3          # largest change of the ring's frequency across the probe
+PROBE_ATTEMPTS = 3
+PROBE_SPAN = 16             # least code distance between probes for a slope
+PROBE_NEAR = 4              # largest distance of the locked code from the snapshot's
+# The transistor run's TDC starts from its operating point, where its flops may hold either state.
+# The filter is in reset at the first reference edge and ignores that word.
+TDC_SETTLE = 0.5e-9
+SIGMA_DELTA_ORDER = 1
+
+PHASE_STEP_STEPS = 14       # both runs: divided edge late by this at the first reference edge
+SETTLE_CYCLES = 136
+LOCK_WINDOW = 64
+HOLD_LEAST = 32
+CHECK_CYCLES = 10           # transistor run, at the locked code
 SPUR_CYCLES = 8
 # The code sampled in cycle k answers the word of cycle k - 1. The filter leaves reset at the first
 # reference edge and idle at the second, so the code of cycle 2 is the first answer.
 FIRST_ANSWER = 2
+SELF_GAIN = 1.05
+SELF_LIMIT_PCT = 10
 
 
 def bits(value, width):
@@ -68,7 +89,9 @@ class Deck:
         self.corner = corner
         self.vdd = corner.vdd
         self.lines = [title, f".include {corner.header}", f".include {corner.netlist}",
-                      f".include {TOP}", ".option method=trap", "Vsupply vdd 0 {vdd}"]
+                      f".include {TOP}", ".option method=trap", "Vsupply supply 0 {vdd}",
+                      f"Rgrid supply vdd {{{GRID_RESISTANCE:g}*res_scale}}",
+                      f"Cdecoupling vdd 0 {{{DECOUPLING:g}*cap_scale}}"]
 
     def add(self, *lines):
         self.lines.extend(lines)
@@ -105,21 +128,30 @@ class Deck:
                  f"X{name}_in vdd 0 {name}_pad {name}_mid logic_driver",
                  f"X{name}_buf vdd 0 {name}_mid {name} logic_driver")
 
-    def static_codes(self, band, code, n=N):
-        for k, bit in enumerate(bits(code, 10)):
-            self.driven(f"d{k}", bit)
+    def static_codes(self, band, code=None, n=N):
+        """Band, divider value and, unless it is None, the DAC code, each held through its cell."""
+        if code is not None:
+            for k, bit in enumerate(bits(code, 10)):
+                self.driven(f"d{k}", bit)
         for k, bit in enumerate(bits(band, 4)):
             self.driven(f"b{k}", bit)
         for k, bit in enumerate(bits(n, 5)):
             self.driven(f"n{k}", bit)
 
-    def cosim_codes(self):
-        """Codes from the loop filter, cosimulated through Verilator, each bit through its output cell."""
+    def cosim_codes(self, cells=True):
+        """The DAC code from the loop filter, cosimulated through Verilator, each bit through its
+        output cell. Without CELLS the code reaches nodes d0 to d9 directly, for a behavioural DAC.
+
+        The filter's band and divider outputs stay digital: the deck holds them with
+        static_codes. d_cosim drives its outputs only from the first time step, so a band bit
+        taken from it would pulse for 20 ps at the start and share charge onto the bank's floating
+        plates."""
         if not COSIM.is_file():
             raise BenchError(f"{COSIM} is missing: run make cosim")
         inputs = ["ref"] + [f"q{k}" for k in range(15, -1, -1)] + ["lead", "sat"]
         outputs = ([f"d{k}" for k in range(9, -1, -1)] + [f"b{k}" for k in range(3, -1, -1)]
                    + [f"n{k}" for k in range(4, -1, -1)])
+        code = [f"d{k}" for k in range(9, -1, -1)]
         half = self.vdd / 2
         self.add(
             f"Alogic_in [{' '.join(inputs)}] [{' '.join('l_' + x for x in inputs)}] logic_in",
@@ -128,15 +160,25 @@ class Deck:
             f"Alogic [{' '.join('l_' + x for x in inputs)}] "
             f"[{' '.join('l_' + x + '_n' for x in outputs)}] loop_filter",
             f'.model loop_filter d_cosim(simulation="{COSIM}" delay=1e-12)',
-            f"Alogic_out [{' '.join('l_' + x + '_n' for x in outputs)}] "
-            f"[{' '.join(x + '_n' for x in outputs)}] logic_out",
             f".model logic_out dac_bridge(out_low=0 out_high={self.vdd:g} out_undef={half:g} "
             "t_rise=15e-12 t_fall=15e-12)")
-        for node in outputs:
-            self.add(f"X{node}_cell vdd 0 {node}_n {node} logic_driver")
+        if cells:
+            self.add(f"Alogic_out [{' '.join('l_' + x + '_n' for x in code)}] "
+                     f"[{' '.join(x + '_n' for x in code)}] logic_out",
+                     *[f"X{node}_cell vdd 0 {node}_n {node} logic_driver" for node in code])
+            return
+        self.add(*[f"Alogic_{x}_inv l_{x}_n l_{x} logic_inv" for x in code],
+                 ".model logic_inv d_inverter(rise_delay=1e-12 fall_delay=1e-12)",
+                 f"Alogic_out [{' '.join('l_' + x for x in code)}] [{' '.join(code)}] logic_out")
 
-    def controls(self, divider_release=DIVIDER_RELEASE):
+    def controls(self, divider_release):
+        """Ring released at RING_RELEASE and divider at DIVIDER_RELEASE, or both already released
+        when that is None."""
         self.driven("settle", 0)
+        if divider_release is None:
+            self.driven("ring_rst", 0)
+            self.driven("div_rst", 0)
+            return
         self.driven("ring_rst", [(0, 1), (RING_RELEASE, 1), (RING_RELEASE + EDGE, 0)])
         self.driven("div_rst", [(0, 1), (divider_release, 1), (divider_release + EDGE, 0)])
 
@@ -179,26 +221,41 @@ class Deck:
                  "Xfb_stage2 vdd 0 fb_mid fb logic_driver")
 
     def transient(self, stop, vectors, start=None, table="wave.txt", truncation=False, events=()):
-        """A transient from START (node voltages of an operating point), or from zero, at the fixed
-        step or, with TRUNCATION, at a step set by the truncation error. Each event node in EVENTS
-        is listed into NODE.txt."""
-        if start:
-            self.add(*[f".ic v({node})={value:.9g}" for node, value in sorted(start.items())])
+        """A transient at the fixed step or, with TRUNCATION, at a step set by the truncation error.
+        Each event node in EVENTS is listed into NODE.txt.
+
+        Without START every node but vdd starts from zero. With START the operating point is solved
+        with those node voltages held, and they are let go at time zero. Starting them with uic
+        instead leaves the BSIM-CMG charges at zero for the first step: the ring's top node fell
+        from 0.41 V to 0.05 V in 20 fs, charge landed on the bank's floating plates, and the ring
+        then ran 2% slow for as long as we looked."""
+        start_lines = self.start(start)
         largest = STEP
         if truncation:
             largest, options = TRUNCATION
             self.add(options)
-        self.add(f".save {' '.join(vectors)}",
-                 f".tran {STEP:g} {stop:.6g} 0 {largest:g} uic",
+        self.add(*start_lines, f".save {' '.join(vectors)}",
+                 f".tran {STEP:g} {stop:.6g} 0 {largest:g}{'' if start is not None else ' uic'}",
                  ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12", "run",
                  f"wrdata {table} {' '.join(vectors)}",
                  *[f"eprint {node} > {node}.txt" for node in events], ".endc", ".end")
         return "\n".join(self.lines) + "\n"
 
-    def operating_point(self, table="op.txt"):
-        """Every node has a path to ground here, since the core leaves the TDC's nets open."""
-        self.add(".option rshunt=1e12", ".control", "op", f"print all > {table}", ".endc", ".end")
+    def snapshot(self, stop, window, raw="snapshot.raw"):
+        """A transient from the operating point that keeps every vector from WINDOW on, in an
+        ASCII rawfile."""
+        self.add(*self.start({}), f".tran {STEP:g} {stop:.6g} {window:.6g} {STEP:g}",
+                 ".control", "set filetype=ascii", "run", f"write {raw}", ".endc", ".end")
         return "\n".join(self.lines) + "\n"
+
+    def start(self, voltages):
+        """Lines that start a transient: from zero with vdd up (None), or from the operating point
+        with VOLTAGES held. The divider's and TDC's dynamic nodes get their DC path from a 1 Gohm
+        shunt on every node, which leaks a femtofarad node by 0.1% in a microsecond."""
+        if voltages is None:
+            return [f".ic v(vdd)={self.vdd:g}"]
+        return [*[f".ic v({node})={value:.9g}" for node, value in sorted(voltages.items())],
+                ".option rshunt=1e9"]
 
 
 def part_of_top(folder, name, drop):
@@ -207,45 +264,19 @@ def part_of_top(folder, name, drop):
     text = "\n".join(lines).replace("oliphase_analog", name)
     if "Xring " not in text or f".ends {name}" not in text:
         raise BenchError(f"{TOP} does not hold the expected top")
+    Path(folder).mkdir(parents=True, exist_ok=True)
     path = Path(folder) / f"{name}.sp"
     path.write_text(text + "\n")
     return path
 
 
-def start_point(corner, band, code, folder):
-    """Node voltages at rest, ring and divider in reset, to start a transient from.
-
-    The TDC and the divider are left out: their dynamic nodes have no DC solution, and they start
-    from zero in reset."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    deck = Deck(corner, f"rest at band {band} code {code}")
-    deck.add(f".include {part_of_top(folder, 'oliphase_core', ('Xdiv ', 'Xtdc '))}")
-    deck.clock("ref", T_REF / 2)
-    deck.static_codes(band, code)
-    deck.controls()
-    deck.top("oliphase_core")
-    (folder / "op.txt").unlink(missing_ok=True)
-    # A singular matrix on the way to the operating point is a gmin step that ngspice recovers
-    # from; the point itself is checked below.
-    spice.run(deck.operating_point(), folder, f"rest_b{band}_c{code}",
-              tolerate=r"^Warning: singular matrix")
-    voltages = {}
-    for line in (folder / "op.txt").read_text().splitlines():
-        name, _, value = line.partition("=")
-        name = name.strip()
-        if not value or "#" in name or "(" in name:
-            continue
-        voltages[name] = float(value)
-    if "xtop.vbp" not in voltages or "xtop.iring" not in voltages:
-        raise BenchError("the operating point lacks the bias and ring nodes")
-    if not all(np.isfinite(list(voltages.values()))):
-        raise BenchError("the operating point holds a value that is not finite")
-    return voltages
+# A singular matrix on the way to an operating point is a gmin step that ngspice recovers from.
+# The run must still reach its stop time, which run_table and probe check.
+GMIN_STEP = r"^Warning: singular matrix"
 
 
 def run_table(deck, folder, name, vectors, stop):
-    spice.run(deck, folder, name)
+    spice.run(deck, folder, name, tolerate=GMIN_STEP)
     table = spice.read_table(Path(folder) / "wave.txt", vectors)
     spice.check_end(table, stop)
     return table
@@ -253,7 +284,29 @@ def run_table(deck, folder, name, vectors, stop):
 
 # Ring frequency against code, in the band that holds the target
 
-def ring_deck(corner, band, code, folder, divider_release=DIVIDER_RELEASE):
+def fit_ring(corner, folder):
+    """Band, code and Kdco at the target from the ring sweep's points, a few per ngspice run."""
+    sweep = RingSweep(corner, folder)
+
+    def at(*points):
+        new = [point for point in points if point not in sweep.readings]
+        readings = sweep.measure(points, F_TARGET)
+        for band, code in new:
+            note(f"ring band {band} code {code}: {readings[band, code].frequency / 1e9:.4f} GHz")
+        return readings[points[0]].frequency
+
+    band = pick_band(lambda b: at((b, 512)), F_TARGET)
+    at((band, 256), (band, 768))
+    code = code_for(lambda c: at((band, c)), F_TARGET)
+    if code is None:
+        raise BenchError(f"no code of band {band} reaches {F_TARGET / 1e9:.3f} GHz")
+    at(*[(band, c) for c in (code, max(code - 16, 0), min(code + 16, 1023))])
+    kdco, code = local_gain(lambda c: at((band, c)), code, F_TARGET)
+    tuning = {point: reading.frequency for point, reading in sweep.readings.items()}
+    return band, code, kdco, tuning
+
+
+def ring_deck(corner, band, code, folder, divider_release):
     """Every ring load but the TDC, which the ring does not see."""
     deck = Deck(corner, f"ring at band {band} code {code}")
     deck.add(f".include {part_of_top(folder, 'oliphase_ring', ('Xtdc ',))}")
@@ -264,64 +317,92 @@ def ring_deck(corner, band, code, folder, divider_release=DIVIDER_RELEASE):
     return deck
 
 
-def ring_frequency(corner, band, code, folder, stop=RING_STOP):
-    rest = start_point(corner, band, code, folder)
-    deck = ring_deck(corner, band, code, folder)
-    table = run_table(deck.transient(stop, ["v(ph0)"], rest), folder, f"ring_b{band}_c{code}",
-                      ["v(ph0)"], stop)
-    ring = rising(table, "ph0", corner.vdd)
-    ring = ring[ring > stop - 2e-9]
-    if len(ring) < 3:
-        raise BenchError(f"ring at band {band}, code {code}: {len(ring)} edges after start-up")
-    return frequency(ring)
+@dataclass
+class Probe:
+    frequency: float        # ring, from the edges before the first divided one
+    divider_delay: float    # ring edge at ph0 to the divided edge at the TDC's input
+    first_divided: float    # first divided edge after the divider's release
+    data: dict              # every vector from the snapshot window on
 
 
-def divider_delay(corner, band, code, folder):
-    """From a ring edge at the phase output to the divided edge at the TDC's input."""
-    release = 0.5e-9
-    stop = release + (N + 6) / F_TARGET + 0.5e-9
-    rest = start_point(corner, band, code, folder)
-    deck = ring_deck(corner, band, code, folder, release)
-    vectors = ["v(ph0)", "v(fb)"]
-    table = run_table(deck.transient(stop, vectors, rest), folder, f"divider_b{band}_c{code}",
-                      vectors, stop)
-    ring = rising(table, "ph0", corner.vdd)
-    fb = rising(table, "fb", corner.vdd)
-    fb = fb[fb > release]
+def probe(corner, band, code, folder):
+    """The ring deck from its operating point at CODE, with the divider released at PROBE_RELEASE,
+    up to its first divided edge. It keeps every node voltage from SNAPSHOT_FROM on, for the
+    transistor run to start from, and gives the ring's frequency and the divider's delay."""
+    deck = ring_deck(corner, band, code, folder, PROBE_RELEASE)
+    stop = PROBE_RELEASE + (N + 2) / F_TARGET + 0.3e-9
+    spice.run(deck.snapshot(stop, SNAPSHOT_FROM), folder, f"probe_b{band}_c{code}",
+              tolerate=GMIN_STEP)
+    data = spice.read_raw(Path(folder) / "snapshot.raw")
+    spice.check_end(data, stop)
+
+    ring = crossings(data["time"], data["v(ph0)"], corner.vdd / 2, hysteresis=0.05)
+    fb = crossings(data["time"], data["v(fb)"], corner.vdd / 2, hysteresis=0.05)
+    if len(ring) < 8:
+        raise BenchError(f"{len(ring)} ring edges in the probe at code {code}")
     if len(fb) == 0 or not np.any(ring < fb[0]):
-        raise BenchError("the divider gave no edge after its reset")
-    return fb[0] - ring[ring < fb[0]][-1]
+        raise BenchError(f"no divided edge within {stop - PROBE_RELEASE:.3g} s of the release")
+    half = len(ring) // 2
+    drift = frequency(ring[half:]) / frequency(ring[:half + 1]) - 1
+    if abs(drift) > PROBE_DRIFT:
+        raise BenchError(f"the ring at code {code} still moves by {drift:.2%} across the probe")
+    return Probe(frequency(ring), fb[0] - ring[ring < fb[0]][-1], fb[0], data)
 
 
-def fit_ring(corner, folder):
-    measured = {}
-    at_mid = {}
+def settled_code(corner, band, code, kdco, folder):
+    """Code of the settled ring at the target, by secant steps between probes.
 
-    def measure_mid(band):
-        if band not in at_mid:
-            at_mid[band] = ring_frequency(corner, band, 512, folder, BAND_STOP)
-            note(f"ring band {band} code 512, short run: {at_mid[band] / 1e9:.4f} GHz")
-        return at_mid[band]
+    The sweep's deck has an ideal supply, its divider in reset and a step of its own, so its code
+    can be a few LSB off, and its slope only serves until two probes lie far enough apart. The last
+    probe keeps its snapshot, and the returned code must lie within PROBE_NEAR of its own, so that
+    the transistor run starts close to the code it is given."""
+    points = []
+    slope = kdco
+    target = code
+    for _ in range(PROBE_ATTEMPTS):
+        probed = probe(corner, band, target, folder)
+        points.append((target, probed.frequency))
+        note(f"probe band {band} code {target}: {probed.frequency / 1e9:.4f} GHz")
+        if len(points) > 1:
+            (low, f_low), (high, f_high) = sorted(points[-2:])
+            if high - low >= PROBE_SPAN:
+                slope = (f_high - f_low) / (high - low)
+                if slope <= 0:
+                    raise BenchError(f"the ring does not speed up from code {low} to {high}")
+        preset = int(np.clip(round(target + (F_TARGET - probed.frequency) / slope), 0, 1023))
+        if abs(preset - target) <= PROBE_NEAR:
+            return target, preset, slope, probed, points
+        target = preset
+    raise BenchError(f"{PROBE_ATTEMPTS} probes did not bring the ring within {PROBE_NEAR} LSB "
+                     f"of {F_TARGET / 1e9:.3f} GHz: {points}")
 
-    def measure(band, code):
-        if (band, code) not in measured:
-            measured[band, code] = ring_frequency(corner, band, code, folder)
-            note(f"ring band {band} code {code}: {measured[band, code] / 1e9:.4f} GHz")
-        return measured[band, code]
 
-    band = pick_band(measure_mid, F_TARGET)
-    code = code_for(lambda c: measure(band, c), F_TARGET)
-    if code is None:
-        raise BenchError(f"no code of band {band} reaches {F_TARGET / 1e9:.3f} GHz")
-    kdco, code = local_gain(lambda c: measure(band, c), code, F_TARGET)
-    return band, code, kdco, measured
+def snapshot_at(data, time):
+    """Node voltages at the last saved point at or before TIME, and that point's time.
+
+    The TDC's outputs and their pin loads are left out: the probe has no TDC, and in the
+    transistor run the TDC drives them from its own start."""
+    times = data["time"]
+    index = int(np.searchsorted(times, time, side="right")) - 1
+    if index < 0:
+        raise BenchError(f"the snapshot window starts after {time:.4g} s")
+    tdc_nets = {f"q{k}" for k in range(16)} | {"lead", "sat"}
+    voltages = {}
+    for name, values in data.items():
+        if not (name.startswith("v(") and name.endswith(")")) or "#" in name:
+            continue
+        node = name[2:-1]
+        if node in tdc_nets or node.endswith("_pin"):
+            continue
+        voltages[node] = float(values[index])
+    return voltages, float(times[index])
 
 
 # TDC step
 
 def fit_tdc(corner, folder):
     """Count against the divided edge's offset over several reference cycles of one run."""
-    offsets = np.arange(-75e-12, 76e-12, 15e-12)
+    offsets = np.arange(-75e-12, 76e-12, 25e-12)
     start = 1e-9
     ref_edges = start + T_REF * np.arange(len(offsets))
     stop = ref_edges[-1] + T_REF
@@ -344,7 +425,7 @@ def fit_tdc(corner, folder):
     if usable.sum() < 5:
         raise BenchError(f"only {usable.sum()} unsaturated TDC samples")
     # a late divided edge (offset > 0) must read as a positive error
-    slope, _ = np.polyfit(offsets[usable], error[usable], 1)
+    slope, intercept = np.polyfit(offsets[usable], error[usable], 1)
     if slope <= 0:
         raise BenchError(f"TDC reads a late divided edge as negative (slope {slope:.3g}/s)")
 
@@ -353,14 +434,14 @@ def fit_tdc(corner, folder):
     delay = arrivals[0] - start
     if not 0 < delay < T_REF / 4:
         raise BenchError(f"reference receiver delay of {delay:.3g} s")
-    return 1 / slope, delay, offsets, error
+    return 1 / slope, -intercept / slope, delay, offsets, error
 
 
 # The two runs
 
 def write_settings(folder, words, band, code, jump):
     folder.mkdir(parents=True, exist_ok=True)
-    values = [words["kp"], words["ki"], words["gain"], code, band, N, int(jump)]
+    values = [words["kp"], words["ki"], words["gain"], code, band, N, int(jump), SIGMA_DELTA_ORDER]
     (folder / "loop_settings.hex").write_text("".join(f"{v:x}\n" for v in values))
 
 
@@ -378,7 +459,7 @@ def settling_run(corner, folder, line, divider_delay, step, receiver_delay):
     def deck(first_ref, with_tdc):
         deck = Deck(corner, "oliphase settling run, behavioural oscillator and divider")
         deck.clock("ref", T_REF / 2, first=first_ref)
-        deck.cosim_codes()
+        deck.cosim_codes(cells=False)
         deck.behavioural_oscillator(line, divider_delay)
         if with_tdc:
             deck.tdc()
@@ -408,86 +489,133 @@ def settling_run(corner, folder, line, divider_delay, step, receiver_delay):
     return ref, fb, ring, codes_at(table, ref + 0.9 * T_REF, corner.vdd)
 
 
-def transistor_run(corner, folder, band, code, offset, receiver_delay):
-    """The whole transistor deck, started in lock with a phase error OFFSET, for a few cycles."""
-    rest = start_point(corner, band, code, folder / "rest")
+def transistor_run(corner, folder, band, probed, first_error, receiver_delay):
+    """The whole transistor deck from the probe's node voltages, with the divided edge FIRST_ERROR
+    late at the first reference edge, for CHECK_CYCLES reference cycles. The code comes from the
+    filter, the band and divider value from static sources through the same cells."""
+    first_ref = probed.first_divided - first_error - receiver_delay
+    start, origin = snapshot_at(probed.data, first_ref - TDC_SETTLE)
+    if first_ref - origin < TDC_SETTLE:
+        raise BenchError("the probe kept no node voltages early enough for the transistor run")
 
-    def deck(first_ref):
-        deck = Deck(corner, "oliphase transistor run, started in lock")
-        deck.clock("ref", T_REF / 2, first=first_ref)
-        deck.cosim_codes()
-        deck.controls(CHECK_RELEASE)
-        deck.top()
-        return deck
-
-    # The first divided edge is found without the TDC and the filter, which it does not wait for,
-    # so this probe costs about half of the same stretch of the whole deck.
-    probe_stop = CHECK_RELEASE + 5e-9
-    probe = ring_deck(corner, band, code, folder, CHECK_RELEASE)
-    table = run_table(probe.transient(probe_stop, ["v(fb)"], rest), folder, "first_edge",
-                      ["v(fb)"], probe_stop)
-    fb = rising(table, "fb", corner.vdd)
-    fb = fb[fb > CHECK_RELEASE]
-    if len(fb) == 0:
-        raise BenchError("no divided edge after the divider's reset")
-    first_ref = fb[0] - offset - receiver_delay
-
-    stop = first_ref + CHECK_CYCLES * T_REF + 0.2e-9
-    vectors = ["v(ref)", "v(fb)", "v(ph0)", "i(vsupply)"] + CODE_VECTORS
+    deck = Deck(corner, "oliphase transistor run, from the locked code")
+    deck.clock("ref", T_REF / 2, first=first_ref - origin)
+    deck.cosim_codes()
+    deck.static_codes(band)
+    deck.controls(None)
+    deck.top()
+    stop = first_ref - origin + CHECK_CYCLES * T_REF + 0.2e-9
+    vectors = ["v(ref)", "v(fb)", "v(ph0)", "v(vdd)", "i(vsupply)"] + CODE_VECTORS
     spent = cpu_seconds()
-    table = run_table(deck(first_ref).transient(stop, vectors, rest), folder, "check", vectors,
-                      stop)
+    table = run_table(deck.transient(stop, vectors, start), folder, "check", vectors, stop)
     cpu_per_second = (cpu_seconds() - spent) / stop
     ref = rising(table, "ref", corner.vdd)
-    ref = ref[ref > first_ref - T_REF / 4]
     return table, ref, cpu_per_second
+
+
+# Model against transistors
+
+def model_trajectories(folder, step, line, locked_code, delay, tdc_offset, band, words, phase_step,
+                       cycles):
+    """The real-number model around the loop filter, from the locked code with the transistor
+    run's phase step, at the fitted line and at a line SELF_GAIN times as steep."""
+    from oliphase import model_run
+
+    at_lock = np.interp(locked_code, [0, 1023], line)
+    steeper = [at_lock + (f - at_lock) * SELF_GAIN for f in line]
+    runs = {}
+    for name, ring_line in (("model", line), ("self", steeper)):
+        parameters = model_run.loop_bench_parameters(step, ring_line, delay, tdc_offset)
+        errors, codes = model_run.step_response(
+            parameters, band, locked_code, N, words["kp"], words["ki"], words["gain"],
+            phase_step, cycles, Path(folder) / name, order=SIGMA_DELTA_ORDER, jump=False)
+        runs[name] = (np.asarray(errors, dtype=float) / step, codes)
+    return runs
+
+
+class Stages:
+    """CPU seconds of each stage of the bench, this process and its simulations together."""
+
+    def __init__(self):
+        self.last = cpu_seconds()
+
+    def done(self, name):
+        now = cpu_seconds()
+        figure(f"cpu_{name}_s", now - self.last)
+        self.last = now
 
 
 def main():
     started = time.time()
+    stages = Stages()
     corner = Corner.from_environment()
     folder = corner.folder
-    note(f"corner {corner.name}: {corner.vdd} V, {corner.temp} C")
+    note(f"corner {corner.name}: {corner.vdd} V, {corner.temp} C, supply through "
+         f"{GRID_RESISTANCE:g} ohm with {DECOUPLING * 1e12:g} pF of decoupling, both at their "
+         "corner's spread")
 
     # fits at this corner
-    band, code, kdco, tuning = fit_ring(corner, folder / "ring")
-    delay = divider_delay(corner, band, code, folder / "ring")
-    step, receiver_delay, offsets, tdc_errors = fit_tdc(corner, folder / "tdc")
+    band, swept_code, swept_kdco, tuning = fit_ring(corner, folder / "ring")
+    stages.done("ring_fit")
+    code, preset, kdco, probed, probes = settled_code(corner, band, swept_code, swept_kdco,
+                                                      folder / "probe")
+    stages.done("probe")
+    step, tdc_offset, receiver_delay, offsets, tdc_errors = fit_tdc(corner, folder / "tdc")
+    stages.done("tdc_fit")
+
+    # The settling run's line goes through the last probe's point, so that the locked code is the
+    # transistor ring's own.
+    line = (probed.frequency - kdco * code, probed.frequency + kdco * (1023 - code))
     g = kdco / (N * F_REF ** 2 * step)
     kp, ki = proportional_gain(g), integral_gain(g)
     words = {"kp": kp_word(kp), "ki": ki_word(ki), "gain": gain_word(g)}
-    line = (F_TARGET - kdco * code, F_TARGET + kdco * (1023 - code))
+    figure("sweep_code", swept_code)
+    figure("sweep_kdco_mhz_per_lsb", swept_kdco / 1e6)
     figure("kdco_mhz_per_lsb", kdco / 1e6)
     figure("tdc_step_ps", step * 1e12)
     figure("loop_gain", g)
     figure("preset_band", band)
-    figure("preset_code", code)
-    figure("divider_delay_ps", delay * 1e12)
+    figure("probe_code", code)
+    figure("probe_ghz", probed.frequency / 1e9)
+    figure("preset_code", preset)
+    figure("divider_delay_ps", probed.divider_delay * 1e12)
 
     # settling run: behavioural oscillator and divider, from the preset code with a phase error
     note("settling run: behavioural oscillator and divider fitted above, TDC on transistors")
     settle = folder / "settle"
-    write_settings(settle, words, band, code, jump=True)
-    ref, fb, ring, codes = settling_run(corner, settle, line, delay, step, receiver_delay)
-    settled = lock(ref, fb, ring, N, step)
+    write_settings(settle, words, band, preset, jump=True)
+    ref, fb, ring, codes = settling_run(corner, settle, line, probed.divider_delay, step,
+                                        receiver_delay)
+    stages.done("settling_run")
+    settled = lock(ref, fb, ring, N, step, LOCK_WINDOW, hold_least=HOLD_LEAST)
     errors = phase_errors(ref, fb)
     figure("phase_step_steps", errors[0] / step)
     figure("settle_locked", int(settled.locked))
     if settled.locked:
         figure("lock_time_ns", settled.lock_time * 1e9)
-    figure("phase_error_rms_ps", settled.rms_error * 1e12)
-    figure("phase_error_mean_ps", settled.mean_error * 1e12)
-    locked_code = int(round(np.mean(codes[-settled.window:])))
+    window = HOLD_LEAST
+    mean_error = np.nanmean(errors[-HOLD_LEAST:])
+    if settled.hold_problem:
+        note(f"no locked rms: no hold window in the settling run, {settled.hold_problem}")
+    elif settled.locked:
+        figure("hold_start_cycle", settled.hold_start)
+        figure("hold_cycles", settled.hold_cycles)
+        figure("phase_error_rms_ps", settled.rms_error * 1e12)
+        figure("phase_error_mean_ps", settled.mean_error * 1e12)
+        window, mean_error = settled.hold_cycles, settled.mean_error
+    locked_code = int(round(np.mean(codes[-window:])))
     figure("locked_code", locked_code)
 
     summary = {
         "corner": corner.name, "vdd": corner.vdd, "temp": corner.temp, "band": band,
-        "preset_code": code, "kdco_hz_per_lsb": kdco,
-        "tdc_step_s": step, "loop_gain": g, "kp": kp, "ki": ki, "divider_delay_s": delay,
+        "preset_code": preset, "kdco_hz_per_lsb": kdco, "probes": probes,
+        "tdc_step_s": step, "loop_gain": g, "kp": kp, "ki": ki,
+        "divider_delay_s": probed.divider_delay,
         "tuning": [[b, c, f] for (b, c), f in sorted(tuning.items())],
         "tdc": [[float(o), float(e)] for o, e in zip(offsets, tdc_errors)],
         "settle": {"ref_edges": ref.tolist(), "phase_error_s": np.nan_to_num(errors).tolist(),
-                   "code": codes.tolist(), "locked": settled.locked},
+                   "code": codes.tolist(), "locked": settled.locked,
+                   "hold_start": settled.hold_start},
     }
     if not settled.locked:
         note("the settling run did not lock, so the transistor run has no lock to start from")
@@ -495,14 +623,15 @@ def main():
         finish(folder, summary, started)
         return
 
-    # transistor run: every block on transistors, started in lock
-    note(f"transistor run: {CHECK_CYCLES} reference cycles started in lock, "
-         f"phase error {CHECK_OFFSET_STEPS} steps above the settled mean")
+    # transistor run: every block on transistors, from the locked code with the same phase step
+    note(f"transistor run: {CHECK_CYCLES} reference cycles from the locked code, divided edge "
+         f"{PHASE_STEP_STEPS} steps later than the settled mean")
     check = folder / "check"
     write_settings(check, words, band, locked_code, jump=False)
-    offset = settled.mean_error + CHECK_OFFSET_STEPS * step
-    table, check_ref, cpu_per_second = transistor_run(corner, check, band, locked_code, offset,
+    first_error = mean_error + PHASE_STEP_STEPS * step
+    table, check_ref, cpu_per_second = transistor_run(corner, check, band, probed, first_error,
                                                       receiver_delay)
+    stages.done("transistor_run")
     # the settling run's length on transistors, priced at the transistor run's CPU per simulated ns
     figure("full_run_estimate_min", cpu_per_second * (SETTLE_CYCLES * T_REF + 2e-9) / 60)
     check_fb = rising(table, "fb", corner.vdd)
@@ -511,13 +640,11 @@ def main():
     check_errors = phase_errors(check_ref, check_fb)
     check_codes = codes_at(table, check_ref + 0.9 * T_REF, corner.vdd)
     count_right = len(counts) >= CHECK_CYCLES - 1 and bool(np.all(counts == N))
-    first, last = check_errors[0], check_errors[-1]
-    # The phase is not expected to come back within ten cycles: the integrator needs about a hundred
-    # to take up what is left between the fitted line and the transistor ring.
     correction_ok = correction_right(check_errors, check_codes, locked_code, FIRST_ANSWER)
     figure("check_count_right", int(count_right))
     figure("check_correction_right", int(correction_ok))
-    for name, value in (("check_first_error_steps", first), ("check_last_error_steps", last)):
+    for name, value in (("check_first_error_steps", check_errors[0]),
+                        ("check_last_error_steps", check_errors[-1])):
         if np.isfinite(value):
             figure(name, value / step)
         else:
@@ -530,16 +657,41 @@ def main():
     figure("ring_ghz", frequency(locked_ring) / 1e9)
     figure("power_mw", average_power(table["time"], table["i(vsupply)"], corner.vdd, window_start,
                                      window_stop) * 1e3)
+    inside = (table["time"] >= window_start) & (table["time"] <= window_stop)
+    figure("supply_ripple_mv", np.ptp(table["v(vdd)"][inside]) * 1e3)
     figure("locked", int(settled.locked and count_right and correction_ok))
-
     summary["check"] = {"ref_edges": check_ref.tolist(),
                         "phase_error_s": np.nan_to_num(check_errors).tolist(),
                         "code": check_codes.tolist(), "counts": counts.tolist()}
+
+    # model against transistors on the same phase step
+    transistors = (check_errors / step, check_codes)
+    try:
+        figure("transistor_gain", fitted_gain(*transistors))
+        runs = model_trajectories(folder / "model", step, line, locked_code, probed.divider_delay,
+                                  tdc_offset, band, words, check_errors[0], len(check_errors))
+        figure("model_gain", fitted_gain(*runs["model"]))
+        self_error = gain_error_pct(runs["model"], runs["self"])
+        figure("model_self_error_pct", self_error)
+        summary["model"] = {name: [np.nan_to_num(e).tolist(), np.asarray(c).tolist()]
+                            for name, (e, c) in runs.items()}
+        if self_error < SELF_LIMIT_PCT:
+            figure("model_error_pct", gain_error_pct(transistors, runs["model"]))
+        else:
+            note(f"model agreement not measured: the model reads {self_error:.1f}% against itself "
+                 f"at {SELF_GAIN:g} g, so the comparison cannot tell 20% apart")
+    except (AgreementError, ImportError, RuntimeError) as error:
+        # The rows measured above stand; model_agreement goes unmeasured, and so fails.
+        note(f"model agreement not measured: {error}")
+    stages.done("model")
     finish(folder, summary, started)
 
 
 def finish(folder, summary, started):
     (folder / "loop_summary.json").write_text(json.dumps(summary))
+    for path, seconds in spice.history:
+        name = path.relative_to(folder) if path.is_relative_to(folder) else path
+        note(f"cpu {seconds:7.1f} s  {name}")
     note(f"wall time {time.time() - started:.0f} s")
     figure("cpu_s", cpu_seconds())
 
@@ -553,5 +705,5 @@ if __name__ == "__main__":
             raise BenchError(f"unknown arguments {sys.argv[1:]}")
         else:
             main()
-    except (BenchError, spice.SimulationError, ValueError) as error:
+    except (BenchError, SweepError, spice.SimulationError, ValueError) as error:
         fail(str(error))

@@ -1,4 +1,5 @@
-// d_cosim wrapper of loop_filter; loop_settings.hex holds kp, ki, gain, preset, band, div_n, jump_enable, one hex word a line
+// d_cosim wrapper of loop_filter; loop_settings.hex holds kp, ki, gain, preset, band, div_n, jump_enable
+// and optionally the sigma-delta order, one hex word a line
 module loop_cosim (
   input  logic [18:0] from_analog,
   output logic [18:0] to_analog
@@ -7,7 +8,7 @@ module loop_cosim (
   logic [15:0] tdc_q;
   logic        tdc_lead;
   logic        tdc_sat;
-  logic [19:0] settings [7];
+  logic [19:0] settings [8];
   logic [13:0] kp;
   logic [17:0] ki;
   logic [15:0] gain;
@@ -15,29 +16,36 @@ module loop_cosim (
   logic [3:0]  band;
   logic [4:0]  div_n;
   logic        jump_enable;
+  logic [1:0]  order;
   logic        started;
   logic [9:0]  code;
   logic        tracking;
   logic        jumped;
+  logic signed [6:0] error;
+  logic        saturated;
+  logic        at_floor;
+  logic        at_ceiling;
 
   // Settings
   // Every word starts out of range, so a missing line stops the run instead of reading as zero.
+  // The order alone may be left out, and then the logic's default (second order) is used.
   // The process is ended from C++, because inside d_cosim a Verilog $fatal only prints.
   initial begin
-    for (int index = 0; index < 7; index++) settings[index] = '1;
+    for (int index = 0; index < 8; index++) settings[index] = '1;
     $readmemh("loop_settings.hex", settings);
     if (settings[0] >= 20'h4000 || settings[1] >= 20'h40000 || settings[2] >= 20'h10000
         || settings[3] >= 20'h400 || settings[4] >= 20'h10 || settings[5] < 20'd8
-        || settings[5] > 20'd16 || settings[6] > 20'd1) begin
+        || settings[5] > 20'd16 || settings[6] > 20'd1
+        || (settings[7] > 20'd3 && settings[7] != 20'hFFFFF)) begin
       $display("loop_cosim: loop_settings.hex is missing or has an out-of-range setting");
 `ifdef VERILATOR
       $c("exit(1);");
 `endif
       $fatal(1, "loop_settings.hex: missing or out-of-range setting");
     end
-    $display("loop_cosim: kp %0d ki %0d gain %0d preset %0d band %0d div_n %0d jump_enable %0d",
-             settings[0], settings[1], settings[2], settings[3], settings[4], settings[5],
-             settings[6]);
+    $display({"loop_cosim: kp %0d ki %0d gain %0d preset %0d band %0d div_n %0d jump_enable %0d",
+              " order %0d"}, settings[0], settings[1], settings[2], settings[3], settings[4],
+             settings[5], settings[6], order);
   end
 
   assign kp = 14'(settings[0]);
@@ -47,6 +55,7 @@ module loop_cosim (
   assign band = 4'(settings[4]);
   assign div_n = 5'(settings[5]);
   assign jump_enable = settings[6][0];
+  assign order = (settings[7] == 20'hFFFFF) ? 2'd2 : 2'(settings[7]);
 
   assign {reference, tdc_q, tdc_lead, tdc_sat} = from_analog;
 
@@ -56,8 +65,8 @@ module loop_cosim (
 
   loop_filter filter (
     .clk(reference), .rst_n(started), .enable(started),
-    .tdc_q, .tdc_lead, .tdc_sat, .kp, .ki, .gain, .jump_enable, .preset,
-    .code, .tracking, .jumped
+    .tdc_q, .tdc_lead, .tdc_sat, .kp, .ki, .gain, .jump_enable, .preset, .order, .dither(4'sd0),
+    .code, .tracking, .jumped, .error, .saturated, .at_floor, .at_ceiling
   );
 
   // Each output passes one inverting driver cell on its way to the DAC, bank and divider.

@@ -4,8 +4,9 @@
 usage: python3 benches/plots.py RUN_FOLDER [OUT_FOLDER]
 
 RUN_FOLDER is a loop bench run (build/signoff/oliphase.sim.loop/spec/loop/tt after `make loop`).
-The tuning curve takes seven more ring points in the locked band, simulated here with the run's own
-corner header and cells; the lock transient is drawn from the run's loop_summary.json.
+The tuning curve takes seven more ring points in the locked band from the ring sweep, simulated here
+with the run's own corner header and cells; the lock transient is drawn from the run's
+loop_summary.json.
 """
 
 import json
@@ -24,6 +25,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import loop  # noqa: E402
 from oliphase.bench import Corner  # noqa: E402
+from oliphase import ringsweep  # noqa: E402
 
 SWEEP = [0, 128, 256, 384, 640, 896, 1023]
 
@@ -37,9 +39,10 @@ def tuning_curve(run, summary, out):
                     run / "header.spice", run / "cells.spice", run / "tuning_sweep", {})
     band = summary["band"]
     points = {c: f for b, c, f in summary["tuning"] if b == band}
-    for code in SWEEP:
-        if code not in points:
-            points[code] = loop.ring_frequency(corner, band, code, corner.folder)
+    missing = [(band, code) for code in SWEEP if code not in points]
+    if missing:
+        for (_, code), value in ringsweep.frequencies(corner, missing, corner.folder).items():
+            points[code] = value
     codes = np.array(sorted(points))
     frequencies = np.array([points[c] for c in codes]) / 1e9
 
@@ -53,7 +56,7 @@ def tuning_curve(run, summary, out):
     axis.set_title(f"Tuning of band {band}, schematic, {summary['corner']}", fontsize=9)
     axis.legend(fontsize=7)
     axis.grid(alpha=0.3)
-    stamp(figure, f"ring points of the loop bench deck at {summary['corner']}")
+    stamp(figure, f"ring sweep points of the loop bench at {summary['corner']}")
     figure.tight_layout()
     figure.savefig(out / "tuning_band.png")
     return codes, frequencies
@@ -69,6 +72,9 @@ def lock_transient(summary, out):
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(5, 4.2), dpi=100, sharex=True)
     upper.plot(time_ns, error, ".-", markersize=3)
     upper.axhspan(-3, 3, color="tab:green", alpha=0.1, label="lock bound, 3 TDC steps")
+    if settle.get("hold_start", -1) >= 0:
+        upper.axvline(time_ns[settle["hold_start"]], color="0.4", linestyle=":", linewidth=0.8,
+                      label="hold window from here")
     upper.set_ylabel("phase error (TDC steps)")
     upper.legend(fontsize=7)
     upper.grid(alpha=0.3)

@@ -62,41 +62,69 @@ Ctap5 t5 vss {1f+cwire}
 Ctap6 t6 vss {1f+cwire}
 Ctap7 t7 vss {1f+cwire}
 
-* control inputs through the logic's output inverters
-* start-up step settings: band 8 and code 512
+* control inputs: the two that switch through the logic's output inverters, the held band 8 and
+* code 512 through 1 kohm to the rails, which spares 28 transistors that never switch
 Xdrst vdd vss rst_in rst logic_driver
 Xdsettle vdd vss settle_in settle logic_driver
-Xdb0 vdd vss vdd b0 logic_driver
-Xdb1 vdd vss vdd b1 logic_driver
-Xdb2 vdd vss vdd b2 logic_driver
-Xdb3 vdd vss vss b3 logic_driver
-Xdd0 vdd vss vdd d0 logic_driver
-Xdd1 vdd vss vdd d1 logic_driver
-Xdd2 vdd vss vdd d2 logic_driver
-Xdd3 vdd vss vdd d3 logic_driver
-Xdd4 vdd vss vdd d4 logic_driver
-Xdd5 vdd vss vdd d5 logic_driver
-Xdd6 vdd vss vdd d6 logic_driver
-Xdd7 vdd vss vdd d7 logic_driver
-Xdd8 vdd vss vdd d8 logic_driver
-Xdd9 vdd vss vss d9 logic_driver
+Rb0 b0 vss {1k*res_scale}
+Rb1 b1 vss {1k*res_scale}
+Rb2 b2 vss {1k*res_scale}
+Rb3 b3 vdd {1k*res_scale}
+Rd0 d0 vss {1k*res_scale}
+Rd1 d1 vss {1k*res_scale}
+Rd2 d2 vss {1k*res_scale}
+Rd3 d3 vss {1k*res_scale}
+Rd4 d4 vss {1k*res_scale}
+Rd5 d5 vss {1k*res_scale}
+Rd6 d6 vss {1k*res_scale}
+Rd7 d7 vss {1k*res_scale}
+Rd8 d8 vss {1k*res_scale}
+Rd9 d9 vdd {1k*res_scale}
+Cwb0 b0 vss {cwire}
+Cwb1 b1 vss {cwire}
+Cwb2 b2 vss {cwire}
+Cwb3 b3 vss {cwire}
+Cwd0 d0 vss {cwire}
+Cwd1 d1 vss {cwire}
+Cwd2 d2 vss {cwire}
+Cwd3 d3 vss {cwire}
+Cwd4 d4 vss {cwire}
+Cwd5 d5 vss {cwire}
+Cwd6 d6 vss {cwire}
+Cwd7 d7 vss {cwire}
+Cwd8 d8 vss {cwire}
+Cwd9 d9 vss {cwire}
 .ends oscillator
 
 * case a: supply ramped from zero in 2 ns, settle held, rst released at 4 ns
-* The bias needs about 150 ns to pull vbp down from the supply with settle held, and the ring
-* starts on its own as the DAC current grows, so the frequency is taken after 150 ns.
 Vsupplya vdda 0 pwl(0 0 2n {vdd})
 Vrsta rsta 0 pwl(0 0 4n 0 4.015n {vdd})
 Xa vdda 0 rsta 0 ao0 ao1 ao2 ao3 ao4 ao5 ao6 ao7 oscillator
 
 .option method=trap
-.save v(ao0)
-* 4 ps at most keeps 90 steps a cycle at 2.5 GHz through the long bias settling
-.tran 1p 156n 0 4p
+.save v(ao0) v(vdda)
 
-* frequency over eight cycles late in the run; a ring that never started fails the measure
-.meas tran zero_t1 when v(ao0)={vdd/2} rise=1 td=150n
-.meas tran zero_t9 when v(ao0)={vdd/2} rise=9 td=150n
-.meas tran zero_supply_ghz param='8/(zero_t9-zero_t1)/1e9'
-
+.control
+* The ring starts a few ns after the supply, once the bias has pulled vbp some way down, and then
+* follows vbp as it settles. At 60 ns it ran within 6% of its 100 ns speed at ss, and running is
+* what counts here, so the frequency is taken from 60 ns on. 12 ps steps keep 20 a cycle at ff,
+* and 25 ps steps stopped the run in the bias.
+tran 1p 66n 0 12p
+let half = v(vdda)[length(v(vdda)) - 1] / 2
+let started = -1
+let first = -1
+let ninth = -1
+meas tran started when v(ao0)=$&half rise=1 td=4n
+meas tran first when v(ao0)=$&half rise=1 td=60n
+meas tran ninth when v(ao0)=$&half rise=9 td=60n
+if (first > 60e-9) & (ninth > first)
+  let zero_supply_ghz = 8 / (ninth - first) / 1e9
+  let zero_supply_start_ns = started * 1e9
+  echo "zero_supply_ghz = $&zero_supply_ghz"
+  echo "zero_supply_start_ns = $&zero_supply_start_ns"
+else
+  echo "zero_supply_ghz = failed"
+end
+rusage time
+.endc
 .end

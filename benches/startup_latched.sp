@@ -89,13 +89,31 @@ Xb vddb 0 rstb vddb bo0 bo1 bo2 bo3 bo4 bo5 bo6 bo7 oscillator
 .ic v(xb.p0)=0 v(xb.p2)=0 v(xb.p4)=0 v(xb.p6)=0 v(xb.p1)=0.35 v(xb.p3)=0.35 v(xb.p5)=0.35 v(xb.p7)=0.35
 
 .option method=trap
-.save v(bo0) v(xb.p0)
-* the bias is settled from the operating point on, so the ring is measured soon after release
-.tran 1p 16n 0 4p
-* frequency over eight cycles; a ring that never started fails the measure
-.meas tran latched_t1 when v(bo0)={vdd/2} rise=1 td=10n
-.meas tran latched_t9 when v(bo0)={vdd/2} rise=9 td=10n
-.meas tran latched_ghz param='8/(latched_t9-latched_t1)/1e9'
-.meas tran latched_p0_pp pp v(xb.p0) from=1n to=2n
-.meas tran latched_swing_mv param='latched_p0_pp*1e3'
+.save v(bo0) v(xb.p0) v(vddb)
+
+.control
+* The bias is settled from the operating point on, so the ring is measured soon after release.
+tran 1p 16n 0 4p
+let half = v(vddb)[0] / 2
+let first = -1
+let ninth = -1
+let swing = -1
+meas tran first when v(bo0)=$&half rise=1 td=10n
+meas tran ninth when v(bo0)=$&half rise=9 td=10n
+meas tran swing pp v(xb.p0) from=1n to=2n
+if (first > 10e-9) & (ninth > first)
+  let latched_ghz = 8 / (ninth - first) / 1e9
+  echo "latched_ghz = $&latched_ghz"
+else
+  echo "latched_ghz = failed"
+end
+* p0 held before release shows the state the ring was set in
+if swing >= 0
+  let latched_swing_mv = swing * 1e3
+  echo "latched_swing_mv = $&latched_swing_mv"
+else
+  echo "latched_swing_mv = failed"
+end
+rusage time
+.endc
 .end

@@ -206,9 +206,11 @@ Xsense13 vdd vss sample a16 b16 q13 q13_b tdc_sense
 Xsense14 vdd vss sample b17 a17 q14 q14_b tdc_sense
 Xsense15 vdd vss sample a18 b18 q15 q15_b tdc_sense
 Xsense_lead vdd vss sample fb_first_b ref_first_b lead lead_b tdc_sense
-* the last tap passed means the error is larger than the line
-Nsaturate_p sat q15_b vdd vdd pmos_rvt nfin=1 l=20n
-Nsaturate_n sat q15_b vss vss nmos_rvt nfin=1 l=20n
+* sat comes from one tap past the thermometer, so code 16 (decoded as 16.5) is a full step wide and
+* the word stays linear to 17 steps. Taken from q15, the range would be exactly 16 steps at best.
+Xsense16 vdd vss sample b19 a19 q16 q16_b tdc_sense
+Nsaturate_p sat q16_b vdd vdd pmos_rvt nfin=1 l=20n
+Nsaturate_n sat q16_b vss vss nmos_rvt nfin=1 l=20n
 
 * wire load
 Cw_up up vss {cwire}
@@ -232,6 +234,7 @@ Cw_sample_d sample_d vss {cwire}
 Cw_sample_e sample_e vss {cwire}
 Cw_sample_b sample_b vss {cwire}
 Cw_sample sample vss {cwire}
+Cw_q16 q16 vss {cwire}
 Cw_n0 n0 vss {cwire}
 Cw_n1 n1 vss {cwire}
 Cw_n2 n2 vss {cwire}

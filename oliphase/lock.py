@@ -41,17 +41,50 @@ def cycle_counts(ref_edges, ring_edges):
 class Lock:
     locked: bool
     lock_time: float        # from the first reference edge to the start of the lasting lock, s
-    rms_error: float        # about the mean, over the last WINDOW cycles, s
+    rms_error: float        # about the mean, over the hold window, s
     mean_error: float       # static offset over the same cycles, s
-    window: int             # reference cycles in the window
+    window: int             # reference cycles that must hold lock at the end of the run
+    hold_start: int         # first reference cycle of the hold window, -1 without one
+    hold_cycles: int        # reference cycles in the hold window
+    hold_problem: str = ""  # why a locked run has no hold window
 
 
-def lock(ref_edges, fb_edges, ring_edges, n, step, window=64, limit_steps=3.0):
-    """Lock as the plan defines it.
+def hold_start(errors, least=32, floor=0.0):
+    """First cycle of the hold window: from there on every error stays settled.
+
+    Settled means within three standard deviations of the mean of the last LEAST errors, or within
+    FLOOR of it where that is wider, so that a quiet tail does not shut the window. The two halves
+    of that tail must not differ in mean by more than its standard deviation or FLOOR, else it is
+    still drifting. The window must hold LEAST cycles or more, else the run has not settled long
+    enough and this fails.
+    """
+    errors = np.asarray(errors, dtype=float)
+    if len(errors) < least or least < 2:
+        raise WaveformError(f"{len(errors)} phase errors, a hold window of {least} needed")
+    if not np.all(np.isfinite(errors[-least:])):
+        raise WaveformError("a phase error is missing at the end of the run")
+    tail = errors[-least:]
+    spread = np.std(tail)
+    drift = abs(np.mean(tail[:least // 2]) - np.mean(tail[least // 2:]))
+    if drift > max(spread, floor):
+        raise WaveformError(f"the error still drifts by {drift:.3g} over the last {least} cycles")
+    band = max(3 * spread, floor)
+    outside = np.flatnonzero(~(np.abs(errors - np.mean(tail)) <= band))
+    start = 0 if len(outside) == 0 else int(outside[-1]) + 1
+    if len(errors) - start < least:
+        raise WaveformError(f"the error settles only {len(errors) - start} cycles before the end, "
+                            f"{least} needed")
+    return start
+
+
+def lock(ref_edges, fb_edges, ring_edges, n, step, window=64, limit_steps=3.0, hold_least=32):
+    """Lock as the plan defines it, and the phase error over the hold window.
 
     The last WINDOW reference cycles each have a phase error of at most LIMIT_STEPS TDC steps and
     exactly N ring cycles. The lock time is taken from the first reference edge to the first cycle
-    from which that holds to the end of the run.
+    from which that holds to the end of the run. The rms and mean come from the hold window
+    (hold_start), never from cycles that still carry the settling tail. A locked run without a
+    hold window has them NaN and says why in hold_problem.
     """
     if step <= 0 or n < 1 or window < 1:
         raise ValueError("step, n and window must be positive")
@@ -63,18 +96,22 @@ def lock(ref_edges, fb_edges, ring_edges, n, step, window=64, limit_steps=3.0):
 
     if len(good) < window:
         raise WaveformError(f"only {len(good)} reference cycles, {window} needed")
-    tail = errors[-window:]
     locked = bool(np.all(good[-window:]))
+    if not locked:
+        return Lock(False, np.nan, np.nan, np.nan, window, -1, 0)
 
     bad = np.flatnonzero(~good)
     first = 0 if len(bad) == 0 else bad[-1] + 1
-    lock_time = ref_edges[first] - ref_edges[0] if first < len(good) else np.nan
-    if not locked:
-        lock_time = np.nan
-    finite = tail[np.isfinite(tail)]
-    if len(finite) == 0:
-        return Lock(False, np.nan, np.nan, np.nan, window)
-    return Lock(locked, float(lock_time), float(np.std(finite)), float(np.mean(finite)), window)
+    lock_time = float(ref_edges[first] - ref_edges[0])
+    # The noiseless loop keeps wandering by about a tenth of a step over tens of cycles, as the
+    # integrator's fraction walks the sigma-delta's duty, so a quarter step counts as settled.
+    try:
+        start = hold_start(errors, hold_least, floor=0.25 * step)
+    except WaveformError as problem:
+        return Lock(True, lock_time, np.nan, np.nan, window, -1, 0, str(problem))
+    held = errors[start:]
+    return Lock(True, lock_time, float(np.std(held)), float(np.mean(held)), window, start,
+                len(held))
 
 
 def correction_right(errors, codes, start_code, first):

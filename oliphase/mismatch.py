@@ -41,7 +41,8 @@ def _logical_lines(text):
 
 
 def subcircuits(text):
-    """Each subcircuit of a netlist as (ports, body lines); nested definitions are taken out."""
+    """Each subcircuit of a netlist as (ports, body lines, nested); nested definitions are taken out
+    and marked, because ngspice names their devices differently."""
     found = {}
     stack = []
     for line in _logical_lines(text):
@@ -55,7 +56,7 @@ def subcircuits(text):
             if not stack:
                 raise NetlistError(".ends without .subckt")
             name, ports, body = stack.pop()
-            found[name] = (ports, body)
+            found[name] = (ports, body, bool(stack))
         elif stack:
             stack[-1][2].append(line)
     if stack:
@@ -101,10 +102,13 @@ def transistors(text, top):
                 if not positional:
                     raise NetlistError(f"instance without a subcircuit: '{line}'")
                 child = positional[-1]
-                if child in cells:
-                    result += walk(child, f"{prefix}{fields[0]}.", depth + 1)
-                else:
+                if child not in cells:
                     raise NetlistError(f"instance of unknown subcircuit {child}: '{line}'")
+                # ngspice names the devices of a definition nested inside another in its own way,
+                # so an alter line written here would miss them
+                if cells[child][2]:
+                    raise NetlistError(f"{child} is defined inside another subcircuit: '{line}'")
+                result += walk(child, f"{prefix}{fields[0]}.", depth + 1)
         return result
 
     return walk(top, "", 0)

@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import subprocess
 from pathlib import Path
 
@@ -10,6 +11,15 @@ import numpy as np
 
 class SimulationError(RuntimeError):
     pass
+
+
+# (deck path, CPU seconds) of every finished run of this process, for a bench's profile
+history = []
+
+
+def _children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 # Lines of an ngspice log that void a run even when ngspice exits with 0
@@ -42,12 +52,14 @@ def run(deck, folder, name="run", timeout=None, tolerate=None):
     path = folder / f"{name}.sp"
     path.write_text(deck)
     log = folder / f"{name}.log"
+    before = _children_cpu()
     try:
         with open(log, "w") as out:
             result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=out,
                                     stderr=subprocess.STDOUT, timeout=timeout)
     except subprocess.TimeoutExpired as error:
         raise SimulationError(f"{path} ran past {timeout} s") from error
+    history.append((path, _children_cpu() - before))
     text = log.read_text(errors="replace")
     if result.returncode != 0:
         raise SimulationError(f"{path}: ngspice exit {result.returncode}, see {log}")
@@ -106,3 +118,39 @@ def measures(text):
         except ValueError:
             continue
     return found
+
+
+def read_raw(path):
+    """Every vector of an ASCII rawfile (set filetype=ascii, write FILE) as a dict of arrays.
+
+    Names are kept as ngspice wrote them, lowercased. A missing file, a header that does not match
+    its values, or a value that is not finite fails.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"no rawfile {path}")
+    lines = path.read_text().splitlines()
+    header = {}
+    names = []
+    for k, line in enumerate(lines):
+        key, _, value = line.partition(":")
+        if key == "Variables":
+            count = int(header.get("No. Variables", "0"))
+            names = [lines[k + 1 + j].split()[1].lower() for j in range(count)]
+            body = lines[k + 1 + count:]
+            break
+        header[key] = value.strip()
+    else:
+        raise SimulationError(f"{path}: no variable list")
+    if not body or body[0].strip() != "Values:" or not names:
+        raise SimulationError(f"{path}: no values")
+    try:
+        points = int(header["No. Points"])
+        fields = " ".join(body[1:]).split()
+        # each point is its index followed by one value a variable
+        values = np.array(fields, dtype=float).reshape(points, len(names) + 1)[:, 1:]
+    except (KeyError, ValueError) as error:
+        raise SimulationError(f"{path}: values do not match the header ({error})") from error
+    if not np.all(np.isfinite(values)):
+        raise SimulationError(f"{path}: a value is not finite")
+    return {name: values[:, j] for j, name in enumerate(names)}

@@ -1,145 +1,11 @@
-// Loop filter of oliphase with computed acquisition.
+// Loop filter of oliphase with computed acquisition and a sigma-delta on its fraction bits.
 //
 // The TDC word is captured on the falling edge of the reference, decoded mid-rise, and run through
-// the bilinear-mapped PI filter y = Kp e + i, i = i + KI (e + e_last), whose rounded output becomes
-// the DAC code at the next rising edge. When enable rises the code is held at preset until a run of
-// unsaturated samples gives the phase ramp, the integrator is jumped by ramp / g to cancel the
-// frequency error, and only then does the type-II loop take over.
-
-module tdc_decode (
-  input  logic [15:0]       q,
-  input  logic              lead,
-  input  logic              sat,
-  output logic [4:0]        count,
-  output logic signed [6:0] error
-);
-  // Ones are counted rather than the edge located, so a bubble costs one step at most.
-  always_comb begin
-    count = '0;
-    for (int tap = 0; tap < 16; tap++) count = count + 5'(q[tap]);
-    if (sat) count = 5'd16;
-  end
-
-  // Error in half steps, +/-(2 count + 1), so it is odd and never zero
-  assign error = lead ? signed'({1'b0, count, 1'b1}) : -signed'({1'b0, count, 1'b1});
-endmodule
-
-
-// K e as two addends for e = +/-(2 count + 1) and multiples = {7K, 5K, 3K, K}. The odd factor is
-// split as 8 upper + (2 lower + 1) for count = 4 upper + lower, so the sample only steers two
-// multiplexers. A lagging sample inverts both addends, and every sum that takes them adds 2 to
-// complete the negation.
-module error_product (
-  input  logic [4:0]       count,
-  input  logic             lead,
-  input  logic [3:0][24:0] multiples,
-  output logic [31:0]      high,
-  output logic [31:0]      low
-);
-  logic [2:0]  upper;
-  logic [1:0]  lower;
-  logic [31:0] high_magnitude;
-  logic [31:0] low_magnitude;
-
-  assign upper = count[4:2];
-  assign lower = count[1:0];
-  assign low_magnitude = 32'(multiples[lower]);
-  assign high_magnitude = (upper == 3'd0) ? '0
-                        : (upper == 3'd1) ? 32'(multiples[0]) << 3
-                        : (upper == 3'd2) ? 32'(multiples[0]) << 4
-                        : (upper == 3'd3) ? 32'(multiples[1]) << 3
-                        : 32'(multiples[0]) << 5;
-
-  assign high = lead ? high_magnitude : ~high_magnitude;
-  assign low = lead ? low_magnitude : ~low_magnitude;
-endmodule
-
-
-// Everything between the falling-edge capture and the next rising edge, which has half a cycle.
-// Its other inputs come from registers, or from the gain settings through one adder, so that this
-// sample path is the deepest logic in the filter and synthesis maps it for speed. The three
-// outcomes of the integrator clamp are summed side by side and picked at the end, which keeps the
-// path to one adder.
-module filter_update (
-  input  logic [15:0]        q,
-  input  logic               lead,
-  input  logic               sat,
-  input  logic [27:0]        integrator,
-  input  logic signed [31:0] prior,
-  input  logic [3:0][24:0]   ki_now_multiples,
-  input  logic [3:0][24:0]   ki_multiples,
-  input  logic [3:0][24:0]   kp_multiples,
-  input  logic [3:0][24:0]   total_multiples,
-  output logic signed [6:0]  error,
-  output logic [27:0]        integrator_next,
-  output logic signed [31:0] prior_next,
-  output logic [9:0]         code_next
-);
-  localparam int FRACTION = 18;
-  localparam logic [27:0] INTEGRATOR_MAX = 28'(1023) << FRACTION;
-  localparam logic [31:0] CEILING = 32'(INTEGRATOR_MAX) << 1;
-  localparam logic [31:0] ROUNDING = 32'd1 << FRACTION;
-
-  logic [4:0] count;
-
-  tdc_decode decode (.q, .lead, .sat, .count, .error);
-
-  // Products of the sample
-  logic [31:0] ki_now_high, ki_now_low;
-  logic [31:0] ki_high, ki_low;
-  logic [31:0] kp_high, kp_low;
-  logic [31:0] total_high, total_low;
-  logic [31:0] negation;
-
-  error_product ki_now_product (.count, .lead, .multiples(ki_now_multiples),
-                                .high(ki_now_high), .low(ki_now_low));
-  error_product ki_product (.count, .lead, .multiples(ki_multiples), .high(ki_high), .low(ki_low));
-  error_product kp_product (.count, .lead, .multiples(kp_multiples), .high(kp_high), .low(kp_low));
-  error_product total_product (.count, .lead, .multiples(total_multiples),
-                               .high(total_high), .low(total_low));
-
-  assign negation = lead ? 32'd0 : 32'd2;
-
-  // Sums in units of 2^-19 LSB
-  logic [31:0] held;
-  logic [31:0] now;
-  logic signed [31:0] integral_sum;
-  logic signed [31:0] over_sum;
-  logic signed [31:0] open_sum;
-  logic signed [31:0] floor_sum;
-  logic signed [31:0] ceiling_sum;
-
-  assign held = 32'(integrator) << 1;
-  assign now = 32'(prior);
-  assign integral_sum = held + now + ki_now_high + ki_now_low + negation;
-  assign over_sum = held + now + ki_now_high + ki_now_low + negation - CEILING - 32'd1;
-  assign open_sum = held + now + total_high + total_low + negation + ROUNDING;
-  assign floor_sum = kp_high + kp_low + negation + ROUNDING;
-  assign ceiling_sum = kp_high + kp_low + negation + CEILING + ROUNDING;
-  assign prior_next = ki_high + ki_low + negation;
-
-  // Rounding and clamps
-  function automatic logic [9:0] clamp_code(input logic signed [31:0] sum);
-    logic signed [12:0] rounded;
-    rounded = 13'(sum >>> (FRACTION + 1));
-    if (rounded < 0) return '0;
-    if (rounded > 13'sd1023) return 10'd1023;
-    return 10'(rounded);
-  endfunction
-
-  logic integral_low;
-  logic integral_high;
-
-  assign integral_low = integral_sum < 0;
-  assign integral_high = over_sum >= 0;
-  assign integrator_next = integral_low ? '0
-                         : integral_high ? INTEGRATOR_MAX
-                         : 28'(integral_sum >>> 1);
-  assign code_next = integral_low ? clamp_code(floor_sum)
-                   : integral_high ? clamp_code(ceiling_sum)
-                   : clamp_code(open_sum);
-endmodule
-
+// the bilinear-mapped PI filter y = Kp e + i, i = i + KI (e + e_last). When enable rises the code
+// is held at preset until a run of unsaturated samples gives the phase ramp, the integrator is
+// jumped by ramp / g to cancel the frequency error, and only then does the type-II loop take over.
+// The code is the floor of y plus an offset: one half for plain rounding, or the fed-back residual
+// of a first- or second-order sigma-delta, plus the dither of the lock gain trim.
 
 module loop_filter (
   input  logic        clk,
@@ -153,19 +19,26 @@ module loop_filter (
   input  logic [15:0] gain,
   input  logic        jump_enable,
   input  logic [9:0]  preset,
+  input  logic [1:0]  order,
+  input  logic signed [3:0] dither,
   output logic [9:0]  code,
   output logic        tracking,
-  output logic        jumped
+  output logic        jumped,
+  output logic signed [6:0] error,
+  output logic        saturated,
+  output logic        at_floor,
+  output logic        at_ceiling
 );
   localparam int FRACTION = 18;
   localparam logic [27:0] INTEGRATOR_MAX = 28'(1023) << FRACTION;
 
   // While the TDC stays saturated the code is held at preset, because a frequency error sweeps
-  // the phase back through the window (the PFD keeps its sign) and then gives us the ramp. A phase
-  // error outside the window with little frequency error never comes back while the code is
-  // frozen, so after this many samples the type-II loop takes over, and its saturated words pull
-  // the right way.
-  localparam int ACQUIRE_CYCLES = 64;
+  // the phase back through the window and then gives us the ramp. A phase error outside the window
+  // with little frequency error never comes back while the code is frozen, so after this many
+  // samples the type-II loop takes over and the sequencer searches again. The sequencer restarts
+  // the divider with the preset 6 steps a cycle on the fast side, and the edge starts at most one
+  // ring period late, so a ramp of 2 steps a cycle still arrives in time.
+  localparam int ACQUIRE_CYCLES = 40;
 
   typedef enum logic [2:0] {IDLE, ACQUIRE, DIVIDE, JUMP, TRACK} state_t;
 
@@ -173,7 +46,6 @@ module loop_filter (
   logic [15:0]        word_q;
   logic               word_lead;
   logic               word_sat;
-  logic signed [6:0]  error;
   logic signed [6:0]  history [5];
   logic [4:0]         unsaturated;
   logic signed [7:0]  ramp;
@@ -190,6 +62,11 @@ module loop_filter (
   logic [3:0][24:0]   total_multiples;
   logic [9:0]         code_register;
   logic [9:0]         code_next;
+  logic [18:0]        residual;
+  logic               code_clamped;
+  logic [18:0]        residual_last;
+  logic [18:0]        residual_before;
+  logic signed [31:0] offset;
 
   // TDC word capture
   // The word is valid from 1.0 ns after the rising edge until 0.6 ns after the falling edge.
@@ -292,8 +169,8 @@ module loop_filter (
     end
   end
 
-  // Ten steps a cycle or more leaves the window within two samples: no jump then
-  assign ramp_fast = ramp >= 8'sd40 || ramp <= -8'sd40;
+  // Twelve steps a cycle or more can cross the window with a single sample: no jump then
+  assign ramp_fast = ramp >= 8'sd48 || ramp <= -8'sd48;
 
   // Jump = ramp / g
   // The ramp is registered when it is found and the jump in the next cycle (state DIVIDE). The code
@@ -329,8 +206,27 @@ module loop_filter (
     .ki_multiples(odd_multiples(23'(ki))),
     .kp_multiples(odd_multiples({1'b0, kp, 8'd0})),
     .total_multiples,
-    .error, .integrator_next, .prior_next, .code_next
+    .offset,
+    .error, .integrator_next, .prior_next, .code_next, .residual, .code_clamped
   );
+
+  // Sigma-delta offset
+  // With the floor as quantizer, a residual r = v - floor(v) fed back as +r gives the first-order
+  // shaping (1 - z^-1), and +2 r[n-1] - r[n-2] the second-order (1 - z^-1)^2.
+  localparam logic signed [31:0] HALF = 32'sd1 <<< FRACTION;
+
+  logic signed [31:0] shaping;
+
+  always_comb
+    case (order)
+      2'd0:    shaping = HALF;
+      2'd1:    shaping = 32'(residual_last);
+      default: shaping = (32'(residual_last) <<< 1) - 32'(residual_before);
+    endcase
+
+  // The offset is left combinational, because a register here would delay the feedback by a
+  // cycle. It starts from the rising edge, half a cycle ahead of the sample it is added to.
+  assign offset = shaping + (32'(dither) <<< (FRACTION + 1));
 
   assign give_up = (ramp_found && ramp_fast) || wait_count == 6'(ACQUIRE_CYCLES - 1);
 
@@ -394,7 +290,28 @@ module loop_filter (
     end
   end
 
+  // Residuals advance only with the code, and a clamped code clears them.
+  logic code_moves;
+
+  assign code_moves = enable && (state == TRACK || state == JUMP
+                                 || (state == ACQUIRE && give_up && !(ramp_found && !ramp_fast)));
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      residual_last   <= '0;
+      residual_before <= '0;
+    end else if (!code_moves || code_clamped) begin
+      residual_last   <= '0;
+      residual_before <= '0;
+    end else begin
+      residual_last   <= residual;
+      residual_before <= residual_last;
+    end
+
   // The code follows preset while idle, so the DAC sees it from reset on.
   assign code = (state == IDLE) ? preset : code_register;
   assign tracking = (state == TRACK);
+  assign saturated = word_sat;
+  assign at_floor = integrator == '0;
+  assign at_ceiling = integrator == INTEGRATOR_MAX;
 endmodule

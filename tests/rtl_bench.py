@@ -6,7 +6,9 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "tests"
-FILTER = ROOT / "rtl" / "loop_filter.sv"
+FILTER = [ROOT / "rtl" / f"{name}.sv"
+          for name in ("tdc_decode", "error_product", "filter_update", "loop_filter")]
+LOGIC = sorted((ROOT / "rtl").glob("*.sv"))
 
 
 def _run(command, cwd, timeout):
@@ -14,13 +16,14 @@ def _run(command, cwd, timeout):
     return result.returncode, result.stdout + result.stderr
 
 
-def build_verilator(top, sources, folder=None):
+def build_verilator(top, sources, folder=None, timing=False):
     """Compile a testbench with Verilator into build/tests/<folder> and return the executable."""
     folder = BUILD / (folder or top)
     folder.mkdir(parents=True, exist_ok=True)
     jobs = str(min(4, os.cpu_count() or 1))
-    command = ["verilator", "--binary", "-j", jobs, "--top-module", top, "-Mdir", str(folder),
-               "-o", top] + [str(source) for source in sources]
+    command = (["verilator", "--binary", "-j", jobs, "--top-module", top, "-Mdir", str(folder),
+                "-o", top] + (["--timing"] if timing else [])
+               + [str(source) for source in sources])
     code, output = _run(command, ROOT, 900)
     (folder / "build.log").write_text(output)
     if code != 0:

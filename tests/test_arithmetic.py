@@ -9,7 +9,7 @@ from rtl_bench import BUILD, FILTER, ROOT, build_verilator, run_bench
 FRACTION = 18
 UNIT = 1 << (FRACTION + 1)          # the recursion runs in units of 2^-19 LSB
 CEILING = 1023 << (FRACTION + 1)
-ACQUIRE_CYCLES = 64
+ACQUIRE_CYCLES = 40
 
 
 def half_step_error(count, lead, sat):
@@ -22,8 +22,26 @@ def clamp(value, low, high):
     return max(low, min(high, value))
 
 
-def rounded_code(total):
-    return clamp((total + UNIT // 2) // UNIT, 0, 1023)
+class Quantizer:
+    """Floor of the filter output plus the rounding half or the sigma-delta's fed-back residuals."""
+
+    def __init__(self, order):
+        self.order = order
+        self.last = 0
+        self.before = 0
+
+    def hold(self):
+        self.last = self.before = 0
+
+    def code(self, total):
+        offset = {0: UNIT // 2, 1: self.last}.get(self.order, 2 * self.last - self.before)
+        value = total + offset
+        whole = value // UNIT
+        if 0 <= whole <= 1023:
+            self.before, self.last = self.last, value % UNIT
+        else:
+            self.hold()
+        return clamp(whole, 0, 1023)
 
 
 def reciprocal_base(index):
@@ -63,7 +81,7 @@ def ramp_from(history):
     return None
 
 
-def filter_reference(words, kp, ki, gain, preset, jump_enable):
+def filter_reference(words, kp, ki, gain, preset, jump_enable, order=0):
     """Codes and integrator words after each sample.
 
     y[n] = Kp e[n] + i[n], i[n] = clamp(i[n-1] + KI (e[n] + e[n-1])), with Kp = kp / 2^10,
@@ -80,15 +98,17 @@ def filter_reference(words, kp, ki, gain, preset, jump_enable):
     wait = 0
     ramp = 0
     results = []
+    quantizer = Quantizer(order)
     for count, lead, sat in words:
         error = half_step_error(count, lead, sat)
         track = False
+        moved = state in ("jump", "track")
         if state == "idle":
             integral, code = preset * UNIT, preset
             state = "acquire" if jump_enable else "track"
         elif state == "acquire":
             found = ramp_from(history)
-            fast = found is not None and abs(found) >= 40
+            fast = found is not None and abs(found) >= 48
             if found is not None and not fast:
                 state, ramp = "divide", found
             elif fast or wait == ACQUIRE_CYCLES - 1:
@@ -99,13 +119,16 @@ def filter_reference(words, kp, ki, gain, preset, jump_enable):
         elif state == "jump":
             jump = 2 * jump_size(ramp, gain) * (1 if ramp >= 0 else -1)
             integral = clamp(integral + jump, 0, CEILING)
-            code = rounded_code(integral + kp * error * 256)
+            code = quantizer.code(integral + kp * error * 256)
             state = "track"
         else:
             track = True
         if track:
             integral = clamp(integral + ki * (error + error_last), 0, CEILING)
-            code = rounded_code(integral + kp * error * 256)
+            code = quantizer.code(integral + kp * error * 256)
+            moved = True
+        if not moved:
+            quantizer.hold()
         error_last = error
         history = [(error, not sat)] + history[:4]
         results.append((code, integral // 2))
@@ -141,16 +164,26 @@ def cases():
         "jump down at g 0.02": (dict(kp=4301, ki=8258, gain=655, preset=700, jump_enable=1),
                                 ramp_down),
         "saturated acquisition": (dict(kp=538, ki=1032, gain=5243, preset=300, jump_enable=1),
-                                  [(0, True, True)] * 70 + random_words(generator, 40, 0.0)),
+                                  [(0, True, True)] * 40 + random_words(generator, 40, 0.0)),
         "ramp too fast to jump": (dict(kp=538, ki=1032, gain=5243, preset=512, jump_enable=1),
                                   [(1, True, False), (13, True, False)]
                                   + random_words(generator, 40, 0.1)),
+        "first order": (dict(kp=538, ki=1032, gain=5243, preset=512, jump_enable=0, order=1),
+                        random_words(generator, 400, 0.1)),
+        "second order": (dict(kp=538, ki=1032, gain=5243, preset=512, jump_enable=0, order=2),
+                         random_words(generator, 400, 0.1)),
+        "second order at both clamps": (dict(kp=16383, ki=262143, gain=5243, preset=1000,
+                                             jump_enable=0, order=2),
+                                        random_words(generator, 150, 0.2, lead_share=0.7)
+                                        + random_words(generator, 150, 0.2, lead_share=0.3)),
+        "first order through a jump": (dict(kp=538, ki=1032, gain=5243, preset=512,
+                                            jump_enable=1, order=1), ramp_up),
     }
 
 
 @pytest.fixture(scope="module")
 def bench():
-    return build_verilator("arithmetic_tb", [ROOT / "tests" / "rtl" / "arithmetic_tb.sv", FILTER])
+    return build_verilator("arithmetic_tb", [ROOT / "tests" / "rtl" / "arithmetic_tb.sv", *FILTER])
 
 
 def test_reference_known_values():
@@ -192,7 +225,8 @@ def test_filter_words(bench, name):
     expected = filter_reference(words, **settings)
     (folder / "settings.hex").write_text("\n".join(
         f"{value:x}" for value in (settings["kp"], settings["ki"], settings["gain"],
-                                   settings["preset"], settings["jump_enable"], len(words))) + "\n")
+                                   settings["preset"], settings["jump_enable"], len(words),
+                                   settings.get("order", 0))) + "\n")
     (folder / "words.hex").write_text("\n".join(
         f"{(sat << 17) | (lead << 16) | ((1 << count) - 1):05x}"
         for count, lead, sat in words) + "\n")

@@ -4,5 +4,5 @@ from rtl_bench import FILTER, ROOT, build_verilator, run_bench
 
 
 def test_decode_ramp():
-    bench = build_verilator("decode_tb", [ROOT / "tests" / "rtl" / "decode_tb.sv", FILTER])
+    bench = build_verilator("decode_tb", [ROOT / "tests" / "rtl" / "decode_tb.sv", *FILTER])
     run_bench([bench], "PASS decode")

@@ -4,5 +4,5 @@ from rtl_bench import FILTER, ROOT, build_verilator, run_bench
 
 
 def test_jump_and_lock():
-    bench = build_verilator("jump_tb", [ROOT / "tests" / "rtl" / "jump_tb.sv", FILTER])
+    bench = build_verilator("jump_tb", [ROOT / "tests" / "rtl" / "jump_tb.sv", *FILTER])
     run_bench([bench], "PASS jump")

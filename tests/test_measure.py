@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from oliphase.edges import WaveformError, crossings, event_rising, frequency
-from oliphase.lock import lock, phase_errors
+from oliphase.lock import hold_start, lock, phase_errors
 from oliphase.power import average_power
 from oliphase.spur import reference_spur_dbc, spur_levels
 
@@ -87,7 +87,45 @@ def test_lock_time_and_rms_of_a_decaying_error():
     assert result.locked
     first_good = next(k for k in range(100) if 84e-12 * 0.8 ** k + 1e-12 <= 3 * step)
     assert result.lock_time == pytest.approx(first_good * T_REF, rel=1e-9)
-    assert result.rms_error == pytest.approx(1e-12, rel=0.01)
+    # settled once the decay is within 3 ps (three times the alternation) of the mean
+    assert result.hold_start == 16
+    assert result.hold_cycles == 99 - 16
+    assert result.rms_error == pytest.approx(1e-12, rel=0.1, abs=0)
+
+
+def test_hold_window_leaves_out_the_settling_tail():
+    k = np.arange(150)
+    cycle = 0.1 * np.sin(2.1 * k)
+    errors = 14 * np.exp(-k / 13) + cycle
+    start = hold_start(errors)
+    assert start == 59
+    assert np.std(errors[start:]) == pytest.approx(np.std(cycle[start:]), rel=0.15)
+    assert np.std(errors[start:]) < 0.5 * np.std(errors[-120:])
+
+
+def test_first_release_slide_has_no_window():
+    k = np.arange(90)
+    errors = 1.46 - 2.62 * (1 - np.exp(-(k - 26).clip(0) / 20)) + 0.05 * np.sin(2.1 * k)
+    with pytest.raises(WaveformError):
+        hold_start(errors)
+
+
+def test_locked_run_still_sliding_has_no_hold_window():
+    step = 6e-12
+    ref, fb, ring = locked_edges(cycles=90, error=lambda k: (1.46 - 2.62 * k / 89) * step)
+    result = lock(ref, fb, ring, 16, step)
+    assert result.locked
+    assert result.hold_start == -1 and "drifts" in result.hold_problem
+    assert np.isnan(result.rms_error)
+
+
+def test_hold_window_needs_its_last_errors():
+    errors = 0.1 * np.sin(2.1 * np.arange(100))
+    assert hold_start(errors) == 0
+    with pytest.raises(WaveformError):
+        hold_start(np.where(np.arange(100) == 95, np.nan, errors))
+    with pytest.raises(WaveformError):
+        hold_start(errors[:20])
 
 
 def test_error_just_over_three_steps_is_not_locked():

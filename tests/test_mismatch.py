@@ -51,6 +51,7 @@ def test_alter_lines_name_the_flattened_device():
     (".subckt top a\nNn1 a a 0 0 nmos_lvt m=2.5\n.ends top\n", "top"),
     (".subckt top a\nNn1 a a 0 0 nmos_lvt m=x\n.ends top\n", "top"),
     (".subckt top a\nNn1 a a 0 0 nmos_lvt\n", "top"),
+    (".subckt top a\n.subckt leaf a\nNn1 a a 0 0 nmos_lvt\n.ends leaf\nXone a leaf\n.ends top\n", "top"),
     ("+ l=20n\n.subckt top a\n.ends top\n", "top"),
 ])
 def test_garbled_netlists_fail(text, top):

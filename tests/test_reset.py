@@ -4,5 +4,5 @@ from rtl_bench import FILTER, ROOT, build_icarus, run_bench
 
 
 def test_reset_in_icarus():
-    image = build_icarus("reset_tb", [ROOT / "tests" / "rtl" / "reset_tb.sv", FILTER])
+    image = build_icarus("reset_tb", [ROOT / "tests" / "rtl" / "reset_tb.sv", *FILTER])
     run_bench(["vvp", "-n", image], "PASS reset")

@@ -2,7 +2,7 @@
 
 import pytest
 
-from oliphase.spice import SimulationError, check_end, measures, read_table
+from oliphase.spice import SimulationError, check_end, measures, read_raw, read_table
 
 
 def write(tmp_path, text):
@@ -60,3 +60,52 @@ def test_fatal_line_fails_unless_the_deck_checks_it(tmp_path):
     with pytest.raises(SimulationError):
         run(deck.replace("Warning: singular", "error: singular"), tmp_path / "other",
             tolerate=r"^Warning: singular matrix")
+
+
+RAW = """Title: raw test
+Date: today
+Plotname: Transient Analysis
+Flags: real
+No. Variables: 3
+No. Points: 2
+Variables:
+\t0\ttime\ttime
+\t1\tv(in)\tvoltage
+\t2\tv(x1.m)\tvoltage
+Values:
+ 0\t2.0e-09
+\t1.0e+00
+\t7.5e-01
+
+ 1\t2.1e-09
+\t1.0e+00
+\t7.7e-01
+"""
+
+
+def test_rawfile_of_a_known_run(tmp_path):
+    path = tmp_path / "snap.raw"
+    path.write_text(RAW)
+    data = read_raw(path)
+    assert list(data) == ["time", "v(in)", "v(x1.m)"]
+    assert data["time"].tolist() == [2.0e-9, 2.1e-9]
+    assert data["v(x1.m)"].tolist() == [0.75, 0.77]
+
+
+@pytest.mark.parametrize("text", [
+    RAW.replace("No. Points: 2", "No. Points: 3"),
+    RAW.replace("\t7.7e-01\n", ""),
+    RAW.replace("7.5e-01", "nan"),
+    RAW.replace("Values:", "Data:"),
+    RAW.split("Variables:")[0],
+])
+def test_garbled_rawfiles_fail(tmp_path, text):
+    path = tmp_path / "snap.raw"
+    path.write_text(text)
+    with pytest.raises(SimulationError):
+        read_raw(path)
+
+
+def test_missing_rawfile_fails(tmp_path):
+    with pytest.raises(SimulationError):
+        read_raw(tmp_path / "snap.raw")

@@ -19,12 +19,18 @@ module arithmetic_tb;
   logic [9:0]  code;
   logic        tracking;
   logic        jumped;
+  logic [1:0]  order;
+  logic signed [3:0] dither = '0;
+  logic signed [6:0] error;
+  logic        saturated;
+  logic        at_floor;
+  logic        at_ceiling;
 
   loop_filter dut (.*);
 
   always #(PERIOD / 2) clk = ~clk;
 
-  logic [31:0] settings [6];
+  logic [31:0] settings [7];
   logic [17:0] words [DEPTH];
   logic [37:0] expected [DEPTH];
   string       settings_file;
@@ -37,15 +43,17 @@ module arithmetic_tb;
     if (!$value$plusargs("settings=%s", settings_file) || !$value$plusargs("words=%s", words_file)
         || !$value$plusargs("expected=%s", expected_file))
       $fatal(1, "arithmetic: +settings, +words and +expected are required");
-    for (int index = 0; index < 6; index++) settings[index] = 'x;
+    for (int index = 0; index < 7; index++) settings[index] = 'x;
     $readmemh(settings_file, settings);
     $readmemh(words_file, words);
     $readmemh(expected_file, expected);
-    if ($isunknown(settings[5]) || settings[5] == 0 || settings[5] > DEPTH)
+    if ($isunknown(settings[5]) || settings[5] == 0 || settings[5] > DEPTH
+        || $isunknown(settings[6]) || settings[6] > 3)
       $fatal(1, "arithmetic: bad settings file %s", settings_file);
     {kp, ki, gain, preset, jump_enable} = {14'(settings[0]), 18'(settings[1]), 16'(settings[2]),
                                            10'(settings[3]), settings[4][0]};
     samples = int'(settings[5]);
+    order = 2'(settings[6]);
 
     repeat (3) @(posedge clk);
     rst_n = 1'b1;

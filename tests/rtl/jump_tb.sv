@@ -24,6 +24,12 @@ module jump_tb;
   logic [9:0]  code;
   logic        tracking;
   logic        jumped;
+  logic [1:0]  order = 2'd1;
+  logic signed [3:0] dither = '0;
+  logic signed [6:0] error;
+  logic        saturated;
+  logic        at_floor;
+  logic        at_ceiling;
 
   loop_filter dut (.*);
 

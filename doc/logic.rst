@@ -1,0 +1,494 @@
+oliphase logic
+==============
+
+The logic is one synthesisable SystemVerilog top, ``oliphase_logic`` in ``rtl/oliphase_logic.sv``,
+clocked by the 312.5 MHz reference. It brings the loop up from cold (bias step, clock check, band
+search, coarse code, gain trim), runs the loop filter with its computed jump and sigma-delta,
+watches lock, trims the gain again in lock, and holds a small register block. The model closes its
+loops around this same top in Verilator.
+
+Ports
+-----
+
+Every port is sampled or driven on the rising edge of ``ref_clk`` unless the table says otherwise.
+Outputs are logic levels. The driver cells that invert them on the way to the DAC, bank and divider
+belong to the wrappers, not to this top.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 6 6 74
+
+   * - Port
+     - Dir
+     - Width
+     - Meaning
+   * - ``ref_clk``
+     - in
+     - 1
+     - 312.5 MHz reference, the logic clock
+   * - ``rst_n``
+     - in
+     - 1
+     - Reset, asserted low asynchronously and released synchronously inside the top
+   * - ``div_clk``
+     - in
+     - 1
+     - Divided clock (``fb``). Its rising edges are counted in its own domain
+   * - ``tdc_q``
+     - in
+     - 16
+     - TDC thermometer word, captured on the falling edge of ``ref_clk``
+   * - ``tdc_lead``
+     - in
+     - 1
+     - High when the reference edge came first (divided clock late), captured with ``tdc_q``
+   * - ``tdc_sat``
+     - in
+     - 1
+     - High when the second edge came after the last tap, captured with ``tdc_q``
+   * - ``reg_addr``
+     - in
+     - 4
+     - Register address
+   * - ``reg_wdata``
+     - in
+     - 16
+     - Write data
+   * - ``reg_write``
+     - in
+     - 1
+     - Write strobe, one cycle per write
+   * - ``reg_rdata``
+     - out
+     - 16
+     - Read data of the register addressed in the previous cycle
+   * - ``dac_code``
+     - out
+     - 10
+     - DAC code, a higher code makes the ring faster
+   * - ``band``
+     - out
+     - 4
+     - Band bank code, a higher band makes the ring slower
+   * - ``div_n``
+     - out
+     - 5
+     - Division ratio (see below for the clock check and restarts)
+   * - ``settle``
+     - out
+     - 1
+     - High shorts the resistor of the vbp filter during the bias step
+   * - ``ring_rst``
+     - out
+     - 1
+     - High holds the ring in reset, and its release kicks the ring
+   * - ``div_rst``
+     - out
+     - 1
+     - High holds the divider in reset
+   * - ``locked``
+     - out
+     - 1
+     - Lock declared
+   * - ``cal_fail``
+     - out
+     - 1
+     - Calibration cannot succeed, cause in ``STATUS``
+
+After reset the outputs are ``dac_code`` 512, ``band`` 8, ``div_n`` 16, ``settle``, ``ring_rst``
+and ``div_rst`` high, ``locked`` and ``cal_fail`` low, and ``reg_rdata`` 0.
+
+``band``, ``settle``, ``ring_rst`` and ``div_rst`` leave through flops. ``dac_code`` comes from
+flops through a multiplexer without a flop of its own, because one would add a cycle to the loop.
+The filter's code lands on the rising edge after the falling edge that captured the word it answers.
+
+``div_n`` is normally the ``DIVIDER`` register. Two exceptions matter to the model:
+
+* From the bias step to the end of the clock check it is 8, so that 32 divided edges in 64 cycles
+  pass any running ring at any N.
+* From the release of ``div_rst`` until the second rising edge of ``div_clk`` it is the restart
+  modulus, N - 7 for N of 15 and 16 and 2N - 7 below, counted by two flops clocked by ``div_clk``.
+  The divider must count 8 ring cycles to its first edge after release at any N, and take the
+  modulus of each later period one ring cycle after the edge that starts it, as the 2/3 chain does.
+  The reason is in the sequence below.
+
+Register map
+------------
+
+Registers are 16 bits wide. A write lands at the rising edge of ``ref_clk`` where ``reg_write`` is
+high. A read takes one cycle: ``reg_rdata`` shows at each rising edge the register that ``reg_addr``
+named at the edge before. Unused bits read 0, and writes to read-only registers are ignored.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 20 8 12 52
+
+   * - Address
+     - Name
+     - Access
+     - Reset
+     - Contents
+   * - 0x0
+     - ``CONTROL``
+     - rw
+     - 0x0380
+     - Enable, start, overrides, sigma-delta order, dither (below)
+   * - 0x1
+     - ``DIVIDER``
+     - rw
+     - 16
+     - N in bits 4:0. A write outside 8 to 16 is refused, the old N is kept and
+       ``STATUS.refused`` is set
+   * - 0x2
+     - ``STATUS``
+     - ro
+     - 0
+     - Lock, failure, cause and state (below)
+   * - 0x3
+     - ``BAND``
+     - ro
+     - 8
+     - Band on ``band``, bits 3:0
+   * - 0x4
+     - ``CODE``
+     - ro
+     - 512
+     - Code on ``dac_code``, bits 9:0
+   * - 0x5
+     - ``GAIN``
+     - ro
+     - 0
+     - Measured loop gain g, unsigned Q1.15 (32768 is 1.0 TDC step a cycle per LSB)
+   * - 0x6
+     - ``KP``
+     - ro
+     - 0
+     - Kp in use, unsigned Q4.10 in bits 13:0
+   * - 0x7
+     - ``KI``
+     - ro
+     - 0
+     - KI in use, unsigned Q0.18 (the register holds bits 15:0, KI stays below 0.25)
+   * - 0x8
+     - ``BAND_SET``
+     - rw
+     - 8
+     - Band override, bits 3:0
+   * - 0x9
+     - ``CODE_SET``
+     - rw
+     - 512
+     - Code override, bits 9:0
+   * - 0xA
+     - ``GAIN_SET``
+     - rw
+     - 3277
+     - g override, Q1.15 (3277 is 0.1)
+   * - 0xB
+     - ``KP_SET``
+     - rw
+     - 860
+     - Kp override, Q4.10 (860 is 0.84)
+   * - 0xC
+     - ``KI_SET``
+     - rw
+     - 1651
+     - KI override, Q0.18 (1651 is 0.0063)
+   * - 0xD
+     - ``LOCK_TIME``
+     - ro
+     - 0
+     - Reference cycles from the start of calibration to the first lock, saturating at 65535
+   * - 0xE
+     - ``LOCK_GAIN``
+     - ro
+     - 4096
+     - Small-signal TDC gain in lock over the trimmed g, Q4.12 (4096 is 1.0)
+   * - 0xF
+     - ``COUNT``
+     - ro
+     - 0
+     - Divided cycles in the last 64-cycle count, bits 8:0
+
+``CONTROL`` bits:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 16 10 64
+
+   * - Bits
+     - Field
+     - Reset
+     - Meaning
+   * - 0
+     - ``enable``
+     - 0
+     - 1 runs calibration and the loop. Setting it starts a cold start, clearing it returns to idle
+       and clears ``locked``, ``cal_fail`` and the cause
+   * - 1
+     - ``start``
+     - 0
+     - Writing 1 restarts calibration from the bias step. Reads 0
+   * - 2
+     - ``band_override``
+     - 0
+     - Band from ``BAND_SET``, the band search is skipped
+   * - 3
+     - ``code_override``
+     - 0
+     - Coarse code from ``CODE_SET``, the coarse search is skipped. Acquisition starts from it, and
+       the loop still locks at whatever code the ring needs
+   * - 4
+     - ``gain_override``
+     - 0
+     - g, Kp and KI from ``GAIN_SET``, ``KP_SET`` and ``KI_SET``. The gain trim and the lock gain
+       trim are skipped
+   * - 5
+     - ``open_loop``
+     - 0
+     - After the clock check the band is held at ``BAND_SET`` and the code at ``CODE_SET``, and the
+       filter never runs
+   * - 7:6
+     - ``order``
+     - 2
+     - Sigma-delta on the filter's fraction bits: 0 rounding, 1 first order, 2 or 3 second order
+   * - 8
+     - ``lock_gain``
+     - 1
+     - Background small-signal gain trim in lock
+   * - 9
+     - ``jump``
+     - 1
+     - Computed jump at acquisition
+   * - 11:10
+     - ``dither``
+     - 0
+     - Dither amplitude of the lock gain trim, field + 1 LSB (1 to 4 LSB)
+
+``STATUS`` bits:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 16 74
+
+   * - Bits
+     - Field
+     - Meaning
+   * - 0
+     - ``locked``
+     - Same as the ``locked`` port
+   * - 1
+     - ``cal_fail``
+     - Same as the ``cal_fail`` port
+   * - 4:2
+     - ``cause``
+     - 0 none, 1 no clock, 2 no band brackets the target, 3 gain out of range or not measurable,
+       4 no lock within 2000 cycles
+   * - 5
+     - ``refused``
+     - Last write to ``DIVIDER`` was outside 8 to 16. Cleared by the next accepted write
+   * - 9:6
+     - ``state``
+     - Sequencer state (next section)
+   * - 12:10
+     - ``losses``
+     - Losses of lock since the last start, saturating at 7
+
+An accepted write to ``DIVIDER`` drives the new N at once and, when ``enable`` is set, restarts
+calibration from the bias step. A cold start at a given N is therefore a write of ``DIVIDER``
+followed by a write of ``CONTROL`` with ``enable`` set (0x0381 with the reset fields). For example,
+N = 12 with second order and no lock gain trim is ``DIVIDER`` = 12, then ``CONTROL`` = 0x0281.
+
+Sequence
+--------
+
+The sequencer walks the states below, and ``STATUS.state`` shows their numbers. Cycle counts are
+reference cycles. The typical figures come from ``tests/rtl/logic_tb.sv`` around the behavioural
+loop of ``tests/rtl/loop_environment.sv`` and are only a guide for the model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 64 20
+
+   * - State
+     - Name
+     - What happens
+     - Cycles
+   * - 0
+     - ``IDLE``
+     - ``enable`` clear. Outputs at their reset values
+     -
+   * - 1
+     - ``BIAS``
+     - ``settle``, ``ring_rst`` and ``div_rst`` high, band 8, code 512
+     - 96
+   * - 2
+     - ``CLOCK``
+     - ``settle`` and ``ring_rst`` low, ``div_rst`` released 4 cycles later and 64 cycles counted
+       4 cycles after that. Fewer than 32 divided edges kick the ring again (``ring_rst`` and
+       ``div_rst`` high for 4 cycles). A failed count after the third kick ends in ``FAIL`` with
+       cause 1
+     - 74 a try
+   * - 3
+     - ``BAND``
+     - Binary search over 4 bits at code 512, each step settling 8 cycles and counting 64. A band
+       is kept when it counts 64 or more. Of the last kept band and the band above it, the one
+       nearer 64 is chosen. Band 0 is counted too when no band was kept
+     - 296 to 370
+   * - 4
+     - ``CODE``
+     - Binary search of ``dac_code[9:5]`` with bits 4:0 at 16, the same count, and the nearer of
+       the two last trials kept. A result at either end of the code still more than two counts off
+       moves the band one step and searches again
+     - 370 to 444
+   * - 5
+     - ``GAIN``
+     - Open-loop phase ramps on the fast and the slow side of lock (below)
+     - 50 to 120
+   * - 6
+     - ``SCALE``
+     - Kp = 0.084 / g and KI = 0.0075 Kp by a sequential divider, and the preset for the jump
+     - 20
+   * - 7
+     - ``ACQUIRE``
+     - Divider restarted at the preset, filter enabled, the jump fires, lock counted
+     - 90 to 140
+   * - 8
+     - ``LOCKED``
+     - Lock declared, loss of lock watched, lock gain trim in the background
+     -
+   * - 9
+     - ``FAIL``
+     - ``cal_fail`` high, code held, ``locked`` never set
+     -
+   * - 10
+     - ``OPEN``
+     - Open loop at ``CODE_SET`` and ``BAND_SET``
+     -
+
+A cold start thus takes about 1000 to 1160 cycles (3.2 to 3.7 us) against the specification's 6 us.
+
+Gain trim
+~~~~~~~~~
+
+The coarse search leaves the ring up to one count (1.6%) off, which is several TDC steps a cycle of
+ramp with an unknown sign. The trim therefore first finds a code on the fast side of lock and then
+bounces the divided edge back through the window from a code on the slow side:
+
+1. A first guess of g comes from the count slope between the first two coarse trials (256 LSB
+   apart), taking a TDC step of 6.5 ps. It only places the codes.
+2. The divider is restarted at ``c_high``, about 4 steps a cycle fast by that guess. The edge starts
+   late and must fall through the window. A run of unsaturated samples that falls by 4 steps or
+   more gives the ramp, from its first and last samples and the cycles between them. A run that
+   rises, or no run within 60 samples, moves ``c_high`` up (doubling, then bisecting), and an edge
+   that jumps the window moves it down. Each retry restarts the divider.
+3. As the edge leaves the window early, the code drops to ``c_low``, placed 4 steps a cycle slow
+   of lock by the first ramp and the guess. The edge comes back and must rise through the window.
+   If it does not come back within 40 samples, ``c_low`` moves further down.
+4. g = (ramp at ``c_low`` - ramp at ``c_high``) / (2 (``c_high`` - ``c_low``)) with the ramps in
+   half steps a cycle. The two ramps must differ by 4 steps a cycle or more, else the codes are
+   spread and the trim repeats. g outside 0.02 to 1.5, or ten failed tries, ends in ``FAIL`` with
+   cause 3.
+
+Each run is cut at 24 steps or 32 samples. For example, in the typical case of the bench at N = 16
+the trim read -4.5 steps a cycle at ``c_high`` = 586 and +3.5 at ``c_low`` = 530, so
+g = 8 / (2 x 56) = 0.143 against 0.1425 in the behavioural ring.
+
+Divider restarts
+~~~~~~~~~~~~~~~~
+
+The PFD has no reset. While the divider is held, the first reference edge sets its up flop, which
+stays set. If a divided edge then came just before a reference edge, the PFD would pair it, and every
+edge after it, with the reference edge before it and read nearly a whole period late.
+
+The divider itself counts 8 ring cycles from its release to its first edge, whatever N is
+(``first_edge_clk`` of the divider bench), so that edge lands at 8/N of a period and only pairs with
+the stale reference edge. The second period is divided by the restart modulus, N - 7 for N of 15 and
+16 and 2N - 7 below, which ends it one ring cycle after the first or second reference edge from the
+release. For example, at N = 12 the divider counts 8, then 17, so the second edge comes 25 ring
+cycles after the release, one ring cycle after two reference periods. From that edge on the divided
+edges pair with their own reference edges, starting late by between the delays and one ring period
+more (about 70 TDC steps at most at N = 8 and 45 at N = 16, model at tt), and a ramp on the fast side
+falls through the whole window. A flop count on ``div_clk`` hands N back at the second edge, before
+the divider reads the modulus of the third period.
+
+Jump and acquisition
+~~~~~~~~~~~~~~~~~~~~
+
+The preset for the filter is ``c_high - (|ramp| - 6 steps) / g``, a ramp of 6 steps a cycle on the
+fast side. The divider is restarted at it, the edge falls through the window, and the filter reads
+the ramp and jumps its integrator by ramp / g. The filter reads ramps of up to 12 steps a cycle, so a
+ring that has moved by 20 LSB either way since the trim still crosses the window at 2 to 10 steps a
+cycle at twice the typical g. Its hold while it waits for a ramp is bounded to 40 samples, which a
+ramp of 2 steps a cycle from the latest start still meets. If it gives up without a jump, the
+sequencer searches again at once as for a relock, from the code reached.
+
+With the gain override the preset is ``CODE_SET`` + 6 steps / g, from ``KP_SET``.
+
+Lock, loss and relock
+~~~~~~~~~~~~~~~~~~~~~
+
+Lock is 64 samples in a row with the decoded error at most 3.5 steps and ``tdc_sat`` clear. Loss of
+lock is 8 saturated samples within 16, or the integrator at a clamp for 16 cycles while the filter
+tracks. A preset clamped to 0 or 1023 is held at the clamp while the filter waits for its ramp, and
+that is no loss. A loss counts in ``STATUS.losses``.
+
+* A saturation loss with the integrator off its clamps starts a relock. The fast-side search of the
+  gain trim runs from the last locked code with g known, first at 12 steps a cycle fast, and the
+  jump follows as at a cold start. Ten failed tries recalibrate from the code search once.
+* A loss at a clamp moves the band one step toward it (a code at 1023 asks for a faster ring, so
+  the band falls) and recalibrates from the code search. A search that runs the fast-side code to
+  1023 or 0 does the same. A band beyond 0 or 15, or a fourth move, ends in ``FAIL`` with cause 2.
+* No lock within 2000 cycles of the end of the code search, or of a loss, ends in ``FAIL`` with
+  cause 4.
+
+Lock gain trim
+~~~~~~~~~~~~~~
+
+In lock a dither of plus or minus 1 LSB (``CONTROL.dither``) from a 15-bit LFSR is added ahead of
+the sigma-delta, and each sample is correlated with the dither value whose code ran the ring in the
+cycle just before it. Over a window of 16384 samples the ratio of the measured
+gain to the trimmed g goes into ``LOCK_GAIN``, limited to 0.5 to 4. The first window is taken as it
+is and later ones are averaged in by halves. Kp and KI are then set to 0.084 / (g ratio) and
+0.0075 Kp. Outside lock the ramp gains apply.
+
+Sigma-delta
+-----------
+
+The filter output y has 19 fraction bits. The code is floor(y + offset), and the fraction left over
+is fed back:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 56
+
+   * - ``order``
+     - offset
+     - Code error
+   * - 0
+     - 1/2
+     - Plain rounding
+   * - 1
+     - r[n-1]
+     - (1 - z^-1) shaped, the mean follows y exactly
+   * - 2 or 3
+     - 2 r[n-1] - r[n-2]
+     - (1 - z^-1)^2 shaped, the code moves up to 2 LSB around y
+
+A clamped code, or a held one, clears the residuals. The loop bench's filter takes the order from an
+optional eighth word of ``loop_settings.hex`` and uses second order without it.
+
+Second order is the reset value. On the model (scratch parameter set at tt) it gave the lowest
+jitter and the weakest line of the three orders, by a small margin over first order, and kept the
+bandwidth above 4 MHz at every N once the lock gain trim had acted. Plain rounding must not be used
+with the lock gain trim: its one-LSB dither then peaks the loop by up to 2.2 dB. The figures are in
+the logic design notes.
+
+Reset test
+----------
+
+``tests/rtl/logic_reset_tb.sv`` resets the top in Icarus Verilog, before any clock edge and again in
+the middle of a cold start, and counts the outputs that are ever unknown from the first reset on.
+``oliphase.logic_reset.unknown_outputs()`` builds and runs it and returns that count. It raises
+``ResetTestError`` when the bench cannot be built or run or prints no count, so a broken test never
+reads as zero.

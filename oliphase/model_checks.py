@@ -1,0 +1,93 @@
+"""What the logic bench reads from the model: true codes and gains, and the jump's residual."""
+
+import math
+
+import numpy as np
+
+from oliphase.loop_model import REFERENCE_FREQUENCY
+from oliphase.model_run import CODES
+
+
+class CheckError(ValueError):
+    pass
+
+
+def frequencies(parameters, band, draw=0, gain=1.0):
+    """Ring frequency at every code of a band, with the bias settled. GAIN scales the DAC current
+    about code 512, as the model's gain_factor does when it is forced while the code is 512."""
+    if gain == 1.0:
+        return parameters.curve(band, draw)
+    a, b, c, floor, exponent = parameters.band_coefficients()[band]
+    currents = np.asarray(parameters.dac_currents[draw], dtype=float)
+    current = currents / float(parameters.dac_currents[0][512])
+    pivot = current[512]
+    current = pivot + gain * (current - pivot)
+    at_floor = a + b * (floor - 1) + c * (floor - 1) ** 2
+    above = a + b * (current - 1) + c * (current - 1) ** 2
+    return np.where(current < floor, at_floor * (np.maximum(current, 0) / floor) ** exponent, above)
+
+
+def lock_code(parameters, band, n, draw=0, speed=1.0, gain=1.0):
+    """Code, as a real number, at which the ring runs at N times the reference; None out of reach.
+    SPEED scales the ring's frequency, as the model's speed does."""
+    values = frequencies(parameters, band, draw, gain) * speed
+    target = n * REFERENCE_FREQUENCY
+    if not values[0] <= target <= values[-1]:
+        return None
+    above = int(np.argmax(values >= target))
+    if above == 0:
+        return 0.0
+    low, high = values[above - 1], values[above]
+    return above - 1 + (target - low) / (high - low)
+
+
+def true_gain(parameters, band, code, n, draw=0, span=64, gain=1.0):
+    """Loop gain g about CODE, from the draw's mean slope over SPAN codes either way, which leaves
+    one carry's step as a small part of it."""
+    values = frequencies(parameters, band, draw, gain)
+    low, high = max(int(code) - span, 0), min(int(code) + span, CODES - 1)
+    if high - low < span:
+        raise CheckError(f"code {code} leaves too few codes to read a slope")
+    kdco = (values[high] - values[low]) / (high - low)
+    return kdco / (n * REFERENCE_FREQUENCY ** 2 * parameters.tdc_step)
+
+
+def settled_code(trajectory, cycles=256):
+    """Mean code over the last CYCLES of a trajectory that holds lock over all of them. The bias
+    still drifts by about a tenth of its error over a run, so this is the lock code to within an
+    LSB or two, closer than a code computed from the settled fits."""
+    codes = np.asarray(trajectory["code"], dtype=float)
+    locked = np.asarray(trajectory["locked"], dtype=float)
+    if len(codes) < cycles or not np.all(locked[-cycles:] == 1):
+        raise CheckError(f"the run does not hold lock over its last {cycles} cycles")
+    return float(np.mean(codes[-cycles:]))
+
+
+def decoded(error, parameters):
+    """The logic's mid-rise value of the TDC word for a phase error in s (> 0: divided edge late)."""
+    error = np.asarray(error, dtype=float)
+    shifted = error - parameters.tdc_offset
+    count = np.minimum(np.floor(np.abs(shifted) / parameters.tdc_step), 16)
+    return np.where(shifted > 0, 1.0, -1.0) * (count + 0.5)
+
+
+def jump_residual(trajectory, start, kp, parameters, target):
+    """Code held at the start of acquisition less TARGET, and the integrator after the computed
+    jump less TARGET, both in LSB.
+
+    Acquisition holds its preset from cycle START until the ramp is read, and the jump is the first
+    cycle after that whose code moves. Its code is Kp e + integrator, with e the word of the cycle
+    before, so the integrator is what is left after Kp e."""
+    codes = np.asarray(trajectory["code"], dtype=float)
+    errors = np.asarray(trajectory["error"], dtype=float)
+    if not 0 < start < len(codes) - 1:
+        raise CheckError("acquisition never started")
+    preset = codes[start]
+    moved = np.flatnonzero(codes[start:] != preset)
+    if len(moved) == 0:
+        raise CheckError("the code never left its preset, so no jump was made")
+    index = start + int(moved[0])
+    if not math.isfinite(errors[index - 1]):
+        raise CheckError("the cycle before the jump has no divided edge")
+    integrator = codes[index] - kp * decoded(errors[index - 1], parameters)
+    return float(preset - target), float(integrator - target)

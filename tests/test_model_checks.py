@@ -1,0 +1,128 @@
+import numpy as np
+import pytest
+
+from oliphase import model_checks as mc
+from oliphase import model_run as mr
+from oliphase import modelbench
+
+STEP = 6.5e-12
+KDCO = 1.0e6
+N = 16
+
+
+def straight(offset=0.0):
+    low = N * mr.REFERENCE_FREQUENCY - KDCO * 600
+    return mr.loop_bench_parameters(STEP, (low, low + 1023 * KDCO), 40e-12, tdc_offset=offset)
+
+
+def test_lock_code_and_true_gain_of_a_straight_band():
+    parameters = straight()
+    assert mc.lock_code(parameters, 0, N) == pytest.approx(600, abs=1e-6)
+    # a ring 1% slow needs 1% of 5 GHz more, 50 codes
+    assert mc.lock_code(parameters, 0, N, speed=0.99) == pytest.approx(600 + 50.5, abs=0.2)
+    expected = KDCO / (N * mr.REFERENCE_FREQUENCY ** 2 * STEP)
+    assert mc.true_gain(parameters, 0, 600, N) == pytest.approx(expected, rel=1e-6)
+    assert mc.true_gain(parameters, 0, 600, 8) == pytest.approx(2 * expected, rel=1e-6)
+    assert mc.lock_code(parameters, 0, 8) is None
+
+
+def test_true_gain_needs_enough_codes():
+    assert mc.true_gain(straight(), 0, 1020, N) > 0
+    with pytest.raises(mc.CheckError):
+        mc.true_gain(straight(), 0, 512, N, span=2000)
+
+
+def test_gain_scales_the_band_about_code_512():
+    parameters = straight()
+    assert np.allclose(mc.frequencies(parameters, 0, gain=1.0), parameters.curve(0))
+    slope = mc.frequencies(parameters, 0)[600] - mc.frequencies(parameters, 0)[512]
+    doubled = mc.frequencies(parameters, 0, gain=2.0)
+    halved = mc.frequencies(parameters, 0, gain=0.5)
+    assert doubled[512] == pytest.approx(mc.frequencies(parameters, 0)[512])
+    assert doubled[600] - doubled[512] == pytest.approx(2 * slope, rel=1e-9)
+    assert halved[600] - halved[512] == pytest.approx(0.5 * slope, rel=1e-9)
+    # lock 88 codes above 512 at gain 1, so 44 at twice the gain
+    assert mc.lock_code(parameters, 0, N, gain=2.0) == pytest.approx(512 + 44, abs=1e-6)
+    assert mc.true_gain(parameters, 0, 556, N, gain=2.0) == pytest.approx(
+        2 * mc.true_gain(parameters, 0, 600, N), rel=1e-6)
+
+
+def test_settled_code_is_the_mean_of_a_locked_tail():
+    codes = np.concatenate([np.full(100, 800.0), np.tile([600.0, 602.0, 601.0, 605.0], 64)])
+    locked = np.concatenate([np.zeros(100), np.ones(256)])
+    assert mc.settled_code({"code": codes, "locked": locked}) == pytest.approx(602.0)
+    assert mc.settled_code({"code": codes[::-1], "locked": np.ones(356)}, cycles=100) == (
+        pytest.approx(800.0))
+    unlocked = locked.copy()
+    unlocked[-3] = 0
+    with pytest.raises(mc.CheckError):
+        mc.settled_code({"code": codes, "locked": unlocked})
+    with pytest.raises(mc.CheckError):
+        mc.settled_code({"code": codes[:200], "locked": locked[:200]})
+
+
+def test_decode_follows_sign_and_offset():
+    parameters = straight(offset=1e-12)
+    assert mc.decoded(10 * STEP, parameters) == pytest.approx(9.5)
+    assert mc.decoded(-4.5 * STEP, parameters) == pytest.approx(-4.5)
+    assert mc.decoded(40 * STEP, parameters) == pytest.approx(16.5)
+
+
+def test_jump_residual_of_a_known_trajectory():
+    parameters = straight()
+    codes = np.array([700.0] * 5 + [580.0] * 20)
+    codes[6] = 585.0
+    errors = np.full(25, 0.2 * STEP)
+    errors[4] = 4.2 * STEP
+    trajectory = {"code": codes, "error": errors}
+    before, after = mc.jump_residual(trajectory, 2, 2.0, parameters, 600.0)
+    # the jump cycle's code 580 less Kp e = 2 x 4.5, against 600
+    assert before == pytest.approx(100.0)
+    assert after == pytest.approx(580 - 9 - 600)
+
+
+def test_jump_residual_fails_without_a_jump_or_an_edge():
+    parameters = straight()
+    flat = {"code": np.full(20, 700.0), "error": np.zeros(20)}
+    with pytest.raises(mc.CheckError):
+        mc.jump_residual(flat, 2, 1.0, parameters, 600.0)
+    codes = np.array([700.0] * 5 + [650.0] * 5)
+    errors = np.zeros(10)
+    errors[4] = np.nan
+    with pytest.raises(mc.CheckError):
+        mc.jump_residual({"code": codes, "error": errors}, 2, 1.0, parameters, 600.0)
+
+
+def summary(**values):
+    base = {"locked": 1, "held": 1, "locked_from": 1000, "cycles": 2000, "held_from": 980}
+    base.update(values)
+    return base
+
+
+def test_lock_times_pick_the_lock_and_count_a_miss_as_the_whole_run():
+    assert modelbench.lock_time(summary(), True) == pytest.approx(1001 * mr.T_REF)
+    assert modelbench.lock_time(summary(), False) == pytest.approx(2001 * mr.T_REF)
+    assert modelbench.lock_time(summary(locked_from=-1), True) == pytest.approx(2001 * mr.T_REF)
+    early, late = summary(locked_from=900), summary(locked_from=1200)
+    times = [modelbench.lock_time(s, True) for s in (early, late)]
+    assert max(times) == max(reversed(times)) == modelbench.lock_time(late, True)
+
+
+def test_held_reads_the_trajectory_of_its_case():
+    errors = np.concatenate([np.full(30, 20.0), np.full(90, 0.5)]) * STEP
+    trajectory = {"error": errors, "count": np.full(120, N)}
+    results = mr.Results({}, {3: trajectory}, np.zeros(0), "")
+    assert modelbench.held(results, {"id": 3, "n": N}, STEP)
+    assert not modelbench.held(results, {"id": 3, "n": 12}, STEP)
+    with pytest.raises(modelbench.BenchError):
+        modelbench.held(results, {"id": 4, "n": N}, STEP)
+
+
+def test_relock_time_from_the_step():
+    at = modelbench.RELOCK_AT
+    cycles = at + modelbench.RELOCK_CYCLES
+    assert modelbench.relock_time(summary(locked_from=at + 99, cycles=cycles)) == pytest.approx(
+        100 * mr.T_REF)
+    assert modelbench.relock_time(summary(locked_from=at - 500, cycles=cycles)) == 0.0
+    assert modelbench.relock_time(summary(locked=0, cycles=cycles)) == pytest.approx(
+        (cycles - at + 1) * mr.T_REF)
