@@ -54,12 +54,10 @@ $(MODEL_FILTER): $(MODEL_BLOCKS) model/model_bench.sv model/main.cpp $(FILTER_RT
 	  $(FILTER_RTL) model/model_bench.sv model/main.cpp > $(BUILD)/model/filter.log 2>&1 \
 	  || (tail -30 $(BUILD)/model/filter.log; exit 1)
 
-# Model parameters of every corner for the logic bench, from the model bench's fits. The old file
-# goes first, so that the bench measures all 16 DAC seeds. Its later stages may fail without harm
-# to the fits, so only the export's own check counts.
+# Model parameters of every corner for the logic bench, from the model bench's fits. The bench's
+# later stages may fail without harm to the fits, so only the export's own check counts.
 model-cases: setup model
 	for corner in tt ss ff; do \
-	  rm -f tests/cases/model_$$corner.json; \
 	  signoff sim $(CONFIG) model --corner $$corner; \
 	  $(PYTHON) -m oliphase.model_run export \
 	    $(BUILD)/signoff/oliphase.sim.model/spec/model/$$corner/model_parameters.json \
@@ -78,12 +76,16 @@ signoff: setup cosim
 pending:
 	@cat signoff/pending
 
-# PNG plots in doc/ from the loop bench's run at tt (make loop first)
-# and the ring's bands from a ring bench run (make ring first)
-RING_RUN ?= $(BUILD)/signoff/oliphase.sim.ring/spec/ring/$(CORNER)_temp_125
+# PNG plots in doc/ from the run folders that signoff sim leaves in build/signoff for the ring,
+# model and loop benches at tt. Runs kept elsewhere are given by these three variables.
+RING_RUN ?= $(BUILD)/signoff/oliphase.sim.ring/spec/ring/tt_temp_125
+MODEL_RUN ?= $(BUILD)/signoff/oliphase.sim.model/spec/model/tt
+LOOP_RUN ?= $(BUILD)/signoff/oliphase.sim.loop/spec/loop/tt
 plots: setup
-	$(PYTHON) benches/plots.py $(BUILD)/signoff/oliphase.sim.loop/spec/loop/tt doc
 	$(PYTHON) benches/plot_tuning.py $(RING_RUN) doc/tuning_bands.png
+	$(PYTHON) benches/plot_cold_start.py $(MODEL_RUN) doc/cold_start.png
+	$(PYTHON) benches/plot_noise.py $(MODEL_RUN) doc/phase_noise.png
+	$(PYTHON) benches/plots.py $(LOOP_RUN) doc/lock_transient.png
 
 
 # phases bench at one corner, and the same run with its sensitivity table, a design aid that CI
@@ -98,3 +100,9 @@ phases-sensitivity: setup
 
 clean:
 	rm -rf $(BUILD)
+
+# Every block's shortest bench once at each crossing of the specification's ranges, outside CI;
+# writes doc/crossings.rst. CROSSINGS_ARGS=--report rewrites it from the last runs.
+.PHONY: crossings
+crossings: setup
+	$(PYTHON) benches/crossings.py $(CROSSINGS_ARGS)

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Divider count at 5 and 7.5 GHz for N = 8, 12, 15 and 16, and its clock-to-output delay (bench `divider`)."""
+"""Divider count at 5 and 7.5 GHz for every N from 8 to 16, and its clock-to-output delay (bench `divider`)."""
 
 import sys
 from pathlib import Path
@@ -15,7 +15,7 @@ from oliphase.divider import (DividerError, count_errors, first_edge_count, laun
                               launching_edges)
 from oliphase.edges import crossings  # noqa: E402
 
-DIVIDERS = (8, 12, 15, 16)
+DIVIDERS = tuple(range(8, 17))
 FAST = 1 / 7.5e9
 SLOW = 1 / 5e9
 PERIODS = 2                 # at each rate

@@ -27,6 +27,9 @@ SPEEDS = (0.75, 0.85, 0.95, 1.05, 1.15, 1.25, 1.35)
 GAIN_DIVIDERS = (8, 12, 16)
 GAIN_TOLERANCE = 0.2
 JUMP_OFFSET = 20
+# The jump's step at acquisition, in TDC steps a cycle of ramp. The preset sits 6 steps a cycle
+# fast and the filter reads ramps up to 12, so a step in LSB would leave that reach at a large g.
+JUMP_RAMP = 2.5
 JUMP_SHARE = 0.25
 JUMP_GAINS = (0.5, 1.0, 2.0)     # the DAC gain over its own, forced at cycle 1 about code 512
 OUT_OF_WINDOW = 30
@@ -34,7 +37,7 @@ STATUS_REFUSED = 1 << 5
 CAUSE_NO_CLOCK, CAUSE_NO_BAND = 1, 2
 ACQUIRE = 7                 # the sequencer's state number while it acquires
 # CONTROL at its reset value (second-order sigma-delta, lock gain trim, jump) with enable set
-CONTROL = 0x0381
+CONTROL = 0x0781
 BAND_OVERRIDE = 1 << 2
 CODE_OVERRIDE = 1 << 3
 GAIN_OVERRIDE = 1 << 4
@@ -85,9 +88,40 @@ def cold_starts(checks, corner, parameters):
     results = model_run.run(parameters, cases, FOLDER / corner / "cold")
     for values in cases:
         summary = results.summaries[values["id"]]
-        checks.expect(locked_in_time(summary),
-                      f"{corner}: cold start at N = {values['n']}, speed {values['speed']}, start "
-                      f"{values['start'] * 1e12:.0f} ps locks within 6 us ({summary_text(summary)})")
+        what = (f"{corner}: cold start at N = {values['n']}, speed {values['speed']}, start "
+                f"{values['start'] * 1e12:.0f} ps")
+        reach = reachable(parameters, values["n"], values["speed"])
+        if reach is True:
+            checks.expect(locked_in_time(summary),
+                          f"{what} locks within 6 us ({summary_text(summary)})")
+        elif reach is False:
+            checks.expect(failed_cleanly(summary, CAUSE_NO_BAND),
+                          f"{what} is out of the ring's reach and ends in cal_fail with cause "
+                          f"{CAUSE_NO_BAND} ({summary_text(summary)})")
+        else:
+            checks.expect(locked_in_time(summary) or failed_cleanly(summary, CAUSE_NO_BAND),
+                          f"{what} at the end of the ring's reach locks within 6 us or ends in "
+                          f"cal_fail with cause {CAUSE_NO_BAND} ({summary_text(summary)})")
+
+
+def reachable(parameters, n, speed, margin=0.01):
+    """True when a band reaches N times the reference with MARGIN to spare at both ends of its
+    span, False when no band reaches it at all, and None in between. The sweep's slowest and
+    fastest rings leave the range at the slow and fast corners, where a calibration that cannot
+    succeed is the right outcome."""
+    target = n * REFERENCE_FREQUENCY
+    spans = [(speed * parameters.frequency(band, 0), speed * parameters.frequency(band, 1023))
+             for band in range(model_run.BANDS)]
+    if any(low * (1 + margin) <= target <= high * (1 - margin) for low, high in spans):
+        return True
+    if not any(low <= target <= high for low, high in spans):
+        return False
+    return None
+
+
+def failed_cleanly(summary, cause):
+    return (summary["cal_fail"] == 1 and summary["cause"] == cause and summary["locked"] == 0
+            and summary["failures"] == 0)
 
 
 def worst_seed_gains(checks, corner, parameters):
@@ -124,17 +158,19 @@ def band_for(parameters, n, gain=1.0):
 
 
 def jumps(checks, corner, parameters):
-    """The ring 20 LSB slow and fast with its gain at half, once and twice its own, and 30 LSB with
-    the starting phase swept, from the moment that the logic starts acquisition after its trim.
-    The ring's speed is stepped then, so the jump must take up the step as well as what the coarse
-    code left."""
-    plan = [(JUMP_OFFSET, gain, 1) for gain in JUMP_GAINS] + [(OUT_OF_WINDOW, 1.0, 8)]
+    """The ring 2.5 TDC steps a cycle slow and fast with its gain at half, once and twice its own,
+    and 30 LSB with the starting phase swept, from the moment that the logic starts acquisition
+    after its trim. The ring's speed is stepped then, so the jump must take up the step as well as
+    what the coarse code left."""
+    plan = [(None, gain, 1) for gain in JUMP_GAINS] + [(OUT_OF_WINDOW, 1.0, 8)]
     cases, expected = [], {}
     for n in (8, 16):
-        for size, gain, phases in plan:
+        for given, gain, phases in plan:
             band, target = band_for(parameters, n, gain)
             frequencies = model_checks.frequencies(parameters, band, gain=gain)
             kdco = (frequencies[int(target) + 16] - frequencies[int(target) - 16]) / 32
+            ramp_per_lsb = kdco / (n * REFERENCE_FREQUENCY ** 2 * parameters.tdc_step)
+            size = given if given is not None else JUMP_RAMP / ramp_per_lsb
             for sign in (-1, 1):
                 # SIZE LSB of frequency, with the slope of the band about its lock code
                 speed = 1 + sign * size * kdco / (n * REFERENCE_FREQUENCY)
@@ -144,14 +180,14 @@ def jumps(checks, corner, parameters):
                                   gain_factor=gain, gain_cycle=1 if gain != 1.0 else -1,
                                   noise=int(phases > 1), seed=phase, record=RECORD_TRAJECTORY)
                     cases.append(values)
-                    expected[values["id"]] = (size, gain, n, sign, speed)
+                    expected[values["id"]] = (size, gain, n, sign, speed, given is None)
     results = model_run.run(parameters, cases, FOLDER / corner / "jump", trajectory=True)
     for values in cases:
-        size, gain, n, sign, speed = expected[values["id"]]
+        size, gain, n, sign, speed, jumping = expected[values["id"]]
         summary = results.summaries[values["id"]]
         side = "slow" if sign < 0 else "fast"
-        what = f"{corner}: ring {size} LSB {side} at acquisition, N = {n}"
-        if size == JUMP_OFFSET:
+        what = f"{corner}: ring {size:.0f} LSB {side} at acquisition, N = {n}"
+        if jumping:
             what += f", g x {gain}"
             trajectory = results.trajectories[values["id"]]
             acquiring = np.flatnonzero(trajectory["state"] == ACQUIRE)
@@ -159,8 +195,7 @@ def jumps(checks, corner, parameters):
             try:
                 if len(acquiring) == 0:
                     raise model_checks.CheckError("no acquisition")
-                # the lock code of the model, bias drift included, is where the run settles
-                target = model_checks.settled_code(trajectory)
+                target = model_checks.code_after_lock(trajectory, int(summary["locked_from"]))
                 before, after = model_checks.jump_residual(trajectory, int(acquiring[0]), kp,
                                                            parameters, target)
             except model_checks.CheckError as error:
@@ -178,12 +213,16 @@ def jumps(checks, corner, parameters):
 def clamp_moves_band(checks, corner, parameters):
     """A band whose span stops 1% short of the target, the ring slowed to put it there and the band
     forced: the code runs into the top and the band must move one step faster."""
-    n = 16
-    target = n * REFERENCE_FREQUENCY
     tops = [parameters.frequency(band, model_run.CODES - 1) for band in range(model_run.BANDS)]
-    reaching = [band for band in range(1, model_run.BANDS) if tops[band] >= target]
-    if not reaching:
-        checks.expect(False, f"{corner}: no band but band 0 reaches {target / 1e9:.2f} GHz")
+    # the highest N that a band other than band 0 reaches, since band 0 has no faster band
+    for n in reversed(DIVIDERS):
+        target = n * REFERENCE_FREQUENCY
+        reaching = [band for band in range(1, model_run.BANDS) if tops[band] >= target]
+        if reaching:
+            break
+    else:
+        lowest = 8 * REFERENCE_FREQUENCY / 1e9
+        checks.expect(False, f"{corner}: no band but band 0 reaches {lowest:.2f} GHz")
         return
     band = max(reaching)
     speed = 0.99 * target / tops[band]

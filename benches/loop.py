@@ -32,13 +32,19 @@ T_REF = 1 / F_REF
 # periods. The probe that anchors the settling run's line runs at the same step, so the locked code
 # carries the same offset.
 STEP = 4e-12
+# At ff the transistor run stopped 86 ps after its sixth reference edge with the time step at 5e-24 s
+# and no cause given, where 3 ps ran through. An aborted transistor run is repeated once at 3 ps.
+RETRY_STEP = 3e-12
+ABORTED = "Timestep too small"
 # Where only the TDC is on transistors it idles between reference edges, so the step follows the
 # truncation error instead. Its charge tolerance is set below a node's charge (fF at 0.1 V), since
-# the default of 10 fC leaves the error control blind. On the TDC fit at tt this read the same eleven
-# words as trtol=1 with 20 ps steps at most, in 40% fewer iterations. The default trtol of 7 did not.
+# the default of 10 fC leaves the error control blind. On the TDC fit at tt trtol=3 read the same
+# eleven words as trtol=1 in 40% fewer iterations, and the default of 7 did not. ngspice lowers
+# trtol to 1 wherever XSPICE devices are present, so the settling run keeps 1.
 TRUNCATION = (100e-12, ".option trtol=3 chgtol=1e-16")
 TOP = ROOT / "circuits/oliphase_analog.sp"
 COSIM = ROOT / "build/cosim/loop_cosim.so"
+LOGIC_DELAY = 10e-12
 
 # Supply grid from the bumps to the IP, and the IP's own decoupling
 GRID_RESISTANCE = 1.0
@@ -46,23 +52,30 @@ DECOUPLING = 20e-12
 
 RING_RELEASE = 0.1e-9
 EDGE = 20e-12
-# The bank's floating plates find their level within about 0.3 ns of the ring's release. The probe
-# releases the divider at 1.5 ns and keeps every node from just after that, so that the transistor
-# run can start from any point before the first divided edge. That edge comes after about N / 2
-# ring cycles at tt, but the probe runs N + 2 to be sure of it.
-PROBE_RELEASE = 1.5e-9
-SNAPSHOT_FROM = PROBE_RELEASE + 0.2e-9
-PROBE_DRIFT = 1e-3          # largest change of the ring's frequency across the probe
-PROBE_ATTEMPTS = 3
+# From its operating point the ring runs 0.2% fast in its first nanosecond and then slows with a
+# time constant of about 3 ns: at tt, band 1, code 402 it read 5.0002 GHz at 2 ns, 4.9978 GHz at
+# 7 ns and 4.9972 GHz from 9 ns on. A short probe reads the ring from 1.5 ns to 3.2 ns, only to
+# steer the code. The full probe releases the divider at 4.5 ns, reads the ring from 7 ns and runs
+# to the second divided edge, near 9.3 ns, because the first one after release came about 0.3 ps
+# late against the ring. Its node voltages are kept from the release on, for the transistor run.
+SHORT_PROBE = (1.5e-9, 3.2e-9)
+PROBE_RELEASE = 4.5e-9
+RING_SETTLED = 7e-9
+PROBE_ATTEMPTS = 4          # short probes, and as many full ones at most
 PROBE_SPAN = 16             # least code distance between probes for a slope
 PROBE_NEAR = 4              # largest distance of the locked code from the snapshot's
-# The transistor run's TDC starts from its operating point, where its flops may hold either state.
-# The filter is in reset at the first reference edge and ignores that word.
+PROBE_DRIFT = 2e-4          # largest change of the settled ring's frequency across the probe
+# The transistor run's TDC starts from its idle state at the end of the TDC fit, half a nanosecond
+# before the first reference edge. The filter is in reset at that edge and ignores its word.
 TDC_SETTLE = 0.5e-9
-SIGMA_DELTA_ORDER = 1
+# The product's default order (the logic's CONTROL register resets to it)
+SIGMA_DELTA_ORDER = 2
 
 PHASE_STEP_STEPS = 14       # both runs: divided edge late by this at the first reference edge
-SETTLE_CYCLES = 136
+# After its 14-step start the settling run's phase overshoots by one to two steps and creeps back
+# at the rate of the TDC's smallest word. At tt that took until cycle 62 in one run and about 95 in
+# another, and the hold window needs 32 cycles after it.
+SETTLE_CYCLES = 128
 LOCK_WINDOW = 64
 HOLD_LEAST = 32
 CHECK_CYCLES = 10           # transistor run, at the locked code
@@ -153,13 +166,15 @@ class Deck:
                    + [f"n{k}" for k in range(4, -1, -1)])
         code = [f"d{k}" for k in range(9, -1, -1)]
         half = self.vdd / 2
+        # Bridge and filter delays of 10 ps: with 1 ps the breakpoints that they set fell within
+        # one step of each other, and at ff the transistor run stopped at its first reference edge.
         self.add(
             f"Alogic_in [{' '.join(inputs)}] [{' '.join('l_' + x for x in inputs)}] logic_in",
             f".model logic_in adc_bridge(in_low={half:g} in_high={half:g} "
-            "rise_delay=1e-12 fall_delay=1e-12)",
+            f"rise_delay={LOGIC_DELAY:g} fall_delay={LOGIC_DELAY:g})",
             f"Alogic [{' '.join('l_' + x for x in inputs)}] "
             f"[{' '.join('l_' + x + '_n' for x in outputs)}] loop_filter",
-            f'.model loop_filter d_cosim(simulation="{COSIM}" delay=1e-12)',
+            f'.model loop_filter d_cosim(simulation="{COSIM}" delay={LOGIC_DELAY:g})',
             f".model logic_out dac_bridge(out_low=0 out_high={self.vdd:g} out_undef={half:g} "
             "t_rise=15e-12 t_fall=15e-12)")
         if cells:
@@ -172,8 +187,8 @@ class Deck:
                  f"Alogic_out [{' '.join('l_' + x for x in code)}] [{' '.join(code)}] logic_out")
 
     def controls(self, divider_release):
-        """Ring released at RING_RELEASE and divider at DIVIDER_RELEASE, or both already released
-        when that is None."""
+        """Ring released at RING_RELEASE and divider at divider_release, or both already released
+        when that is None. A release after the run's end holds the divider in reset."""
         self.driven("settle", 0)
         if divider_release is None:
             self.driven("ring_rst", 0)
@@ -220,9 +235,11 @@ class Deck:
                  "Xfb_stage1 vdd 0 fb_early fb_mid logic_driver",
                  "Xfb_stage2 vdd 0 fb_mid fb logic_driver")
 
-    def transient(self, stop, vectors, start=None, table="wave.txt", truncation=False, events=()):
+    def transient(self, stop, vectors, start=None, table="wave.txt", truncation=False, events=(),
+                  raw=None, step=STEP):
         """A transient at the fixed step or, with TRUNCATION, at a step set by the truncation error.
-        Each event node in EVENTS is listed into NODE.txt.
+        Each event node in EVENTS is listed into NODE.txt, and with RAW every vector goes into that
+        binary rawfile as well.
 
         Without START every node but vdd starts from zero. With START the operating point is solved
         with those node voltages held, and they are let go at time zero. Starting them with uic
@@ -230,28 +247,30 @@ class Deck:
         from 0.41 V to 0.05 V in 20 fs, charge landed on the bank's floating plates, and the ring
         then ran 2% slow for as long as we looked."""
         start_lines = self.start(start)
-        largest = STEP
+        largest = step
         if truncation:
             largest, options = TRUNCATION
             self.add(options)
-        self.add(*start_lines, f".save {' '.join(vectors)}",
-                 f".tran {STEP:g} {stop:.6g} 0 {largest:g}{'' if start is not None else ' uic'}",
+        self.add(*start_lines, *([] if raw else [f".save {' '.join(vectors)}"]),
+                 f".tran {step:g} {stop:.6g} 0 {largest:g}{'' if start is not None else ' uic'}",
                  ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12", "run",
                  f"wrdata {table} {' '.join(vectors)}",
-                 *[f"eprint {node} > {node}.txt" for node in events], ".endc", ".end")
+                 *[f"eprint {node} > {node}.txt" for node in events],
+                 *(["set filetype=binary", f"write {raw}"] if raw else []), ".endc", ".end")
         return "\n".join(self.lines) + "\n"
 
     def snapshot(self, stop, window, raw="snapshot.raw"):
-        """A transient from the operating point that keeps every vector from WINDOW on, in an
-        ASCII rawfile."""
+        """A transient from the operating point that keeps every vector from WINDOW on, in a
+        binary rawfile."""
         self.add(*self.start({}), f".tran {STEP:g} {stop:.6g} {window:.6g} {STEP:g}",
-                 ".control", "set filetype=ascii", "run", f"write {raw}", ".endc", ".end")
+                 ".control", "set filetype=binary", "run", f"write {raw}", ".endc", ".end")
         return "\n".join(self.lines) + "\n"
 
     def start(self, voltages):
         """Lines that start a transient: from zero with vdd up (None), or from the operating point
         with VOLTAGES held. The divider's and TDC's dynamic nodes get their DC path from a 1 Gohm
-        shunt on every node, which leaks a femtofarad node by 0.1% in a microsecond."""
+        shunt on every node. Over a 35 ns run that leaks under 0.5% of the charge on the bank's
+        floating plates (7 fF and up), and the dynamic nodes are driven again every cycle."""
         if voltages is None:
             return [f".ic v(vdd)={self.vdd:g}"]
         return [*[f".ic v({node})={value:.9g}" for node, value in sorted(voltages.items())],
@@ -319,62 +338,91 @@ def ring_deck(corner, band, code, folder, divider_release):
 
 @dataclass
 class Probe:
-    frequency: float        # ring, from the edges before the first divided one
+    frequency: float        # ring, from its edges after RING_SETTLED
     divider_delay: float    # ring edge at ph0 to the divided edge at the TDC's input
-    first_divided: float    # first divided edge after the divider's release
-    data: dict              # every vector from the snapshot window on
+    next_divided: float     # second divided edge after the divider's release
+    data: dict              # every vector from the divider's release on
 
 
-def probe(corner, band, code, folder):
+def probe(corner, band, code, folder, snapshot=True):
     """The ring deck from its operating point at CODE, with the divider released at PROBE_RELEASE,
-    up to its first divided edge. It keeps every node voltage from SNAPSHOT_FROM on, for the
-    transistor run to start from, and gives the ring's frequency and the divider's delay."""
+    up to its second divided edge. It keeps every node voltage from the release on, for the
+    transistor run to start from, and gives the settled ring's frequency and the divider's delay.
+    Without SNAPSHOT it reads the ring over SHORT_PROBE alone."""
+    name = f"probe_b{band}_c{code}"
+    if not snapshot:
+        read, stop = SHORT_PROBE
+        deck = ring_deck(corner, band, code, folder, 2 * stop)
+        table = run_table(deck.transient(stop, ["v(ph0)"], {}), folder, name, ["v(ph0)"], stop)
+        ring = rising(table, "ph0", corner.vdd)
+        ring = ring[ring > read]
+        if len(ring) < 6:
+            raise BenchError(f"{len(ring)} ring edges in the short probe at code {code}")
+        return Probe(frequency(ring), np.nan, np.nan, {})
+
     deck = ring_deck(corner, band, code, folder, PROBE_RELEASE)
-    stop = PROBE_RELEASE + (N + 2) / F_TARGET + 0.3e-9
-    spice.run(deck.snapshot(stop, SNAPSHOT_FROM), folder, f"probe_b{band}_c{code}",
-              tolerate=GMIN_STEP)
+    stop = PROBE_RELEASE + (3 * N / 2 + 2) / F_TARGET + 0.3e-9
+    spice.run(deck.snapshot(stop, PROBE_RELEASE), folder, name, tolerate=GMIN_STEP)
     data = spice.read_raw(Path(folder) / "snapshot.raw")
     spice.check_end(data, stop)
 
     ring = crossings(data["time"], data["v(ph0)"], corner.vdd / 2, hysteresis=0.05)
+    ring = ring[ring > RING_SETTLED]
     fb = crossings(data["time"], data["v(fb)"], corner.vdd / 2, hysteresis=0.05)
     if len(ring) < 8:
-        raise BenchError(f"{len(ring)} ring edges in the probe at code {code}")
-    if len(fb) == 0 or not np.any(ring < fb[0]):
-        raise BenchError(f"no divided edge within {stop - PROBE_RELEASE:.3g} s of the release")
+        raise BenchError(f"{len(ring)} settled ring edges in the probe at code {code}")
+    if len(fb) < 2 or not np.any(ring < fb[1]):
+        raise BenchError(f"no second divided edge within {stop - PROBE_RELEASE:.3g} s of the "
+                         "release")
+    if fb[1] - TDC_SETTLE - 0.3e-9 < RING_SETTLED:
+        raise BenchError(f"the second divided edge comes at {fb[1]:.3g} s, too early to start "
+                         "the transistor run from a settled ring")
     half = len(ring) // 2
     drift = frequency(ring[half:]) / frequency(ring[:half + 1]) - 1
     if abs(drift) > PROBE_DRIFT:
-        raise BenchError(f"the ring at code {code} still moves by {drift:.2%} across the probe")
-    return Probe(frequency(ring), fb[0] - ring[ring < fb[0]][-1], fb[0], data)
+        raise BenchError(f"the ring at code {code} still moves by {drift:.3%} across the probe")
+    return Probe(frequency(ring), fb[1] - ring[ring < fb[1]][-1], fb[1], data)
 
 
 def settled_code(corner, band, code, kdco, folder):
-    """Code of the settled ring at the target, by secant steps between probes.
+    """Code of the settled ring at the target: short probes by secant steps, then full ones.
 
-    The sweep's deck has an ideal supply, its divider in reset and a step of its own, so its code
-    can be a few LSB off, and its slope only serves until two probes lie far enough apart. The last
-    probe keeps its snapshot, and the returned code must lie within PROBE_NEAR of its own, so that
-    the transistor run starts close to the code it is given."""
+    The sweep reads each point soon after the ring's release, with an ideal supply and its divider
+    in reset, so its code can be tens of LSB off, and its slope only serves until two short probes
+    lie PROBE_SPAN or more apart. The full probe at the code found keeps its snapshot, and the
+    returned code must lie within PROBE_NEAR of the full probe's own, so that the transistor run
+    starts close to the code it is given."""
     points = []
     slope = kdco
     target = code
-    for _ in range(PROBE_ATTEMPTS):
-        probed = probe(corner, band, target, folder)
-        points.append((target, probed.frequency))
-        note(f"probe band {band} code {target}: {probed.frequency / 1e9:.4f} GHz")
+    for attempt in range(PROBE_ATTEMPTS):
+        value = probe(corner, band, target, folder, snapshot=False).frequency
+        note(f"short probe band {band} code {target}: {value / 1e9:.4f} GHz")
+        points.append((target, value))
         if len(points) > 1:
             (low, f_low), (high, f_high) = sorted(points[-2:])
             if high - low >= PROBE_SPAN:
                 slope = (f_high - f_low) / (high - low)
                 if slope <= 0:
                     raise BenchError(f"the ring does not speed up from code {low} to {high}")
+        step = round((F_TARGET - value) / slope)
+        target = int(np.clip(target + step, 0, 1023))
+        if abs(step) <= PROBE_NEAR:
+            break
+    else:
+        raise BenchError(f"{PROBE_ATTEMPTS} short probes did not bring the ring within "
+                         f"{PROBE_NEAR} LSB of {F_TARGET / 1e9:.3f} GHz: {points}")
+
+    for attempt in range(PROBE_ATTEMPTS):
+        probed = probe(corner, band, target, folder)
+        note(f"probe band {band} code {target}: {probed.frequency / 1e9:.4f} GHz")
+        points.append((target, probed.frequency))
         preset = int(np.clip(round(target + (F_TARGET - probed.frequency) / slope), 0, 1023))
         if abs(preset - target) <= PROBE_NEAR:
             return target, preset, slope, probed, points
         target = preset
-    raise BenchError(f"{PROBE_ATTEMPTS} probes did not bring the ring within {PROBE_NEAR} LSB "
-                     f"of {F_TARGET / 1e9:.3f} GHz: {points}")
+    raise BenchError(f"{PROBE_ATTEMPTS} full probes did not bring the ring within {PROBE_NEAR} "
+                     f"LSB of {F_TARGET / 1e9:.3f} GHz: {points}")
 
 
 def snapshot_at(data, time):
@@ -414,8 +462,9 @@ def fit_tdc(corner, folder):
     outputs = [f"q{k}" for k in range(16)] + ["lead", "sat"]
     vectors = [f"v({x})" for x in outputs] + ["v(ref)"]
     # from zero volts: the PFD and sense amplifiers have no DC solution, and settle within 1 ns
-    table = run_table(deck.transient(stop, vectors, truncation=True), folder, "tdc_step", vectors,
-                      stop)
+    table = run_table(deck.transient(stop, vectors, truncation=True, raw="tdc.raw"), folder,
+                      "tdc_step", vectors, stop)
+    idle = tdc_state(spice.read_raw(Path(folder) / "tdc.raw"))
 
     sample = ref_edges + T_REF / 2
     level = {x: np.interp(sample, table["time"], table[f"v({x})"]) > corner.vdd / 2 for x in outputs}
@@ -434,7 +483,29 @@ def fit_tdc(corner, folder):
     delay = arrivals[0] - start
     if not 0 < delay < T_REF / 4:
         raise BenchError(f"reference receiver delay of {delay:.3g} s")
-    return 1 / slope, -intercept / slope, delay, offsets, error
+    return 1 / slope, -intercept / slope, delay, offsets, error, idle
+
+
+def tdc_state(data):
+    """The TDC's node voltages at the end of its fit, with reference and divided clock low for
+    1.6 ns and more, named as inside the analog top.
+
+    The transistor run starts its TDC from these. Solved as an operating point instead, its
+    sense amplifiers sat at their balance point with the outputs at half the supply, and at ff the
+    filter's input bridges then stopped the run at the first reference edge."""
+    outputs = {f"q{k}" for k in range(16)} | {"lead", "sat"}
+    state = {}
+    for name, values in data.items():
+        if not (name.startswith("v(") and name.endswith(")")) or "#" in name:
+            continue
+        node = name[2:-1]
+        if node.startswith("xtdc."):
+            state["xtop." + node] = float(values[-1])
+        elif node in outputs or (node.endswith("_pin") and node[:-4] in outputs):
+            state[node] = float(values[-1])
+    if len(state) < len(outputs) * 2:
+        raise BenchError(f"the TDC fit kept {len(state)} TDC nodes")
+    return state
 
 
 # The two runs
@@ -489,25 +560,38 @@ def settling_run(corner, folder, line, divider_delay, step, receiver_delay):
     return ref, fb, ring, codes_at(table, ref + 0.9 * T_REF, corner.vdd)
 
 
-def transistor_run(corner, folder, band, probed, first_error, receiver_delay):
+def transistor_run(corner, folder, band, probed, tdc_idle, first_error, receiver_delay):
     """The whole transistor deck from the probe's node voltages, with the divided edge FIRST_ERROR
     late at the first reference edge, for CHECK_CYCLES reference cycles. The code comes from the
     filter, the band and divider value from static sources through the same cells."""
-    first_ref = probed.first_divided - first_error - receiver_delay
+    first_ref = probed.next_divided - first_error - receiver_delay
     start, origin = snapshot_at(probed.data, first_ref - TDC_SETTLE)
+    start.update(tdc_idle)
     if first_ref - origin < TDC_SETTLE:
         raise BenchError("the probe kept no node voltages early enough for the transistor run")
 
-    deck = Deck(corner, "oliphase transistor run, from the locked code")
-    deck.clock("ref", T_REF / 2, first=first_ref - origin)
-    deck.cosim_codes()
-    deck.static_codes(band)
-    deck.controls(None)
-    deck.top()
+    def deck_at(step):
+        deck = Deck(corner, "oliphase transistor run, from the locked code")
+        deck.clock("ref", T_REF / 2, first=first_ref - origin)
+        deck.cosim_codes()
+        deck.static_codes(band)
+        deck.controls(None)
+        deck.top()
+        return deck.transient(stop, vectors, start, step=step)
+
     stop = first_ref - origin + CHECK_CYCLES * T_REF + 0.2e-9
     vectors = ["v(ref)", "v(fb)", "v(ph0)", "v(vdd)", "i(vsupply)"] + CODE_VECTORS
     spent = cpu_seconds()
-    table = run_table(deck.transient(stop, vectors, start), folder, "check", vectors, stop)
+    try:
+        table = run_table(deck_at(STEP), folder, "check", vectors, stop)
+    except spice.SimulationError:
+        log = Path(folder) / "check.log"
+        if not (log.is_file() and ABORTED in log.read_text(errors="replace")):
+            raise
+        note(f"the transistor run stopped on a time step too small, repeated at "
+             f"{RETRY_STEP * 1e12:.0f} ps")
+        spent = cpu_seconds()
+        table = run_table(deck_at(RETRY_STEP), folder, "check_retry", vectors, stop)
     cpu_per_second = (cpu_seconds() - spent) / stop
     ref = rising(table, "ref", corner.vdd)
     return table, ref, cpu_per_second
@@ -560,7 +644,8 @@ def main():
     code, preset, kdco, probed, probes = settled_code(corner, band, swept_code, swept_kdco,
                                                       folder / "probe")
     stages.done("probe")
-    step, tdc_offset, receiver_delay, offsets, tdc_errors = fit_tdc(corner, folder / "tdc")
+    step, tdc_offset, receiver_delay, offsets, tdc_errors, tdc_idle = fit_tdc(corner,
+                                                                            folder / "tdc")
     stages.done("tdc_fit")
 
     # The settling run's line goes through the last probe's point, so that the locked code is the
@@ -629,14 +714,17 @@ def main():
     check = folder / "check"
     write_settings(check, words, band, locked_code, jump=False)
     first_error = mean_error + PHASE_STEP_STEPS * step
-    table, check_ref, cpu_per_second = transistor_run(corner, check, band, probed, first_error,
-                                                      receiver_delay)
+    table, check_ref, cpu_per_second = transistor_run(corner, check, band, probed, tdc_idle,
+                                                      first_error, receiver_delay)
     stages.done("transistor_run")
     # the settling run's length on transistors, priced at the transistor run's CPU per simulated ns
     figure("full_run_estimate_min", cpu_per_second * (SETTLE_CYCLES * T_REF + 2e-9) / 60)
     check_fb = rising(table, "fb", corner.vdd)
     check_ring = rising(table, "ph0", corner.vdd)
-    counts = cycle_counts(check_ref, check_ring)
+    # Ring cycles are counted in each divided period. While the loop pulls in the phase step the
+    # ring slides against the reference by up to 50 ps, so a ring edge next to a reference edge
+    # can pass it, and a count per reference period then reads 17 and 16 without a fault.
+    counts = cycle_counts(check_fb, check_ring)
     check_errors = phase_errors(check_ref, check_fb)
     check_codes = codes_at(table, check_ref + 0.9 * T_REF, corner.vdd)
     count_right = len(counts) >= CHECK_CYCLES - 1 and bool(np.all(counts == N))

@@ -11,7 +11,7 @@
 * The bits add 48% of the base at code 1023, so band 0 still overlaps band 1 by a quarter of a
 * step at ss, where the top band step grows to 19%.
 Rbase vdd sbase {193.94*res_scale}
-Nbase iring vbp sbase vdd pmos_slvt nfin=11 l=30n m=192    ; 2112 units as nfin=11 m=192, since m=2112 stalls transient steps
+Nbase iring vbp sbase vdd pmos_slvt nfin=11 l=30n m=192    ; 2112 units as nfin=11 m=192, since a multiplier in the thousands stalls transient steps
 Cwsb sbase vss {cwire}
 
 * Bit k is 2^k units steered by the pass switch into iring or by the dump switch into vss. The

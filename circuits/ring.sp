@@ -67,7 +67,7 @@ Nrp6 p6 iring iring iring pmos_slvt nfin=4 l=20n m=16
 Nrp7 p7 iring iring iring pmos_slvt nfin=4 l=20n m=16
 
 * fixed node load
-Cn0 p0 vss {6f*cap_scale}    ; with the device loads, sets band 0 at 7.2 GHz for 1.05 mA
+Cn0 p0 vss {6f*cap_scale}    ; with the device loads, sets band 0 near 6.7 GHz at full scale (tt)
 Cn1 p1 vss {6f*cap_scale}
 Cn2 p2 vss {6f*cap_scale}
 Cn3 p3 vss {6f*cap_scale}

@@ -1,39 +1,355 @@
-oliphase design notes
-=====================
+oliphase design
+===============
 
-oliphase multiplies a 312.5 MHz reference by N = 8 to 16 with a digital PLL on ASAP7 and hands eight
-phases, 45 degrees apart at 2.5 to 5.0 GHz, to the samplers of a multi-lane receiver. This note walks
-through the loop as it is built now, block by block, and then lists the rules that the parts still to
-come must follow. Measured figures are in the README, each with the run that made it.
+oliphase is the receive clock of a multi-lane serial PHY on ASAP7. An integer-N digital PLL
+multiplies a 312.5 MHz reference by N = 8 to 16 and hands eight phases, 45 degrees apart at 2.5 to
+5.0 GHz, to the lanes' samplers, each phase into a 15 fF lane load.
 
-The loop
---------
+In signal order, a beta-multiplier bias sets the gate voltage vbp of a 10-bit current DAC. The DAC
+current starves a four-stage pseudo-differential ring whose eight nodes each carry a 4-bit band
+bank, a phase buffer into the lane load and a tap buffer. Tap 0 clocks a TSPC divider, and a flash
+TDC measures the divided edge against the reference edge. The logic is clocked by the reference. It
+decodes the TDC word, runs a bilinear-mapped PI filter with computed acquisition and a sigma-delta on
+its fraction bits, and drives the DAC code and the band. It also brings the loop up from cold and
+trims the loop gain.
 
-A flash TDC compares each reference edge with the divided ring edge. Its word is a 16-tap thermometer
-with a lead bit and a saturation flag. The loop filter, clocked by the reference, decodes the word
-mid-rise and drives a 10-bit current DAC. The DAC starves a four-stage pseudo-differential ring whose
-eight nodes carry a 4-bit band bank, a phase buffer into the lane load and a tap buffer. Tap 0 clocks
-the TSPC divider, which closes the loop.
+Every block is one hand-written subcircuit in ``circuits/``, and ``circuits/oliphase_analog.sp``
+wires them. Every local net carries ``{cwire}``, every ideal R and C is scaled by ``res_scale`` and
+``cap_scale`` so that the corners move the passives too, and the benches load each phase output with
+``{clane}``. The logic's ports, registers and sequence are in the document "oliphase logic", the
+findings on the plan in "Design review", and each design failure has a note in ``doc/failures/``,
+cited here by its title. Figures are on the schematic (transistor netlists of the cells, no layout)
+unless a table says otherwise.
 
-We define the loop gain g as TDC codes of phase ramp per reference cycle for one DAC LSB::
+Bias
+----
 
-    g = Kdco / (N * fref^2 * tdc_step)
+A beta multiplier in weak inversion gives a PTAT current of n VT ln(24) / Rptat, and a second leg
+holds the VGS of the core across Rctat for a CTAT current. Their sum runs through a replica of 512
+DAC units over 800 ohm, whose gate voltage is vbp. A DAC unit is the same device over the same
+0.12 V of degeneration. The DAC current therefore follows the bias current by a ratio of units and
+moves with the resistors (as 1/R), but only a little with temperature.
 
-With the filter gains Kp = 0.084 / g and KI = 0.0075 Kp, the discrete loop
-g D(z) z^-2 / (1 - z^-1), one cycle of code latency included, closes at 5.64 MHz with 1.05 dB of
-peaking for any g. The bandwidth stays inside 4 to 8 MHz for an error in g from -28% to +37%. These
-figures come from ``oliphase/loop_model.py`` and are checked by ``tests/test_loop_model.py``.
+vbp leaves through a low-pass of Rf = 2 Mohm and Cf = 10 pF (8 kHz) to keep the bias noise off the
+ring. Cf goes to vdd so that the DAC gates follow the supply. The filter alone would take 20 us to
+settle, far longer than the bias step of the start-up. A transmission gate therefore shorts Rf while
+``settle`` is high, and the replica charges Cf through it. We made the replica and the switch strong and left
+the filter alone, because Rf already sets the noise at vbp. A ``.noise`` run of the bias at tt gave
+14.8 nV/rtHz at vbp at 100 kHz, 14.2 of it from Rf, and a four times larger Rf with a four times smaller Cf
+gave 31 nV/rtHz.
 
-Loop filter
------------
+========  =====================================  ========================================================
+Device    Size                                   Reason
+========  =====================================  ========================================================
+Np1, Np2  pmos_lvt, 8 fins, 100 nm               mirror of the core
+Nn1, Nn2  nmos_slvt, 32 fins, 50 nm, Nn2 m = 24  weak inversion, n VT ln(24) across 5.04 kohm
+Nf        nmos_slvt, 256 fins, 20 nm             holds n at the VGS of Nn1 across Rctat = 1.68 kohm, and
+                                                 is wide so that Nf and Np2 stay out of triode at
+                                                 0.665 V and -40 C
+Nc        nmos_slvt, 32 fins, 50 nm, m = 2       PTAT copy at twice Nn1
+Replica   512 units over 800 ohm                 twice the current of 256 units (about 154 uA at tt) at
+                                                 the same vbp, for a faster settle
+Nsn, Nsp  slvt, 32 fins each                     settle switch, about 260 ohm at ss against the
+                                                 replica's 1.4 kohm
+========  =====================================  ========================================================
 
-``rtl/loop_filter.sv`` captures the TDC word on the falling edge of the reference, because the word is
-valid 1.0 ns after the rising edge and stays stable until 0.6 ns after the falling one. It decodes the
-word mid-rise, e = +/-(count + 1/2) with the sign from lead, or +/-16.5 when sat is set. A plain
-signed count would leave a dead zone two steps wide in which the loop wanders. The bilinear-mapped PI
-filter then forms y[n] = Kp e[n] + i[n] with i[n] = i[n-1] + KI (e[n] + e[n-1]), so the zero of the
-pump-and-RC prototype is kept. The integrator holds 10 integer and 18 fraction bits and clamps at 0
-and 1023. The new code lands on the next rising edge, one reference cycle after the edge it answers.
+Bench bias, schematic:
+
+======  =========  ==============  =========  ===============  =============  =====
+Corner  settle_ns  settle_open_us  drift_pct  settle_step_pct  current_25_ua  cpu_s
+======  =========  ==============  =========  ===============  =============  =====
+tt      73.6       114             2.73       -0.42            633.8          31.2
+ss      109.1      133             1.30       -0.59            532.0          33.6
+ff      46.4       75              3.87       -0.19            791.7          33.6
+======  =========  ==============  =========  ===============  =============  =====
+
+``settle_ns`` is the time for vbp to come within 1 mV of its final value with ``settle`` held (row
+``bias_settle``, at most 200 ns), and ``settle_open_us`` the same with the filter in place.
+``drift_pct`` is the largest distance of the DAC base current from its 25 C value over -40 to 125 C
+(row ``bias_flat``, at most 5%), with the least margin at ff. ``settle_step_pct`` is the DAC
+current at code 0 with the filter in place over its value with ``settle`` held.
+
+Once ``settle`` falls, the gate leakage of the DAC flows through Rf and lifts vbp. The DAC current
+then falls along a single exponential with the time constant of the filter. A scratch transient (code 512,
+iring held at 0.41 V, schematic) fitted a final step of -0.43% at tt, -0.60% at ss and -0.20% at ff,
+with time constants of 20.7, 26.4 and 14.8 us. The 30 nm DAC unit leaks about a fifth as much as a
+100 nm one, and the model carries the rest (note "Bias: vbp moves when settle falls").
+
+DAC
+---
+
+The DAC is a fixed base of 2112 units plus ten binary bits of 1 to 512 units. One LSB is one unit,
+and the full scale is 48% of the base. Each unit is a one-fin slvt PMOS of 30 nm over 409.6 kohm,
+the same device as the bias replica. The 0.12 V across the resistor cuts the current error of a
+15 mV offset from about 35% to about 9%. Each bit is steered into the top node of the ring
+(``iring``) or dumped to vss, which keeps the load on vbp steady at any code.
+
+The span is wide because at ss the ring's frequency grows only as about the 0.57th power of its
+current. With a full scale of 40% of the base, bands 0 and 1 overlapped by only 12.1% at ss and
+125 C (note "Ring: bands 0 and 1 overlap by 12% at ss and 125 C"). The unit is short because its
+gate leakage sets the drift after ``settle`` falls. Its current is still set by the replica and the
+degeneration, and the DAC's output noise stayed within 2% of the 100 nm design (``.noise`` at tt,
+codes 0 and 1023).
+
+===========  ================================================  =============================================
+Device       Size                                              Reason
+===========  ================================================  =============================================
+Unit         pmos_slvt, 1 fin, 30 nm, over 409.6 kohm          saturated with iring at 0.45 V, vdd 0.665 V
+Base         2112 units as 11 fins, m = 192, over 193.94 ohm   m in the thousands stalls transient steps
+Pass switch  pmos_slvt, 20 nm, 4 units a fin from bit 2 up     each bit drops the same few mV
+Dump switch  pmos_sram, 20 nm, 8 units a fin from bit 3 up     holds the bit's drain near the ring top,
+                                                               because the carry glitch grows with its step
+===========  ================================================  =============================================
+
+Bench dac, schematic, 16 seeds, iring held at 0.41 V:
+
+=========================  ========  ========  ========
+Figure                     tt        ss        ff
+=========================  ========  ========  ========
+base_ua                    636.5     542.2     784.4
+lsb_na                     300.7     254.9     370.9
+full_scale_ratio           0.483     0.481     0.484
+carry_step_max_lsb         6.06      5.41      6.40
+carry_step_min_lsb         -1.62     -1.32     -1.79
+step_min_lsb               -2.26     -1.85     -2.47
+unit_sigma_pct             9.04      7.90      9.64
+superposition_error_lsb    0.0023    0.0057    0.0027
+headroom_loss_pct          0.77      2.40      0.51
+cpu_s                      9.6       7.6       6.8
+=========================  ========  ========  ========
+
+``headroom_loss_pct`` is how much the output at code 1023 falls when iring goes from 0.41 to 0.45 V.
+A unit moves by about 9% under a 15 mV offset, and the major carry (511 to 512) switches all 1023
+bit units. Its step therefore spreads by about 2 LSB rms, and the rows ``dac_carry_high`` (at most 3 LSB) and
+``dac_carry_monotonic`` (at least 0) are missed at every corner and stay open. Three
+attempts with thermometer-coded upper bits are in the note "DAC: the major carry of the binary DAC".
+The one with 63 segments met both rows at all three corners (0.14 to 1.94 LSB), but it had 894 devices
+instead of 51 and made the ring start-up deck six times slower, and we did not take it. The model,
+the gain trim and the noise budget all use the measured code steps, and the loop meets the same carry
+errors there as on transistors.
+
+Ring and band bank
+------------------
+
+The ring has four pseudo-differential stages on eight nodes p0 to p7. Node p(k) is driven by an
+inverter from p(k+3) and held against p(k+4) by a keeper pair, so the rising edge of p(k) lands at
+k/8 of the period, and one step of the node index is one 25 ps spacing at 5 GHz. The PMOS sources
+sit on ``iring``, which the DAC feeds, and the ring swings from 0 to this top node, about 0.4 V at
+5 GHz.
+
+The ring's devices set the phase spacing more than anything else, and at this overdrive one 15 mV
+offset moves a stage's current by about 11%. Under the project's mismatch convention an instance of
+m devices gets 15 mV / sqrt(m), while more fins on one device do not help. So each transistor that
+matters is drawn as m devices of a few fins, with the sigma per instance given below.
+
+=================  ==========================  ===========  =========================================
+Device             Fins x m                    Sigma        Reason
+=================  ==========================  ===========  =========================================
+Main NMOS          lvt, 40 nm, 3 x 40          2.4 mV       120 fins hold the top node near 0.41 V at
+                                                            5 GHz, 40 nm for lower flicker
+Main PMOS          lvt, 40 nm, 3 x 50          2.1 mV       150 fins balance the edges, 50 devices
+                                                            tame the largest offset term
+Keeper NMOS, PMOS  lvt, 40 nm, 4 x 10, 5 x 10  4.7 mV       a third of the main inverter, since
+                                                            stronger keepers only slow the ring
+Reset NMOS, PMOS   slvt, 20 nm, 4 x 8, 4 x 16  5.3, 3.8 mV  the p4 pull-up fights the 120-fin main
+                                                            NMOS at the same gate voltage
+Node capacitor     6 fF on each node                        fixed load that sets the top of band 0
+=================  ==========================  ===========  =========================================
+
+Reset holds p0 low and p4 high. That state disagrees with both drivers of p0 and p4, and the ring
+must run on release. The four-stage ring also has a latched common-mode state (even nodes low) that the
+keepers hold, and a reset of p0 alone would leave it in place (note "Ring: a reset on one node left
+the latched state in place"). The other six nodes carry the same pair of switches held off, to give
+the eight nodes one load.
+
+Each node carries a bank of 7, 14, 28 and 56 fF to vss through rvt NMOS switches of 6, 12, 24 and 48
+fins, which gives each bit the same 7 ps RC. Bit 0 is 17% of the node load in band 0, one band step
+at the top. Band 0 has all switches open and is the fastest, band 15 the slowest.
+
+We aim at least 5.5 GHz in band 0 at code 1023 and at most 2.25 GHz in band 15 at code 0, at every
+corner and both temperature ends, which leaves 10% on the specification's range. The band search is
+binary, and the frequency at mid-code must fall with the band code. The DAC gain should stay under
+3 MHz per LSB at 5 GHz to keep its quantization small.
+
+Bench ring, schematic, all blocks on transistors. The overlap is the least over all adjacent pairs,
+which was bands 0 and 1 in all runs, and the bands were in order in all runs. The top node is read
+in band 0 at code 1023, and the DAC gain (MHz per LSB) in the band that reaches 5 GHz nearest to
+mid-code.
+
+=======================  ========  ========  =======  ========  ==============  =====
+Corner, temperature      fmin GHz  fmax GHz  Overlap  Top node  At 5 GHz        cpu_s
+=======================  ========  ========  =======  ========  ==============  =====
+tt, -40 C                1.345     6.868     59.3%    0.421 V   band 1, 1.38    116
+tt, 125 C                1.407     6.497     57.5%    0.401 V   band 1, 1.17    112
+ss, -40 C                0.975     5.943     33.2%    0.430 V   band 0, 1.40    152
+ss, 125 C                1.007     5.569     32.1%    0.411 V   band 0, 1.13    115
+ff, -40 C                1.953     8.028     101.1%   0.416 V   band 3, 1.34    128
+ff, 125 C                2.049     7.613     98.3%    0.398 V   band 3, 1.17    85
+ss, -40 C, cwire 0.3 fF  0.974     5.823     38.4%    0.430 V   band 0, 1.36    141
+ss, 125 C, cwire 0.3 fF  1.006     5.464     37.1%    0.411 V   band 0, 1.09    110
+=======================  ========  ========  =======  ========  ==============  =====
+
+All range and overlap rows are met, and so is the stretch row on 5.0 GHz at ss with the wire loads
+doubled (5.464 GHz). The largest DAC gain near 5 GHz is 1.56 MHz/LSB, in band 2 at code 101 at ff
+and -40 C, the faster neighbour of the band in the table.
+
+The start-up benches ramp the supply from zero (``startup``) and release the ring from its latched
+state set by ``.ic`` (``startup_latched``), with the bias, DAC, ring and their product loads. The
+frequency is read over eight cycles from 60 ns, where the ring runs at about 95% of its settled
+speed. Rows ``ring_start_supply`` and ``ring_start_latched`` ask for at least 1 GHz.
+
+======  ================  =============  ============  =====================
+Corner  From zero supply  Started after  From latched  cpu_s (zero, latched)
+======  ================  =============  ============  =====================
+tt      2.40 GHz          7.9 ns         2.43 GHz      32.6, 22.2
+ss      1.75 GHz          5.3 ns         1.83 GHz      44.4, 35.4
+ff      3.36 GHz          7.7 ns         3.37 GHz      37.4, 30.7
+======  ================  =============  ============  =====================
+
+Benches startup and startup_latched, schematic.
+
+Phase and tap buffers
+---------------------
+
+Because the ring swings only from 0 to about 0.4 V, both buffers start with a skewed inverter whose
+slvt NMOS is twice its rvt PMOS, which puts the trip point near 0.2 V. The PMOS stays nearly off while
+the input is high. Each phase buffer drives its 15 fF lane load with a 25 ps edge. Tap 0 clocks the
+divider, and taps 1 to 7 each drive a copy of the divider's clock input (an rvt inverter of 2 and 1
+fins with its output unloaded), to give all ring nodes the same load.
+
+==============================  ============================================  ==============================
+Device                          Fins x m                                      Reason
+==============================  ============================================  ==============================
+Phase buffer input NMOS, PMOS   slvt 1 x 8, rvt 1 x 4                         single-fin devices, because
+                                                                              their offset moves the phase
+                                                                              most
+Phase buffer output NMOS, PMOS  lvt 1 x 13, lvt 1 x 15                        25 ps edge into the lane load
+Tap buffer                      slvt 2, rvt 1, then lvt 2 and 2 fins          small load on the ring
+==============================  ============================================  ==============================
+
+Each of the eight spacings must stay within 4 ps of 25 ps at 5 GHz over 16 fixed seeds, before any
+trim. We sized the phase generator from a sensitivity table. One instance of each class on p1 gets
++10 mV and then -10 mV, and the central difference gives ps of each spacing per mV. By the ring's
+rotation symmetry the rms per spacing is the root-sum-square of sigma times those slopes over every
+instance. The table (``make phases-sensitivity``, tt, schematic, band 2, code 777) gives the rms
+term of each class, with all instances at m = 1 (a scratch run of an earlier form of the deck on the
+first cells, band 2, code 783) and with the sizes above.
+
+===============================  ========  ========
+Device class                     m = 1     Now
+===============================  ========  ========
+main inverter PMOS               2.97 ps   0.42 ps
+main inverter NMOS               1.44 ps   0.22 ps
+phase buffer input NMOS          1.75 ps   0.65 ps
+phase buffer output PMOS         0.64 ps   0.17 ps
+keeper NMOS                      0.37 ps   0.11 ps
+phase buffer input PMOS          0.30 ps   0.16 ps
+keeper PMOS                      0.27 ps   0.08 ps
+phase buffer output NMOS         0.10 ps   0.03 ps
+bank switch of the band (bit 1)  0.05 ps   0.05 ps
+all other devices, each          < 0.05    < 0.01
+root-sum-square                  3.83 ps   0.85 ps
+===============================  ========  ========
+
+With 0.85 ps per spacing, the worst of 128 draws (16 seeds, 8 spacings) should sit near 3.3 sigma,
+about 2.8 ps. The phase buffer's input NMOS is now the largest term. It is already one fin a device
+and could only shrink with a wider first stage, which would load the ring node. We left it.
+
+Bench phases, schematic, 16 seeds:
+
+======  ==========  =========  ========  =============  =======  =====
+Corner  Band, code  Ring       Top node  Worst spacing  rms      cpu_s
+======  ==========  =========  ========  =============  =======  =====
+tt      1, 482      4.989 GHz  0.395 V   2.51 ps        0.94 ps  108
+ss      0, 238      4.987 GHz  0.389 V   2.25 ps        0.90 ps  134
+ff      4, 575      4.998 GHz  0.411 V   2.58 ps        0.91 ps  138
+======  ==========  =========  ========  =============  =======  =====
+
+The ss and ff rows were measured with the previous DAC (a base of 2560 units of 100 nm) and the same
+ring. The tightest crossing is fast transistors with passives high, at 3.37 ps (see "Crossings").
+
+Divider
+-------
+
+The divider is a chain of TSPC divide-by-2/3 cells. Cells 0 to 2 divide by 2, or by 3 once an output
+period when their n bit is set, and cell 3 is a plain divide-by-2 that n3 = 1 holds off. So
+N = 8 + 4 n2 + 2 n1 + n0 with n3 = 1, and N = 16 with n3 = 0 and the low bits clear. n4 is not used,
+since n3 is its complement over N = 8 to 16. The output buffer drives the TDC's fb input.
+
+A clock gate lets ``en`` follow the released reset only while the clock is low, so a release never
+makes a clock edge of its own. Reset sets q3, and the first divided edge comes 8 clock cycles after
+release whatever N is. Each later period takes N about one ring cycle after the edge that starts it
+(scratch run of the divider cell at tt). The logic relies on both when it restarts the divider. In
+cell 0, n0 sits next to x and m0 next to vss, because the other order leaves a charged node that m0
+dumps onto x (note "Divider: charge sharing in the first stage lost a held 0").
+
+The divider bench runs N = 8, 12, 15 and 16 with the clock at 7.5 GHz and then 5 GHz, two whole
+divided periods at each rate, into the TDC's input. Bench divider, schematic:
+
+=======  ============  ========  =====
+Corner   count errors  fb delay  cpu_s
+=======  ============  ========  =====
+tt       0             51.4 ps   53.1
+ss       0             70.1 ps   50.2
+ff       0             38.3 ps   59.0
+=======  ============  ========  =====
+
+TDC
+---
+
+Two flip-flops with D tied high form the PFD, reset through three inverters once both are set. The
+first edge starts a lead-in of two inverters, split by an inverter and a matched pass gate into a
+true and a complement line of one-fin rvt inverters. The later edge fires the sample clock, and
+sixteen StrongARM sense amplifiers compare tap k of one line with tap k of the other (a3/b3 to
+a18/b18) to give the thermometer q0 to q15. A pair's crossing is the middle of that tap's transition
+in either direction, and each tap carries one comparator input. A further sense amplifier on the
+arbiter between the two flops gives ``lead`` (1 when the reference came first), and another on the
+next tap (a19/b19) gives ``sat``. When the later edge never comes, a timeout from a20 fires the
+sample clock and a word is still captured.
+
+``sat`` comes from one tap past the thermometer so that code 16 (decoded as 16.5) is a full step
+wide. Taken from q15, the range would be exactly 16 steps at best, the row's limit (note "TDC: no
+margin on the range"). The PFD keeps the right sign for any frequency offset, and a saturated word
+still pulls the loop the right way. The word must be valid 1.0 ns after the reference's rising edge
+and stay stable until 0.6 ns after its falling edge, whatever the divided clock does, and the logic
+captures it on the falling edge.
+
+Bench tdc, schematic:
+
+======  =======  ======  =====  =====  ====  ====  ========  ====  =====
+Corner  step     tap     range  code0  lead  freq  valid_ns  INL   cpu_s
+======  =======  ======  =====  =====  ====  ====  ========  ====  =====
+tt      6.54 ps  6.52    16.75  0.94   0     0     0.23      0.43  97.9
+ss      9.35 ps  9.20    16.91  1.08   0     0     0.33      0.29  88.1
+ff      4.62 ps  4.70    16.56  0.85   0     0     0.17      0.44  107.3
+======  =======  ======  =====  =====  ====  ====  ========  ====  =====
+
+The step is the slope of the mid-rise words against the offset, and ``tap`` the tap spacing (ps) of
+an undisturbed line. The range is the shorter side in tap spacings, and code0 the width of code 0 on
+the narrower side, which should be one step. ``lead`` and ``freq`` count wrong lead bits over the
+sweep and over seven cycles with fb at 1.15 and 0.87 times the reference period. ``valid_ns`` is the
+last change of any output after the reference edge. Rows ``tdc_step`` (at most 12 ps),
+``tdc_range`` (at least 16 steps) and ``tdc_sign`` (no wrong lead bit) are met. With every
+wire load doubled the step at ss is 14.72 ps and code 0 is 1.86 steps wide at tt, which stays open
+for the doubled-wire release (note "TDC: code 0 nearly two steps wide with every wire load
+doubled").
+
+Logic
+-----
+
+The logic is one synthesisable top, ``rtl/oliphase_logic.sv``, clocked by the reference. It holds
+the loop filter, the start-up sequencer, a frequency counter, the lock monitor, the lock gain trim and
+the register block, one module a file in ``rtl/``.
+
+The filter captures the TDC word on the reference's falling edge and decodes it mid-rise,
+e = +/-(count + 1/2) with the sign from ``lead``, or +/-16.5 when ``sat`` is set. A plain signed
+count would leave a dead zone two steps wide in which the loop wanders. The PI filter is the bilinear
+map of the pump-and-RC prototype, y[n] = Kp e[n] + i[n] with i[n] = i[n-1] + KI (e[n] + e[n-1]), so
+its zero is kept. Kp is Q4.10, KI Q0.18 and g Q1.15. The integrator holds 10 integer and 18 fraction
+bits and clamps at 0 and 1023, and its sums carry one bit more. The new code lands on the next
+rising edge, one reference cycle after the edge it answers. Everything between the falling-edge
+capture and that rising edge has half a cycle (note "Loop filter: the sample path did not fit half a
+cycle").
 
 Computed acquisition
 ~~~~~~~~~~~~~~~~~~~~
@@ -44,118 +360,314 @@ ramp / g and only then lets the type-II loop pull in the phase. This follows the
 locking of Rahman, Taylor and Sathe (Computational Locking: Accelerating Lock-times in All-Digital
 PLLs, section Computational Lock (C-Lock) Architecture).
 
-Two mid-rise samples read a ramp only to within one step, which is too coarse for a slow ramp: at
-g = 0.08 and 20 LSB of frequency error the ramp is 1.6 steps a cycle, and a pair of samples leaves up
-to 0.375 of the error. The filter therefore reads the ramp over one, two or four intervals of
-unsaturated samples: the shortest over which the phase moves eight steps or more, else four. When
-the phase leaves the window first, the longest run before it serves. A ramp of ten steps a cycle or
-more gets no jump, and the loop goes straight to tracking. The jump is computed from 1/g, which is
-interpolated from a 256-entry table every cycle because g is a setting, so no divider sits in the
-sample path.
+Two mid-rise samples read a ramp only to within one step, which is a third of a ramp of three steps
+a cycle. The filter therefore reads the ramp over one, two or four intervals, the shortest that
+moves the phase by eight steps or more, or the longest the window allowed when the phase leaves it.
+A ramp of twelve steps a cycle or more can cross the window in one sample and gets no jump. The hold
+is bounded to 40 samples, after which the type-II loop takes over and the sequencer searches again.
+The jump needs 1/g, which is interpolated from a 256-entry table each cycle, because a divider in
+the sample path would not fit the cycle at ss.
 
-Blocks
-------
+For example, the sequencer sets the preset 6 steps a cycle on the fast side of lock and restarts the
+divider there. The divided edge starts late by up to one ring period, falls through the window, and
+the jump cancels the ramp. On the model at tt, N = 16, with the ring stepped 20 LSB slow at
+acquisition, the preset sat 42.6 LSB from the final code and the integrator 2.91 LSB from it after
+the jump (logic bench, scratch parameter set, noise off).
 
-Every block is a hand-written subcircuit in ``circuits/`` with the reason for each size beside its
-devices. Every local net carries ``{cwire}`` and every ideal R and C is scaled by ``res_scale`` and
-``cap_scale``, so the corners move the passives too.
+Sigma-delta and lock gain trim
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Bias
-  A beta multiplier in weak inversion gives a PTAT current, and a second leg holds a VGS across a
-  resistor for a CTAT current. Their sum feeds a replica of 256 DAC units, so the DAC's base current
-  is set by resistors alone and stays within 0.6% from -40 to 125 C (bench bias, schematic, tt). The DAC gate bias vbp
-  goes through an 8 kHz RC low-pass against the bias noise. A switch across the filter resistor,
-  closed while ``settle`` is high, lets vbp settle in 178 ns instead of 115 us (same run).
+The proportional answer to the smallest TDC word, Kp/2 = 0.042/g LSB, is below one DAC LSB for any
+g above 0.042, and a rounded code would then ignore the TDC's sign near lock. The code is therefore
+the floor of y plus an offset from the fed-back fraction, 2 r[n-1] - r[n-2] for the second order
+that is the reset value. The offset has no register of its own, because one would delay the feedback
+by a cycle and shape the error by 1 - z^-2 (note "Loop filter: the sigma-delta fed its residual back
+a cycle late"). The choice of order is in "oliphase logic", section Sigma-delta.
 
-DAC
-  A base of 2560 units plus ten binary bits of 1 to 512 units, each unit a one-fin slvt PMOS of
-  100 nm over 409.6 kohm. The 0.12 V across the resistor cuts the current error of a 15 mV offset
-  from about 35% to about 9%. Each bit is steered into the ring or dumped, so the bias node sees a
-  steady load. One LSB is 0.30 uA on a base of 0.77 mA (bench dac, schematic, tt).
+Near lock the TDC sees the loop's own jitter rather than its step, so its small-signal gain differs
+from the ramp's. In lock a pseudo-random dither of plus or minus A TDC steps (A = 2 after reset) is
+added to the sample through Kp alone, ahead of the floor, and correlated with the later samples over
+windows of 16384 samples (52 us). The result is the whole loop gain with the quantizer in it, and it
+rescales Kp and KI. A dither of whole LSB after the floor missed the quantizer's gain and left the
+loop 15 to 25% slow (note "Logic: the lock gain trim set the loop too slow"). Two steps kick the
+phase by about 0.17 steps a sample at any g, because Kp G is close to 0.084 once trimmed.
 
-Ring and bank
-  Four pseudo-differential stages of 120/150-fin lvt inverters at 40 nm, with cross-coupled keepers,
-  run from the DAC current on their top node (iring, about 0.4 V at 5 GHz). Reset holds p0 low and
-  p4 high, a state the ring cannot keep, and dummy switches give the other six nodes the same load.
-  Each node carries a 4-bit binary bank of switched capacitors to vss. Band 2 holds 5 GHz with
-  0.98 MHz per LSB (ring fit of the loop bench, schematic, tt).
+Start-up
+~~~~~~~~
 
-Buffers
-  The ring swings from 0 to about 0.4 V, so the phase and tap buffers start with a skewed inverter
-  (slvt NMOS twice the rvt PMOS) that trips near 0.2 V. Each phase buffer drives the 15 fF lane load
-  with a 25 ps edge. Tap 0 clocks the divider and the other seven tap buffers drive equal dummies,
-  so every ring node sees one load.
+A cold start runs the bias step with ``settle`` high, a clock check at N = 8 (at least 32 divided
+edges in 64 cycles, three kicks before ``cal_fail`` with cause 1), a binary band search at code 512
+that also counts the neighbouring band, a binary search of the top five code bits, the gain trim,
+the scaling of Kp and KI, and acquisition. The gain trim reads open-loop ramps at a code on the fast
+side and one on the slow side of lock, because one count of the coarse search is already 7.7 TDC
+steps a cycle of ramp at a 6.5 ps step, with unknown sign. Lock is 64 samples in a row within 3.5
+steps with ``sat`` clear. The states, cycle counts and relock rules are in "oliphase logic", section
+Sequence.
 
-Divider
-  A chain of TSPC divide-by-2/3 cells counts N = 8 to 16 ring cycles. The clock gate lets a released
-  reset take effect only while the clock is low, so a release never makes an edge of its own.
+The PFD has no reset input. While the divider is held, the first reference edge leaves its flop
+set, and a restarted divider's edges would pair with that stale edge and read a period late. The
+logic divides the second period after a restart by N - 7 (N of 15 and 16) or 2N - 7, so that the
+second edge lands one ring cycle after a reference edge (notes "Logic: a restarted divider read a
+whole period late" and "Logic: a restarted divider put the divided edge up to two ring periods
+late").
 
-TDC
-  Two flip-flops with D tied high form the PFD, reset through a short delay once both are set. The
-  first edge of either starts a true and a complement line of inverters, and the second edge, or the
-  end of the line, clocks 16 StrongARM sense amplifiers. Each compares tap k of one line with tap k of
-  the other, whose crossing is the middle of that tap's transition in either direction. An arbiter
-  between the two flops gives lead, and sat is set when the second edge comes after the last tap.
-  The step is one inverter delay, 6.50 ps (bench tdc, schematic, tt).
+``yosys`` with ``read_slang`` maps the whole top to 25647 generic cells, the loop filter to 7624.
+The longest path runs from the filter's ``jump_step`` register through the jump multiply to
+``jump_term``, a full-cycle path. The logic has not been through the OpenROAD flow yet.
 
-The loop bench
---------------
+Loop gains
+----------
 
-A whole loop on transistors takes far longer than 30 minutes a corner, so ``benches/loop.py`` uses
-the specification's two-run form. It first fits what it needs at its corner on transistors: the ring
-frequency against code in the band that holds 5 GHz (from which it takes the preset band and code and
-Kdco), the divider's delay and the TDC step. From these it forms g, Kp, KI and the filter's settings.
+We define the loop gain g as TDC codes of phase ramp per reference cycle for one DAC LSB::
 
-The settling run keeps the TDC on transistors and the filter in Verilator, and replaces the DAC,
-ring, bank and divider by an XSPICE oscillator on the fitted line and a counter with the measured
-delay. It starts from the preset code with the reference 14 TDC steps early and runs 90 reference
-cycles. Lock means that the last 64 cycles have a phase error of at most 3 TDC steps, measured from
-the reference and divided edges in the waveforms, with exactly N ring cycles in each. The transistor
-run then puts every block on transistors at the settled code, releases the divider once the ring's
-top node has settled (about 4 ns after the ring's reset), places the reference two TDC steps away
-from the settled phase, and runs ten reference cycles. It must count N ring cycles in every one, and
-the first code that answers a word must move in the direction that the phase error asks for. The
-phase is not expected to return within ten cycles, because the integrator needs about a hundred to
-take up the small difference between the fitted line and the transistor ring. The spur and the
-power come from its last eight cycles. When the settling run has not locked, the bench prints
-``locked = 0`` and stops there.
+    g = Kdco / (N * fref^2 * tdc_step)
 
-Each ring point of the fit runs 6 ns from the rest point and takes its frequency from the last
-2 ns. The first transistor run showed why: the frequency falls by about 0.1% over the first 4 ns
-while iring settles, and a fit over 1.5 to 3 ns left the transistor run 2 MHz off its line.
+With Kp = 0.084 / g and KI = 0.0075 Kp, the discrete loop g D(z) z^-2 / (1 - z^-1), one cycle of
+code latency included, has a closed-loop bandwidth of 5.64 MHz and 1.05 dB of peaking for any g. It
+stays inside 4 to 8 MHz for an error in g from -28% to +37%, and the trim must measure g within 20%.
+These figures come from ``oliphase/loop_model.py`` and are held by ``tests/test_loop_model.py``.
+The gains are set for the bandwidth and not for the open-loop crossover, which is lower. As to
+signs, e > 0 means the divided clock is late and a higher code makes the ring faster, so Kp, KI and
+g are all positive. The sequencer refuses a g outside 0.02 to 1.5 (``cal_fail`` with cause 3).
 
-Rules for the parts still to come
----------------------------------
+Kdco and the TDC step both spread over corner, band and N, which is why the logic measures g rather
+than assuming it. The model bench checks how well it does (next section).
 
-These follow from the second review of the plan and bind the start-up logic and the model when they
-are built. Each stands on the pending list until it is.
+Real-number model
+-----------------
 
-Bias step
-  The vbp low-pass has a 20 us time constant, far longer than the 6 us cold start. The bias's
-  ``settle`` input shorts the filter resistor. The sequencer holds ``settle`` high through the bias
-  step and releases it before the band search, so that the band, code and gain are measured at the
-  current the loop will run on. The cold-start model takes its vbp settling time from the bias bench
-  on transistors, not from an assumption.
+The model closes the loop around the real logic top in Verilator. Its blocks are SystemVerilog with
+``real`` state in ``model/``. Each reports the time of its next event, and the harness
+(``model/model_bench.sv`` with ``model/main.cpp``) moves the whole model to the earliest one, so
+edges keep their real times without a fixed step. A cold start of 2000 reference cycles costs about
+10 ms of CPU. A second build, ``make model-filter``, puts ``rtl/loop_filter.sv`` alone in place of
+the top, wired as the loop bench wires it.
 
-Ring reset
-  Reset holds one ring node low and its complement high, a state the ring cannot keep, so every kick
-  of the bias step starts the ring. Holding one node alone would force the latched common-mode state
-  that it is meant to clear.
+==================  ============================  =========================================================
+Block               Fitted from                   Behaviour
+==================  ============================  =========================================================
+TDC and PFD         ``model_fits.fit_tdc``        flops blind to further edges until the delayed reset, 16
+                                                  comparators of one step and one more for ``sat``, timeout
+DAC, ring and bank  ring sweep, ``dac_steps``     frequency quadratic in the DAC current through codes 0,
+                                                  512 and 1023 of each band, current from measured steps
+Divider             ``model_fits.fit_divider``    first edge 8 ring edges after release, fitted delay
+Bias                ``model_fits.fit_bias``       settling with ``settle`` held, the switch's step, drift
+Noise               device noise of the budget    white FM of the ring, white current error each cycle
+==================  ============================  =========================================================
 
-Gain step
-  The gain measurement reads a phase ramp in the TDC window, but after the coarse search the divided
-  edge can sit anywhere in the reference period, and after a cycle slip the PFD restarts with the same
-  sign. Before each ramp the sequencer restarts the divider and the PFD so that the divided edge
-  begins just outside the window, on the side from which the ramp crosses it. Those cycles are in the
-  start-up budget, and the cold-start model sweeps the starting phase.
+Logic outputs reach the blocks 50 ps after the clock edge (``code_delay``), a typical value that is
+not measured. The model bench writes its fits to ``model_parameters.json``, and ``make model-cases``
+writes them as ``tests/cases/model_<corner>.json`` for the logic bench.
 
-DAC carry
-  A 15 mV threshold offset per unit device makes the binary DAC's major carry a gap of several LSB.
-  The DAC bench measures the code steps at the carries over fixed mismatch seeds. The model takes
-  those measured steps into its jitter estimate and its gain trim, and the logic trims the bits.
+Bench model, schematic fits, model with the RTL in Verilator, second order and a dither of 2 steps
+(the runs that wrote the committed case files):
 
-Bandwidth in lock
-  In lock the phase error sits around the TDC's threshold at zero, where the quantizer's average gain
-  is set by the jitter, not by the step. The model measures bandwidth and peaking by a small phase
-  modulation of the locked loop with its noise on, at every corner and N, and the trim corrects Kp
-  and KI for the TDC's effective gain.
+====================================  ==================  ==================  ==================
+Figure                                tt                  ss                  ff
+====================================  ==================  ==================  ==================
+TDC step                              6.47 ps             9.16 ps             4.57 ps
+``bias_drift_pct``                    0.42                0.61                0.19
+``cold_lock_max_us``                  3.58 (N = 10)       3.95 (N = 16)       3.65 (N = 11)
+``relock_max_us``                     0.98                0.89                0.90
+trim g error, nominal and worst seed  3.4, -7.0%          -4.3, 5.1%          4.0, 5.9%
+bandwidth                             5.32 to 5.93 MHz    5.44 to 5.62 MHz    5.42 to 5.87 MHz
+``peaking_max_db``                    1.19                1.17                1.21
+``LOCK_GAIN`` in the response cases   1.00 to 1.08        1.01 to 1.11        0.98 to 1.08
+g forced 0.7 times (MHz, dB)          5.02 to 5.29, 1.13  4.78 to 5.06, 1.06  5.47 to 5.58, 1.11
+g forced 1.4 times (MHz, dB)          5.72 to 5.99, 1.03  5.82 to 5.98, 1.06  5.65 to 5.87, 1.25
+``jitter_rms_ps``                     3.11                4.24                2.38
+``model_failures``                    0                   0                   0
+``cpu_s``                             286                 330                 347
+====================================  ==================  ==================  ==================
+
+Cold start is the worst over N = 8 to 16 and 8 starting phases, plus the two worst DAC seeds.
+Relock follows ring steps of -2 to +2%. Bandwidth and peaking come from six tones of 0.3 TDC steps
+from 1 to 10 MHz on the locked, noisy loop after the trim's first window, with g Kp and g KI fitted to
+the complex response, and are never computed from the gains the trim chose. All model rows are met
+at all three corners. The stretch row on jitter (4 ps) is missed at ss, where the dither raises the locked
+rms from about 3.0 to 4.2 ps. The assertions flag ``locked`` with or after ``cal_fail``, a band move
+while locked, and ``locked`` held with the phase outside the TDC window or a slipped ring cycle.
+
+Noise budget
+------------
+
+The jitter at 5 GHz, integrated from 100 kHz to 156.25 MHz, is an estimate, because ngspice has no
+periodic noise analysis and its devices are silent in transient. ``oliphase/noise.py`` takes the
+ring's sensitivity from charge kicks in a transient, the device noise from ``.noise`` at frozen
+points of the cycle, and the quantization from the model's locked run, and shapes each source by the
+discrete loop. The reference is taken as noise-free.
+
+For the ring, 18 kicks of 0.5 fC on p0 step through the cycle and 3 go into iring, against an
+unkicked run on the same time points. The iring ISF agrees with 2 pi times the ring's current gain
+within 4%, which is our check that the kicks measure what they should. The ring is then frozen at 16
+points of the cycle for ``.noise``, and each device gets a white and a 1/f level. We read the ring
+term as good to about 6% in ps. The bias and DAC run alone with iring held, once as drawn and once
+with Rf at 1 ohm.
+
+The TDC term comes from the decoded error of the model's locked sequence through the closed loop H,
+not from step^2/12. The DAC term takes the code record against the filter's exact output, with the
+measured DAC levels, through 1 - H like the ring and bias terms. Rounding in lock is not white, while
+the two sigma-delta orders match their white form within 6%.
+
+Noise decks, schematic:
+
+===================================  ============  ============  ============
+Figure                               tt            ss            ff
+===================================  ============  ============  ============
+p0 ISF mean, rms (1e12 rad/C)        10.9, 17.4    13.7, 22.9    9.7, 15.1
+Free-running ring at 1 MHz           -90.6 dBc/Hz  -87.6 dBc/Hz  -91.6 dBc/Hz
+1/f^3 corner                         12.8 kHz      9.7 kHz       11.3 kHz
+Ring devices, after the loop         0.87 ps       1.23 ps       0.77 ps
+DAC and bias, with the vbp low-pass  0.72 ps       0.81 ps       0.72 ps
+DAC and bias, Rf shorted             5.34 ps       5.00 ps       5.12 ps
+===================================  ============  ============  ============
+
+Split by device at tt, the DAC's cells and degeneration give 0.66 ps and the thermal noise of Rf
+0.29 ps. A larger Rf with a smaller Cf would raise that term, because Rf's noise on vbp leads the
+current noise up to about 2 MHz. The total with the model's locked record at N = 16 and second order
+is the model's ``jitter_rms_ps`` above (3.11, 4.24 and 2.38 ps), against the specification's 5 ps.
+The model bench also measures the edge noise that the divider and the TDC add
+(``oliphase/edge_noise.py``, ``.noise`` at the nodes that carry each edge) and passes it to the
+budget as a white term. The divider adds 307, 489 and 226 fs per edge and the TDC 263, 431 and
+150 fs at tt, ss and ff, which come to 0.09, 0.15 and 0.06 ps after the loop (model bench,
+schematic). The totals above contain it.
+
+Verification
+------------
+
+The corners are tt (0.7 V, 25 C), ss (0.665 V, 125 C, passives x 1.2) and ff (0.735 V, -40 C,
+passives x 0.8), with 0.15 fF on every local net and 15 fF of lane load. The ring rows run at both
+temperature ends of each corner. Every bench prints ``cpu_s``, and the whole CI must stay within 200
+CPU minutes.
+
+Mismatch has one convention, in ``oliphase/mismatch.py``. Each transistor instance gets its own
+``delvtrand`` from a Gaussian of 15 mV / sqrt(m), where m is its multiplier, and its fin count does
+not reduce it, because a many-fin transistor is one device. ASAP7 has no mismatch models. The benches
+that need mismatch loop over seeds 1 to 16 themselves and print the worst figure and the rms.
+
+========================  ==================================================================================
+Bench                     Rows
+========================  ==================================================================================
+bias                      ``bias_flat``, ``bias_settle``
+dac                       ``dac_carry_high``, ``dac_carry_monotonic``
+ring                      ``range_low``, ``range_high``, ``band_overlap``, ``range_high_wire2_slow``
+phases                    ``phase_spacing``
+startup, startup_latched  ``ring_start_supply``, ``ring_start_latched``
+divider                   ``divider_count``
+tdc                       ``tdc_step``, ``tdc_range``, ``tdc_sign``
+model                     ``bandwidth_low``, ``bandwidth_high``, ``peaking``, ``cold_lock``, ``jitter``,
+                          ``jitter_stretch``
+logic                     ``logic_bench``, ``logic_calibration_failure``, ``logic_reset``
+loop                      ``lock_typical``, ``lock_corners``, ``spur``, ``power``, ``phase_step``,
+                          ``model_agreement``
+========================  ==================================================================================
+
+``oliphase/dac_steps.py`` reads each bit of the DAC from the drain current of its pass switch at
+code 1023, and the output at any code is the base plus its set bits, to within
+``superposition_error_lsb``. ``oliphase/ringsweep.py`` starts every run from an operating point
+rather than ``uic`` (note "Ring sweep: a uic start does not start where .ic says") and reads within
+0.1% of single-point runs at a 1 ps step (tt, 25 C).
+
+The logic bench runs the RTL in Verilator around the committed case files. It checks cold starts,
+ring speeds of 0.75 to 1.35, the trimmed g with the worst DAC draws, the computed jump at half, once
+and twice the DAC gain, a band forced short, calibrations that cannot succeed and refused values of N.
+It passes all 457 checks in 33 CPU s, with ``calibration_failure_reported`` = 1 and
+``reset_unknown_outputs`` = 0. The first case of a run can differ a little from later copies of it,
+so the model and logic benches keep their case order fixed (note "Model: the first case of a run
+differs from later copies of it").
+
+Loop bench
+~~~~~~~~~~
+
+A whole loop on transistors would take over an hour a corner. ``benches/loop.py`` therefore uses the
+two-run form of the specification at N = 16. It prints the CPU seconds of each stage and
+``full_run_estimate_min``, which prices the whole loop from the transistor run's CPU per simulated
+nanosecond. The stages are:
+
+1. Ring fit. The ring sweep finds the band that holds 5 GHz at mid-code, then a code and a slope.
+2. Probes. The loop's own ring deck, with the supply grid and the divider, moves the code by secant
+   steps until the next step is 4 LSB or less. The ring runs 0.2% fast in its first nanosecond and
+   slows with a time constant of about 3 ns, which is why the full probe reads it from 7 ns. Kdco
+   comes from two probes 16 LSB or more apart.
+3. TDC fit. Seven reference cycles with the divided edge from 75 ps early to 75 ps late give the
+   step, the offset and the TDC's idle state.
+4. Settling run. The filter runs in Verilator through ``d_cosim`` with the second-order sigma-delta
+   and the jump, the TDC is on transistors, and the DAC, ring, bank and divider are an XSPICE
+   oscillator on the probe's line and a counter with the probe's delay. It starts from the preset
+   with the divided edge 14 TDC steps late and lasts 128 reference cycles.
+5. Transistor run. Every analog block is on transistors, from the full probe's node voltages at the
+   settling run's locked code, with the divided edge 14 steps later than the settled mean, for ten
+   reference cycles.
+6. Model. ``model_run.step_response`` runs the model around ``loop_filter`` from the same code and
+   first error, on the probe's line and again with the line 5% steeper.
+
+Lock means that the last 64 reference cycles of the settling run each have a phase error of at most
+3 TDC steps and exactly 16 ring cycles. The locked rms comes from a hold window that starts once
+every error stays within three standard deviations (or a quarter step, where wider) of the mean of
+the last 32 cycles, and the window must hold 32 cycles or more. In the transistor run,
+``check_count_right`` needs 16 ring cycles in every divided period, and ``check_correction_right``
+needs the first code that answers a word (cycle 2) to move the way that word's error asks. The count
+is per divided period because the phase slides by up to 50 ps while the loop pulls in the step (note
+"Loop: ring count per reference period misread a sliding phase"). ``locked`` is 1 when the settling
+run locked and both checks pass. When the settling run does not lock, the bench prints
+``locked = 0`` and stops.
+
+The spur is the largest reference harmonic in the period pattern of ph0 over the last eight
+reference cycles, and the power is the supply's mean power over the same cycles. The power counts
+every analog block and the logic's output cells, but not the filter, which runs in Verilator. Model
+agreement fits g to each trajectory by least squares on e[k+1] - e[k] = b - g c[k]
+(``oliphase/agreement.py``). ``model_error_pct`` is the difference of the transistor and model gains
+in % of the smaller, and it is printed only when the model against itself at 1.05 g reads under 10%.
+
+Every loop deck feeds vdd through a 1 ohm grid resistance with 20 pF of decoupling, both at their
+corner's spread. The 1 ohm is an estimate from the stock ASAP7 power grid of the OpenROAD flow (M5
+and M6 straps at a 5.4 um pitch), since the IP has no layout. Ring and transistor runs step at 4 ps
+at most, 50 steps a ring cycle. Against 1 ps that reads the ring 0.15% slow and adds 0.02 ps rms to
+its periods (release 0.1 transistor deck, tt), a hundred times below the 2 ps of periodic phase
+modulation that a -30 dBc spur needs.
+
+The loop bench is being rerun, and its figures are in the README. The rows it prints:
+
+===================  =========================  ========================  ==========
+Row                  Figure                     Limit                     Value
+===================  =========================  ========================  ==========
+``lock_typical``     ``loop.locked``            at least 1, tt            see README
+``lock_corners``     ``loop.locked``            at least 1, every corner  see README
+``spur``             ``loop.spur_dbc``          at most -30 dBc           see README
+``power``            ``loop.power_mw``          at most 32 mW, tt         see README
+``phase_step``       ``loop.phase_step_steps``  13 to 15 steps            see README
+``model_agreement``  ``loop.model_error_pct``   at most 20%               see README
+===================  =========================  ========================  ==========
+
+Crossings and faults
+~~~~~~~~~~~~~~~~~~~~
+
+``make crossings`` runs the shortest bench of each block once, outside CI, at the four crossings that
+the corners leave out, and writes the document "Crossings". Its last run (29 runs, 32 CPU minutes,
+schematic) finished every bench and met every row except the DAC carry rows, which miss at the
+corners too (5.04 to 6.69 LSB and -1.19 to -1.94 LSB). At fast transistors with passives high the
+DAC bench and the ring sweep once stopped without figures (notes "DAC bench: no operating point at
+ff, -40 C with passives x1.2" and "Ring bench: the sweep gives up on band 15 at ff, -40 C with
+passives x1.2"). Both were mended, and two rows of the configuration keep that crossing in CI
+(``range_low_passives_high`` and ``dac_carry_nominal_passives_high``).
+
+Each fault is a patch in ``tests/faults/`` with a ``[[fault]]`` entry in ``signoff/oliphase.toml``:
+
+========================  ===============================  ===========================================
+Fault                     Caught by                        Slip
+========================  ===============================  ===========================================
+``bias_filter_resistor``  ``jitter``, 5.90 ps against      Rf written 2k for 2meg, so the vbp pole
+                          3.11 ps (model bench, tt)        moves from 8 kHz to 8 MHz
+``divider_modulus_bit``   ``divider_count``, 4 at every    cell 2 takes its modulus bit from n1 in
+                          corner against 0 (divider)       place of n2, so N = 12 divides by 8
+``logic_restart_period``  ``logic_bench``, 184 failures    the divider's restart modulus dropped, so
+                          against 0 (logic bench)          the PFD pairs edges a period apart
+========================  ===============================  ===========================================
+
+Open
+----
+
+What is not met or not built yet stands in ``signoff/pending`` with its reason. For the design, the
+main items are the DAC's major carry, the TDC and the loop with every wire load doubled (note "Loop: no lock with every wire load doubled") and the
+make target that reruns the benches that way, the logic's OpenROAD flow, and the register map, C
+driver and datasheet.

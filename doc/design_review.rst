@@ -3,12 +3,15 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it and read only the
 requirements and the plan. They worked concrete cases by hand and in small numerical models and ran
-no circuit simulation. The plan carries every fix below. A second reading of the plan and the
-specification later gave five more cases, each checked here with the shortest simulation that could
-show it, or put on the pending list where its part is not built.
+no circuit simulation. A second reading of the plan and the specification gave five more cases,
+each checked here with the shortest simulation that could show it. The first closed loop was then
+reviewed from its netlists, benches and waveforms, which gave findings 11 to 22. The plan carries
+every fix below.
 
-Each figure names its run: schematic means the transistor netlist of the cells under ``signoff sim``
-at the named corner, and the loop model is ``oliphase/loop_model.py``.
+Each figure names its run. Schematic means the transistor netlist of the cells under
+``signoff sim`` at the named corner, the model is the real-number model in ``model/`` run by bench
+``model``, and the loop equations are ``oliphase/loop_model.py``. Figures marked CI come from the
+CI run whose CPU table is in the README.
 
 First review
 ------------
@@ -28,66 +31,71 @@ First review
      - blocking
      - Kp = 0.084/g, KI = 0.0075 Kp, giving 5.64 MHz and 1.05 dB for any g, and inside 4 to 8 MHz
        for g errors of -28% to +37%.
-     - ``tests/test_loop_model.py`` (known answer of the transfer, Kp and KI from g). The model
-       bench over every N and corner is not built yet.
+     - ``tests/test_loop_model.py`` (known answer of the transfer, Kp and KI from g). Rows
+       ``bandwidth_low``, ``bandwidth_high`` and ``peaking`` on the model at every N and corner:
+       5.32 to 5.93 MHz and 1.21 dB at most (model, tt, ss and ff).
    * - 2
      - After the band search the ramp is wider than the TDC window, so the jump never fires and the
        saturated fallback needs 2100 to 4460 cycles.
      - blocking
      - Neighbouring band counted too, a count search of the DAC code, the gain measured, then the
        jump.
-     - None yet. The band search and the model's cold start are not built (pending).
+     - Row ``cold_lock`` (model, every N, starting phase swept): 3.95 us at most (ss). The logic
+       bench checks the jump's residual with the ring 2.5 TDC steps a cycle off at g x 0.5, 1 and 2.
    * - 3
      - A signed-count decode leaves a dead zone two steps wide, 7 ps rms of wander at a 12 ps step.
      - blocking
      - Mid-rise decode, e = +/-(count + 1/2) with the sign from lead.
-     - ``tests/test_decode.py`` drives the decoder with a known ramp. The model's locked rms is not
-       built yet.
+     - ``tests/test_decode.py`` drives the decoder with a known ramp. Row ``jitter`` takes the TDC
+       quantization from the model's locked series (0.57 to 0.59 ps at tt, model).
    * - 4
      - With e > 0 meaning late, the jump -(de)/g pushes a slow ring further off.
      - major
      - Signs fixed, jump +(de)/g, made only with a measured g.
-     - ``tests/test_jump.py``: ring 20 LSB slow and 20 LSB fast at g = 0.08, 0.16 and 0.32, the
-       residual is at most 0.094 of the error (bar 0.25).
+     - ``tests/test_jump.py`` (ring 20 LSB slow and fast, residual at most 0.094 of the error
+       against 0.25) and the logic bench's jump cases at every corner.
    * - 5
      - A 60 ps phase step is only 5 TDC steps at ss, too few for the model agreement to tell.
      - blocking
      - The loop starts 14 TDC steps of its own corner off, and the model is compared with itself
        first.
-     - Row ``phase_step`` (bench loop, 13 to 15 steps). The model comparison is not built yet.
+     - Row ``phase_step`` (bench loop, 13 to 15 steps) and row ``model_agreement`` with the
+       self-comparison printed beside it (finding 17).
    * - 6
      - A weak-inversion beta multiplier gives 1.67 times the typical current hot and fast, so the
        range misses at both ends.
      - blocking
      - PTAT and CTAT legs summed, flat within 5% over temperature.
-     - Row ``bias_flat`` (bench bias at every corner). 0.59% at tt, schematic.
+     - Row ``bias_flat`` (bench bias at every corner): 2.73% (tt), 1.30% (ss), 3.87% (ff),
+       schematic.
    * - 7
      - Unfiltered bias noise alone is 3.2 to 4.0 ps, and DAC quantization was under-counted.
      - major
      - RC low-pass on vbp, DAC gain held at 3 MHz per LSB at most.
-     - The low-pass is in ``circuits/bias.sp``. The noise budget is not built yet.
+     - The noise budget in ``oliphase/noise.py``, run by bench model: DAC and bias noise 0.85 ps
+       filtered against 5.0 to 5.3 ps unfiltered, DAC quantization from the locked series
+       (model, tt).
    * - 8
      - Deciding the band at code 512 can leave the target just below the band's code-0 frequency,
        and relock repeats in the same band.
      - blocking
      - Count the neighbouring band and keep the nearer, and move one band on a clamp.
-     - None yet. The band search is not built (pending).
+     - Logic bench: a band that ends 1% short of the target must move one band on the clamp and
+       lock, at every corner.
    * - 9
      - The ring's latched common-mode state can hold after power-up, and no divided edge arrives.
      - major
      - Reset switches against the latched state, and the start-up step kicks again and reports no
        clock.
-     - Rows ``ring_start_supply`` and ``ring_start_latched`` (benches startup and startup_latched at every corner). The
-       logic bench case with a silent divider is not built yet.
+     - Rows ``ring_start_supply`` and ``ring_start_latched`` (benches startup and startup_latched
+       at every corner), and the logic bench's silent-divider case, which must end in cal_fail
+       with the cause no clock.
    * - 10
      - The plan's bench times come to about 130 minutes on two cores.
      - major
      - The loop bench fits only what it needs, and a corner whose full run passes 30 minutes uses
        the two-run form.
-     - The loop and DAC benches print ``cpu_s``, and the loop bench prices a whole transistor run
-       (89 CPU minutes at tt in the CI run, schematic), so it uses the two-run form. The whole CI run
-       took 205 CPU minutes, over 100 minutes on two cores (listed). The block decks do
-       not print their CPU time yet.
+     - Every bench prints ``cpu_s``, and the README has the CI run's table. See finding 16.
 
 Second review
 -------------
@@ -102,32 +110,138 @@ Second review
      - What was run and done
    * - 1
      - The 8 kHz filter on vbp needs about 100 us to settle, far longer than the start-up bias step.
-     - fixed in the circuit at tt and ff, still open at ss and in the model (listed)
-     - A switch shorts the filter resistor while settle is high. Bench bias (schematic) gives 178 ns
-       to 1 mV with the switch at tt and 115 us without it. Row ``bias_settle`` asks for 200 ns,
-       which ff meets (109 ns) and ss misses (276 ns). The vbp settling in the cold-start model
-       waits for the model.
+     - fixed
+     - A 32-fin transmission gate shorts the filter resistor while settle is high, against a
+       512-unit replica. Row ``bias_settle`` (at most 200 ns, bench bias, schematic): 73.6 ns (tt),
+       109 ns (ss), 46 ns (ff). The model takes the settling and the step of vbp when settle falls
+       from the bias bench, and its cold start runs through them.
    * - 2
      - A reset that holds one ring node low agrees with the latched state and leaves it in place.
      - fixed
      - Seen in a transient from the latched state before the ring was committed. The reset now
-       holds p0 low and p4 high, with dummy switches on the other six nodes. Bench startup_latched starts
-       the ring from the latched state at every corner.
+       holds p0 low and p4 high, with dummy switches on the other six nodes. Bench startup_latched
+       starts the ring from the latched state at every corner.
    * - 3
      - The gain step needs the phase inside the TDC window, and nothing brings it there.
-     - not built yet
-     - The rule is in the design notes (the divider and PFD restart just outside the window before
-       each ramp, and cold start sweeps the starting phase). Listed as pending.
+     - fixed
+     - The logic restarts the divider and PFD with a restart modulus so that the divided edge
+       begins just outside the window, on the side from which the ramp crosses it. Row
+       ``cold_lock`` sweeps the starting phase over the reference period at every N (model), and
+       the logic bench sweeps it as well.
    * - 4
      - Unit mismatch at the major carry leaves a step of several LSB, which the loop toggles across.
      - still open, listed
-     - Every DAC cell is degenerated by a resistor, and bench dac applies 15 mV to every device
-       over 16 fixed seeds. At tt (schematic) the 511 to 512 step spans -2.87 to 4.77 LSB, sigma
-       2.76 LSB (the case estimated 6.4 without degeneration), and ss and ff are alike. Rows ``dac_carry_high`` (at most
-       3 LSB) and ``dac_carry_monotonic`` (at least 0) miss and are pending.
+     - Bench dac applies the mismatch convention to every device over 16 fixed seeds. The 511 to
+       512 step spans -1.62 to 6.06 LSB at tt, -1.32 to 5.41 at ss and -1.79 to 6.40 at ff
+       (schematic), so rows ``dac_carry_high`` (at most 3 LSB) and ``dac_carry_monotonic``
+       (at least 0) miss after three recorded attempts (failure note "DAC: major carry").
+       The model takes its code steps from this bench at each corner, and its jitter with the worst
+       seeds stays at 3.11 ps (tt), 4.20 ps (ss) and 2.38 ps (ff) against 5 ps.
    * - 5
      - In lock the TDC's effective gain is set by the jitter, not by its step, so the bandwidth row
        computed from the trimmed gains reads low.
-     - not built yet
-     - The rule is in the design notes (bandwidth and peaking measured on the locked model with its
-       noise, Kp and KI corrected for the effective gain). Listed as pending.
+     - fixed
+     - Bandwidth and peaking are measured by a small phase modulation of the reference on the
+       locked, noisy model, after the lock gain trim (finding 18).
+
+Review of the first loop
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 24 34
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 11
+     - Phase spacing under 15 mV mismatch gave 12.2 ps worst at tt in scratch runs, against 4 ps.
+     - blocking
+     - The phase generator was sized from a sensitivity table (ps of spacing per mV of each device
+       class). Main inverters, phase buffer inputs and keepers are drawn as several devices in
+       parallel, which cut the predicted rms per spacing from 3.83 ps to 0.85 ps.
+     - Row ``phase_spacing`` (bench phases, 16 fixed seeds, lane loads, every corner): @PHASES@.
+       The sensitivity table is in the design document (``make phases-sensitivity``).
+   * - 12
+     - The TDC read a wrong lead bit in 2 of 16 cycles with fb 15% off the reference.
+     - blocking
+     - Traced in the waveforms to the bench, not the PFD: in both cycles the divided edge came
+       late enough for the timeout to fire, and lead was right for that phase. The bench now runs
+       each offset segment from its own side through a slip.
+     - Row ``tdc_sign_frequency`` (bench tdc): 0 wrong cycles at tt, ss and ff, and at doubled
+       wire load. The model's cold start sweeps the starting phase (row ``cold_lock``).
+   * - 13
+     - Kp/2 is under one DAC LSB near lock, so the rounded code ignores the TDC's sign.
+     - major
+     - Sigma-delta of the filter's fraction bits onto the DAC LSB, second order by default.
+     - Bench model at every corner compares rounding, first and second order (jitter 3.22, 3.14
+       and 3.09 ps at tt, 4.38, 4.17 and 4.24 ps at ss, 2.94, 2.31 and 2.32 ps at ff; largest
+       spur line of the second order -35.5, -32.8 and -38.4 dBc). The loop bench runs the second
+       order: row ``spur`` @SPUR@.
+   * - 14
+     - The loop bench's locked rms held the settling tail.
+     - minor
+     - The rms is taken over a hold window that opens once the phase has settled, and the README
+       explains each figure from its waveform.
+     - Bench loop prints ``hold_start_cycle`` and ``hold_cycles`` with ``phase_error_rms_ps``:
+       @HOLD@.
+   * - 15
+     - The loop decks fed vdd from an ideal source.
+     - minor
+     - vdd through 1 ohm of grid (times res_scale) with 20 pF of decoupling (times cap_scale).
+     - Row ``spur`` at every corner with the grid, and ``supply_ripple_mv`` printed.
+   * - 16
+     - CI took 205 CPU minutes for release 0.1, and release 0.2 at the plan's bench times would
+       take about 300.
+     - major
+     - Doubled-wire rows left CI for a make target (not built yet, listed), the loop bench fits the
+       ring from a few sweep points and two short probes, and faults aim at short benches.
+     - The README's CPU table from the CI run: @CPU@.
+   * - 17
+     - Model agreement against the settling run would compare the model with itself in part.
+     - major
+     - Compared against the transistor run, every analog block on transistors, started at the
+       locked code with the 14-step phase step.
+     - Row ``model_agreement`` (bench loop): @AGREE@, with the self-comparison at g + 5% printed
+       as ``model_self_error_pct``.
+   * - 18
+     - In lock the TDC's small-signal gain follows the jitter, and the bandwidth at ss reads
+       11.0 MHz with the ramp-trimmed gain.
+     - blocking
+     - A lock gain trim: a dither of two TDC steps at the filter input, correlated with the TDC
+       word, rescales Kp and KI in the background.
+     - Rows ``bandwidth_low``, ``bandwidth_high`` and ``peaking`` by phase modulation on the locked,
+       noisy model at every N: 5.32 to 5.93 MHz (tt), 5.44 to 5.62 MHz (ss), 5.42 to 5.87 MHz (ff),
+       peaking 1.21 dB at most. With g scaled by 0.7 and 1.4 the bandwidth stays within 4.78 to
+       5.99 MHz.
+   * - 19
+     - The vbp filter cannot settle in the bias step, and the model had no bias.
+     - major
+     - settle shorts the filter resistor (second review, case 1), and the model takes the bias
+       bench's settling and drift.
+     - Row ``bias_settle`` at every corner (73.6, 109 and 46 ns at tt, ss and ff, schematic). The
+       model's cold start runs with the measured settling, and row ``cold_lock`` holds.
+   * - 20
+     - Model agreement as the largest trajectory gap missed a 1.5 times error in g.
+     - major
+     - g is fitted from each trajectory (the error's change against the code record), and the two
+       fits are compared.
+     - ``tests/test_agreement.py``: a known 1.25 times change reads above 20%, and a missing or
+       short trajectory fails. Row ``model_agreement`` uses it.
+   * - 21
+     - The gain trim read g from two codes 8 apart, so a carry error of the worst seed skewed it to
+       0.52 g and 1.47 g.
+     - major
+     - The two codes sit on either side of the coarse code with g s of at least 4 codes a cycle.
+     - Logic bench with the DAC steps of the worst seeds at every corner (trimmed g within 20%),
+       and the model's worst seed: -7.0% (tt), 5.1% (ss), 5.9% (ff).
+   * - 22
+     - A start whose ramp points out of the TDC window from its first sample held the code for 64
+       cycles and had not locked 150 cycles later.
+     - blocking
+     - The logic never holds the code for a ramp that cannot come: it restarts the divider and PFD
+       just outside the window on the side from which the ramp crosses it.
+     - Logic bench: the ring 30 LSB off at N = 8 and 16 with the starting phase swept over eight
+       points, at every corner. Model relock with the starting phase swept: 0.98 us at most (tt).

@@ -131,7 +131,7 @@ named at the edge before. Unused bits read 0, and writes to read-only registers 
    * - 0x0
      - ``CONTROL``
      - rw
-     - 0x0380
+     - 0x0780
      - Enable, start, overrides, sigma-delta order, dither (below)
    * - 0x1
      - ``DIVIDER``
@@ -203,7 +203,7 @@ named at the edge before. Unused bits read 0, and writes to read-only registers 
      - ``LOCK_GAIN``
      - ro
      - 4096
-     - Small-signal TDC gain in lock over the trimmed g, Q4.12 (4096 is 1.0)
+     - Small-signal loop gain in lock over the trimmed g, Q4.12 (4096 is 1.0)
    * - 0xF
      - ``COUNT``
      - ro
@@ -262,8 +262,8 @@ named at the edge before. Unused bits read 0, and writes to read-only registers 
      - Computed jump at acquisition
    * - 11:10
      - ``dither``
-     - 0
-     - Dither amplitude of the lock gain trim, field + 1 LSB (1 to 4 LSB)
+     - 1
+     - Dither amplitude of the lock gain trim, field + 1 TDC steps at the filter's input
 
 ``STATUS`` bits:
 
@@ -296,8 +296,8 @@ named at the edge before. Unused bits read 0, and writes to read-only registers 
 
 An accepted write to ``DIVIDER`` drives the new N at once and, when ``enable`` is set, restarts
 calibration from the bias step. A cold start at a given N is therefore a write of ``DIVIDER``
-followed by a write of ``CONTROL`` with ``enable`` set (0x0381 with the reset fields). For example,
-N = 12 with second order and no lock gain trim is ``DIVIDER`` = 12, then ``CONTROL`` = 0x0281.
+followed by a write of ``CONTROL`` with ``enable`` set (0x0781 with the reset fields). For example,
+N = 12 with second order and no lock gain trim is ``DIVIDER`` = 12, then ``CONTROL`` = 0x0681.
 
 Sequence
 --------
@@ -435,7 +435,9 @@ that is no loss. A loss counts in ``STATUS.losses``.
 
 * A saturation loss with the integrator off its clamps starts a relock. The fast-side search of the
   gain trim runs from the last locked code with g known, first at 12 steps a cycle fast, and the
-  jump follows as at a cold start. Ten failed tries recalibrate from the code search once.
+  jump follows as at a cold start. Ten failed tries recalibrate from the code search once. That
+  search runs even under ``code_override``, because the relock search only reaches 512 LSB from
+  ``CODE_SET`` (band 1 at tt put the lock code 570 LSB below a ``CODE_SET`` of 1000).
 * A loss at a clamp moves the band one step toward it (a code at 1023 asks for a faster ring, so
   the band falls) and recalibrates from the code search. A search that runs the fast-side code to
   1023 or 0 does the same. A band beyond 0 or 15, or a fourth move, ends in ``FAIL`` with cause 2.
@@ -445,12 +447,23 @@ that is no loss. A loss counts in ``STATUS.losses``.
 Lock gain trim
 ~~~~~~~~~~~~~~
 
-In lock a dither of plus or minus 1 LSB (``CONTROL.dither``) from a 15-bit LFSR is added ahead of
-the sigma-delta, and each sample is correlated with the dither value whose code ran the ring in the
-cycle just before it. Over a window of 16384 samples the ratio of the measured
-gain to the trimmed g goes into ``LOCK_GAIN``, limited to 0.5 to 4. The first window is taken as it
-is and later ones are averaged in by halves. Kp and KI are then set to 0.084 / (g ratio) and
-0.0075 Kp. Outside lock the ramp gains apply.
+Near lock the TDC sees its own jitter rather than its step, so the loop gain there is not the g
+that the ramp measured. In lock we therefore add a pseudo-random dither of plus or minus A TDC steps
+(``CONTROL.dither``, 2 steps after reset) from a 15-bit LFSR to the sample, through Kp only. It
+reaches the code through the sigma-delta as the loop's own signal does, and each later sample is
+correlated with the dither value whose code ran the ring in the cycle just before it. A loop gain G
+(TDC steps of phase for one LSB) gives 2 A Kp G half steps a sample, so over a window of 16384
+samples we get G without knowing the TDC's own gain. The ratio G / g goes into ``LOCK_GAIN``,
+limited to 0.5 to 4. The first window is taken as it is and later ones are averaged in by halves.
+Kp and KI are then set to 0.084 / (g ratio) and 0.0075 Kp. Outside lock the ramp gains apply.
+
+The dither is a fixed share of a TDC step at any g, because Kp G is 0.084 once trimmed, so every
+sample gets a kick of about 0.17 steps. That amount matters. With 1 step the trim still read the
+loop gain 27 to 45% high and the trimmed loop sat near 4 MHz, with 3 or 4 steps it read it 6 to 12%
+low (6.3 to 6.9 MHz), and with 2 steps it landed at 5.6 to 5.7 MHz (model, scratch parameter set at
+tt). A dither of whole DAC LSB after the quantizer, as the first version had, reads the gain of
+the DAC and TDC but misses that of the sigma-delta's quantizer, which is well below 1 for the
+loop's in-band signal (see the note "Logic: the lock gain trim set the loop too slow").
 
 Sigma-delta
 -----------
@@ -478,11 +491,34 @@ is fed back:
 A clamped code, or a held one, clears the residuals. The loop bench's filter takes the order from an
 optional eighth word of ``loop_settings.hex`` and uses second order without it.
 
-Second order is the reset value. On the model (scratch parameter set at tt) it gave the lowest
-jitter and the weakest line of the three orders, by a small margin over first order, and kept the
-bandwidth above 4 MHz at every N once the lock gain trim had acted. Plain rounding must not be used
-with the lock gain trim: its one-LSB dither then peaks the loop by up to 2.2 dB. The figures are in
-the logic design notes.
+Second order is the reset value. On the model bench's fits (schematic) first and second order come
+within 0.07 ps of jitter and 1 dB of spur of each other at every corner, and plain rounding is worse
+on both:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Rounding
+     - First order
+     - Second order
+   * - tt
+     - 3.22 ps, -34.6 dBc
+     - 3.14 ps, -36.2 dBc
+     - 3.09 ps, -35.5 dBc
+   * - ss
+     - 4.38 ps, -33.7 dBc
+     - 4.17 ps, -32.8 dBc
+     - 4.24 ps, -32.8 dBc
+   * - ff
+     - 2.94 ps, -29.2 dBc
+     - 2.31 ps, -39.1 dBc
+     - 2.32 ps, -38.4 dBc
+
+The jitter is the noise budget's with the locked record at N = 16 and the spur the strongest line of
+the locked ring without noise (bench model). Plain rounding should not be used with the lock gain
+trim, because the quantizer's dead band then peaks the loop (2.6 dB at N = 8 on the scratch
+parameter set at tt).
 
 Reset test
 ----------

@@ -1,6 +1,7 @@
-// Bias: the DAC current relative to its settled value. While settle is held it follows the curve
-// measured on transistors from a discharged filter. Once settle falls, what is left of the error
-// decays with the filter's own time constant, after the step that the switch injects.
+// Bias: the DAC current relative to its settled value with settle held. While settle is held it
+// follows the curve measured on transistors from a discharged filter. Once settle falls, the error
+// moves with the filter's own time constant, after the step that the switch injects, toward the
+// drift that the DAC's gate leakage through the filter's resistor leaves.
 module bias_model
   import model_pkg::*;
   import model_setup::*;
@@ -42,7 +43,7 @@ module bias_model
         held_time <= held_time + elapsed;
         error     <= held_error(held_time + elapsed);
       end else begin
-        error <= error * $exp(-elapsed / bias_slow);
+        error <= bias_drift + (error - bias_drift) * $exp(-elapsed / bias_slow);
       end
       if (was_settling && !settle) error <= held_error(held_time + elapsed) + bias_injection;
       was_settling <= settle;

@@ -81,6 +81,7 @@ module model_bench
     bias_interval  = read_number(parameter_file, "bias_interval");
     bias_injection = read_number(parameter_file, "bias_injection");
     bias_slow      = read_number(parameter_file, "bias_slow");
+    bias_drift     = read_number(parameter_file, "bias_drift");
     for (int index = 0; index < BIAS_POINTS; index++)
       bias_level[index] = read_number(parameter_file, "bias_level");
     ring_jitter_cycle = read_number(parameter_file, "ring_jitter_cycle");
@@ -123,7 +124,7 @@ module model_bench
       tone_amplitude[index] = field[F_TONE + 3 * index + 1];
       tone_phase[index]     = field[F_TONE + 3 * index + 2];
     end
-    bias_start = (mode == MODE_COLD) ? 1.0 : 0.0;
+    bias_start = (mode == MODE_COLD) ? 1.0 : bias_drift;
     edge_file  = 0;
     return 1'b1;
   endfunction
@@ -299,7 +300,7 @@ module model_bench
 
   function automatic logic [15:0] control_word();
     if (field[F_CONTROL] != 0.0) return 16'(int'(field[F_CONTROL]));
-    return 16'h0301 | (16'(int'(field[F_ORDER])) << 6);
+    return 16'h0701 | (16'(int'(field[F_ORDER])) << 6);
   endfunction
 
   always_ff @(negedge ref_clk or posedge restart) begin

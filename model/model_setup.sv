@@ -32,7 +32,8 @@ package model_setup;
   real bias_interval;
   real bias_injection;
   real bias_slow;
-  real bias_start;            // error at restart: 1 from a discharged filter, 0 when settled
+  real bias_drift;            // error that the filter settles to once settle is low
+  real bias_start;            // error at restart: 1 from a discharged filter
 
   // Noise, each as a standard deviation
   real ring_jitter_cycle;     // white FM, phase of one ring cycle, in cycles

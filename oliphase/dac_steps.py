@@ -47,6 +47,7 @@ class Steps:
     nominal: Draw
     draws: dict = field(default_factory=dict)
     ring_top: float = RING_TOP
+    nodes: dict = field(default_factory=dict)      # nominal solution at code 1023, V
 
     @property
     def base(self):
@@ -94,19 +95,20 @@ def offset_lines(devices, seed):
     return [f"alter {device_name(path)} delvtrand = {value:.6e}" for path, value in values.items()]
 
 
-def deck(corner, body, ring_top, nodesets=None):
+def deck(corner, body, ring_top, nodesets=None, reltol=1e-6, ramp=False):
     """Control BODY on the bench circuit, from NODESETS where given.
 
     One LSB is 0.03% of the output, so points are solved to a reltol of 1e-6. A fresh operating
     point at that tolerance fails now and then, so the start is solved to 1e-4 and every point
     then starts from its node voltages. The transient fallback of the operating point is off,
-    because its source currents were once seen to be no solution.
+    because its source currents were once seen to be no solution. RAMP turns it on for a start
+    that gmin and source stepping could not solve, since a start only seeds the points.
     """
     lines = [f"* oliphase DAC output currents at {corner.name}",
              f".include {corner.header}", f".include {corner.netlist}"] + circuit(ring_top)
     lines += [f".nodeset v({node})={value:.9g}" for node, value in (nodesets or {}).items()]
-    lines += [".control", f"option klu reltol={1e-6 if nodesets else 1e-4:g}",
-              "optran 1 1 1 0 1u 0"]
+    fallback = "optran 1 1 1 10p 20n 5n" if ramp else "optran 1 1 1 0 1u 0"
+    lines += [".control", f"option klu reltol={reltol:g}", fallback]
     return "\n".join(lines + body + [".endc", ".end", ""])
 
 
@@ -195,15 +197,25 @@ def draws_of(values, multipliers, seeds):
     return result
 
 
-def solve(corner, code, seeds, ring_top, name):
-    """Draws of SEEDS (None is the nominal draw) with CODE set, each from the nominal solution."""
+def solve(corner, code, seeds, ring_top, name, hints=None):
+    """Draws of SEEDS (None is the nominal draw) with CODE set, each from the nominal solution,
+    and that solution's node voltages.
+
+    A fresh start at ff once failed at code 768 through gmin and source stepping, so a start
+    after the first one is seeded with HINTS, the node voltages of an earlier solution."""
     devices, multipliers = dac_devices(corner)
     folder = corner.folder / "dac_steps"
     folder.mkdir(parents=True, exist_ok=True)
 
+    # At ff, -40 C with the passives 20% high, gmin and source stepping both failed on the start
+    # at code 511 (singular at the bias's settle inverter), so a second try ramps the supplies.
     start = f"{name}_nodes.txt"
-    run(deck(corner, code_lines(code, corner.vdd) + ["op", f"print all > {start}"], ring_top),
-        folder, f"{name}_start", [start])
+    start_body = code_lines(code, corner.vdd) + ["op", f"print all > {start}"]
+    try:
+        run(deck(corner, start_body, ring_top, hints, reltol=1e-4), folder, f"{name}_start", [start])
+    except spice.SimulationError:
+        run(deck(corner, start_body, ring_top, hints, reltol=1e-4, ramp=True), folder,
+            f"{name}_start_ramped", [start])
     nodesets = node_voltages(folder / start)
 
     output = f"{name}.txt"
@@ -211,7 +223,7 @@ def solve(corner, code, seeds, ring_top, name):
     for number, seed in enumerate(seeds):
         body += offset_lines(devices, seed) + point_lines(number, output)
     run(deck(corner, body, ring_top, nodesets), folder, name, [output])
-    return draws_of(records(folder / output, len(seeds)), multipliers, seeds)
+    return draws_of(records(folder / output, len(seeds)), multipliers, seeds), nodesets
 
 
 def measure(corner, seeds=SEEDS, ring_top=RING_TOP):
@@ -222,19 +234,20 @@ def measure(corner, seeds=SEEDS, ring_top=RING_TOP):
     out.
     """
     name = "cells" if ring_top == RING_TOP else f"cells_{round(ring_top * 1000)}mv"
-    found = solve(corner, CODES - 1, [None] + list(seeds), ring_top, name)
-    return Steps(corner.name, found[0], {draw.seed: draw for draw in found[1:]}, ring_top)
+    found, nodes = solve(corner, CODES - 1, [None] + list(seeds), ring_top, name)
+    return Steps(corner.name, found[0], {draw.seed: draw for draw in found[1:]}, ring_top, nodes)
 
 
-def direct(corner, codes, seed=None, ring_top=RING_TOP):
+def direct(corner, codes, seed=None, ring_top=RING_TOP, hints=None):
     """Output current at each of CODES solved with the code set (the ring source's current), A."""
-    solved = [solve(corner, code, [seed], ring_top, f"direct{code}")[0] for code in codes]
+    solved = [solve(corner, code, [seed], ring_top, f"direct{code}", hints)[0][0]
+              for code in codes]
     return np.array([draw.ring for draw in solved])
 
 
 def superposition_error(steps, corner, codes, seed=None):
     """Largest distance between solved and superposed output currents at CODES, in LSB."""
-    solved = direct(corner, codes, seed, steps.ring_top)
+    solved = direct(corner, codes, seed, steps.ring_top, steps.nodes or None)
     superposed = steps.currents(seed)[np.asarray(codes)]
     return float(np.max(np.abs(solved - superposed)) / steps.lsb)
 

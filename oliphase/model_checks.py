@@ -52,15 +52,19 @@ def true_gain(parameters, band, code, n, draw=0, span=64, gain=1.0):
     return kdco / (n * REFERENCE_FREQUENCY ** 2 * parameters.tdc_step)
 
 
-def settled_code(trajectory, cycles=256):
-    """Mean code over the last CYCLES of a trajectory that holds lock over all of them. The bias
-    still drifts by about a tenth of its error over a run, so this is the lock code to within an
-    LSB or two, closer than a code computed from the settled fits."""
+def code_after_lock(trajectory, start, cycles=128):
+    """Mean code over the CYCLES that follow cycle START, the start of the lasting lock, which
+    must hold lock over all of them. The bias drifts on for some microseconds after settle falls,
+    so the code right after lock is the lock code of the moment that acquisition aimed at."""
     codes = np.asarray(trajectory["code"], dtype=float)
     locked = np.asarray(trajectory["locked"], dtype=float)
-    if len(codes) < cycles or not np.all(locked[-cycles:] == 1):
-        raise CheckError(f"the run does not hold lock over its last {cycles} cycles")
-    return float(np.mean(codes[-cycles:]))
+    index = np.flatnonzero(np.asarray(trajectory["cycle"]) == start)
+    if start < 0 or len(index) == 0 or index[0] + cycles > len(codes):
+        raise CheckError(f"the trajectory holds no {cycles} cycles from cycle {start}")
+    window = slice(int(index[0]), int(index[0]) + cycles)
+    if not np.all(locked[window] == 1):
+        raise CheckError(f"lock does not hold over the {cycles} cycles from cycle {start}")
+    return float(np.mean(codes[window]))
 
 
 def decoded(error, parameters):

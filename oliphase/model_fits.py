@@ -314,9 +314,30 @@ def filter_time_constant(corner):
     return spice_number(resistor.group(1)) * spice_number(capacitor.group(1)) * scales
 
 
+def operating_current(corner, folder, settle):
+    """DAC current at code 512 into the ring's top, at the operating point with SETTLE as given."""
+    deck = Deck(corner, "model fit: bias and DAC operating point")
+    deck.add(f"Vring ring 0 {RING_TOP}")
+    deck.driven("settle", settle)
+    deck.codes(0, 512, 16)
+    deck.add("Xbias vdd 0 settle vbp bias",
+             f"Xdac vdd 0 vbp {' '.join(f'd{k}' for k in range(10))} ring dac",
+             ".control", "op", "print i(vring) > final.txt", ".endc", ".end")
+    folder = Path(folder)
+    (folder / "final.txt").unlink(missing_ok=True)
+    spice.run("\n".join(deck.lines) + "\n", folder, f"bias_op_{settle}")
+    values = re.findall(r"=\s*([-+0-9.eE]+)", (folder / "final.txt").read_text()) \
+        if (folder / "final.txt").is_file() else []
+    if len(values) != 1:
+        raise BenchError(f"the bias operating point with settle at {settle} wrote no current")
+    return float(values[0])
+
+
 def fit_bias(corner, folder):
     """DAC current at code 512 over its operating point with settle held, from a discharged filter
-    with settle held, and the step when settle falls."""
+    with settle held, the step when settle falls, and the drift that follows it. Gate leakage of the
+    DAC through the filter's resistor moves vbp once settle is low, so the current then settles a
+    little below the value it had with settle held, with the filter's time constant."""
     folder = Path(folder)
     stop = BIAS_HELD + BIAS_AFTER
     deck = Deck(corner, "model fit: bias settling into the DAC")
@@ -349,7 +370,10 @@ def fit_bias(corner, folder):
         raise BenchError(f"the DAC current reaches {100 * levels[-1]:.1f}% of its operating point "
                          f"when settle falls at {BIAS_HELD * 1e9:.0f} ns")
     after = np.interp(stop, time, current) / final
+    drift = 1 - operating_current(corner, folder / "low", 0) / final
+    if not -0.1 < drift < 0.1:
+        raise BenchError(f"the DAC current moves {100 * drift:.1f}% once settle is low")
     return {"bias_interval": float(grid[1]), "bias_levels": levels.tolist(),
             "bias_injection": float(levels[-1] - after), "bias_slow": filter_time_constant(corner),
-            "dac_current_512": float(final)}
+            "bias_drift": float(drift), "dac_current_512": float(final)}
 

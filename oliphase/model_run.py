@@ -55,6 +55,7 @@ class Parameters:
     bias_slow: float                    # s, filter time constant once settle is low
     ring_jitter_cycle: float = 0.0      # cycles rms of phase a ring cycle (white FM)
     current_noise: float = 0.0          # DAC and bias, relative frequency rms a reference cycle
+    bias_drift: float = 0.0             # current shortfall once settle is low and vbp has settled
     sources: dict = field(default_factory=dict)
 
     def check(self):
@@ -72,6 +73,8 @@ class Parameters:
                    self.divider_delay, self.divider_high, self.bias_interval, self.bias_slow]
         if not all(math.isfinite(x) and x > 0 for x in scalars):
             raise ModelError("a step, delay or time constant is missing or not positive")
+        if not (math.isfinite(self.bias_drift) and abs(self.bias_drift) < 0.1):
+            raise ModelError(f"a bias drift of {self.bias_drift} is not a small share of the current")
         if not (np.all(np.isfinite(bands)) and np.all(bands > 0)
                 and np.all(np.isfinite(currents)) and np.all(currents > 0)):
             raise ModelError("a band frequency or DAC current is missing or not positive")
@@ -137,7 +140,8 @@ class Parameters:
         for row in self.band_coefficients():
             numbers += list(row)
         numbers += [self.ring_start, self.code_delay, self.divider_delay, self.divider_first,
-                    self.divider_high, self.bias_interval, self.bias_injection, self.bias_slow]
+                    self.divider_high, self.bias_interval, self.bias_injection, self.bias_slow,
+                    self.bias_drift]
         numbers += list(self.bias_levels)
         numbers += [self.ring_jitter_cycle, self.current_noise]
         currents = self.relative_currents()
@@ -308,7 +312,7 @@ def run(parameters, cases, folder, binary=LOGIC_BINARY, trajectory=False, edges=
 
 # For the loop bench: the model at its own fits, from a locked code with a phase step
 
-DAC_BASE_LSB = 2560         # the DAC's fixed base in units of its LSB
+DAC_BASE_LSB = 2112         # the DAC's fixed base in units of its LSB
 
 
 def loop_bench_parameters(tdc_step, line, divider_delay, tdc_offset=0.0):
@@ -373,6 +377,7 @@ def export(source, destination):
     text = json.dumps(dict({"generated": "by make model-cases from the model bench's fits on the "
                                          f"schematic at corner {parameters.corner}; not edited"},
                            **values), indent=1)
+    Path(destination).parent.mkdir(parents=True, exist_ok=True)
     Path(destination).write_text(text + "\n")
 
 

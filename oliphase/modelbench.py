@@ -1,11 +1,13 @@
 """Block fits on transistors, the real-number model around the logic, and its figures (bench `model`)."""
 
+import json
 import time
 from pathlib import Path
 
 import numpy as np
 
-from oliphase import dac_steps, model_fits, model_measure, model_noise, model_run, ringsweep
+from oliphase import (dac_steps, model_checks, model_fits, model_measure, model_noise, model_run,
+                      ringsweep)
 from oliphase.bench import BenchError, Corner, cpu_seconds, fail, figure, note
 from oliphase.loop_model import REFERENCE_FREQUENCY
 from oliphase.model_run import RECORD_EDGES, RECORD_TRAJECTORY, T_REF, case, with_tones
@@ -18,9 +20,15 @@ LOCK_LIMIT = 6e-6
 RELOCK_ERRORS = (-0.02, -0.01, 0.01, 0.02)
 RELOCK_AT = 2200
 RELOCK_CYCLES = 1600
-TONE_TARGETS = (1.0e6, 1.6e6, 2.5e6, 3.5e6, 5.0e6, 7.0e6, 10e6, 14e6)
-TONE_RECORD = 16384
-TONE_SETTLE = 2000              # after lock, for the lock gain trim
+TONE_TARGETS = (1.0e6, 2.0e6, 3.0e6, 4.5e6, 6.5e6, 10e6)
+# The dither of the lock gain trim sets most of the locked jitter near the loop's bandwidth, and
+# with 16384 cycles a tone's response still scattered by about 0.1.
+TONE_RECORD = 32768
+# The lock gain trim sums 16384 samples from lock before it first sets Kp, and cold start locks
+# within COLD_CYCLES, so the tones start once that first window has acted.
+TRIM_WINDOW = 16384
+TONE_SETTLE = TRIM_WINDOW + 512
+TONE_LEAD = 256                 # cycles of tone ahead of the record
 TONE_STEPS = 0.3                # tone amplitude in TDC steps
 FORCED_GAINS = (0.7, 1.4)
 FORCED_DIVIDERS = (8, 12, 16)
@@ -28,9 +36,8 @@ LOCKED_RECORD = 8192
 SPUR_CYCLES = 1024
 ORDERS = ("rounding", "first", "second")
 DEFAULT_ORDER = 2               # the logic's reset value
-KP_WORD, KI_WORD, GAIN_WORD = 2 ** 10, 2 ** 18, 2 ** 15
+KP_WORD, KI_WORD, GAIN_WORD, LOCK_GAIN_WORD = 2 ** 10, 2 ** 18, 2 ** 15, 2 ** 12
 SEEDS = range(1, 17)
-CASES = Path(__file__).resolve().parent.parent / "tests" / "cases"
 PARAMETER_FILE = "model_parameters.json"
 
 
@@ -55,14 +62,8 @@ def band_frequencies(corner, folder):
 
 
 def dac_draws(corner):
-    """DAC current at every code for the nominal draw and the mismatch seeds. The seeds are the
-    worst ones of the corner's committed case file, which make model-cases found among all 16,
-    because every seed costs several CPU seconds here; without that file all 16 are measured."""
+    """DAC current at every code for the nominal draw and every mismatch seed."""
     seeds = list(SEEDS)
-    committed = CASES / f"model_{corner.name}.json"
-    if committed.is_file():
-        seeds = [seed for seed in model_run.Parameters.load(committed).dac_seeds if seed]
-        note(f"DAC seeds {seeds}, the worst in {committed}")
     steps = dac_steps.measure(corner, seeds=seeds)
     currents = [steps.currents().tolist()] + [steps.currents(seed).tolist() for seed in seeds]
     return currents, [None] + seeds
@@ -92,8 +93,7 @@ def point_near(parameters, target):
     return best[0], best[1]
 
 
-def fit_blocks(corner, folder):
-    stages = Stages()
+def fit_blocks(corner, folder, stages):
     folder = Path(folder)
     tdc = model_fits.fit_tdc(corner, folder / "tdc")
     stages.done("tdc_fit")
@@ -110,7 +110,8 @@ def fit_blocks(corner, folder):
         dac_currents=currents, dac_seeds=seeds, ring_start=40e-12, code_delay=50e-12,
         divider_delay=40e-12, divider_first=0, divider_high=0.2e-9,
         bias_interval=bias["bias_interval"], bias_levels=bias["bias_levels"],
-        bias_injection=bias["bias_injection"], bias_slow=bias["bias_slow"])
+        bias_injection=bias["bias_injection"], bias_slow=bias["bias_slow"],
+        bias_drift=bias["bias_drift"])
     band, code = point_near(provisional, 16 * REFERENCE_FREQUENCY)
     divider = model_fits.fit_divider(corner, folder / "divider", band, code,
                                      provisional.frequency(band, code))
@@ -134,6 +135,7 @@ def fit_blocks(corner, folder):
     figure("divider_delay_ps", divider["divider_delay"] * 1e12)
     figure("ring_start_ps", divider["ring_start"] * 1e12)
     figure("bias_injection_pct", 100 * bias["bias_injection"])
+    figure("bias_drift_pct", 100 * bias["bias_drift"])
     steps = code_steps(currents)
     figure("dac_step_max_lsb", steps[1:].max() if len(steps) > 1 else steps.max())
     figure("dac_step_min_lsb", steps[1:].min() if len(steps) > 1 else steps.min())
@@ -167,6 +169,18 @@ def size_noise(parameters, corner, folder, band, code):
     return device
 
 
+def measure_edges(parameters, corner, folder, device):
+    """The divider's and the TDC's edge noise at the deck's own 5 GHz point."""
+    from oliphase import edge_noise
+
+    edges = edge_noise.measure(corner, Path(folder) / "edge_noise", device.band, device.code,
+                               parameters.tdc_step, parameters.tdc_offset)
+    edges.save(Path(folder) / "edge_noise.json")
+    figure("divider_edge_jitter_fs", edges.sigma("divider") * 1e15)
+    figure("tdc_edge_jitter_fs", edges.sigma("tdc") * 1e15)
+    return edges
+
+
 def local_kdco(parameters, band, code, span=16):
     low, high = max(code - span, 0), min(code + span, model_run.CODES - 1)
     return (parameters.frequency(band, high) - parameters.frequency(band, low)) / (high - low)
@@ -187,6 +201,25 @@ def cold_cases(first_id, draws):
                                   start=phase * T_REF / PHASES, draw=draw, seed=n * 100 + phase,
                                   noise=1, record=RECORD_TRAJECTORY))
     return cases
+
+
+def gain_errors(parameters, cases, results):
+    """Largest error of the trimmed g against the model's own g at the lock code, in %, over the
+    cold starts of the nominal DAC and over those of the worst mismatch draws."""
+    worst = {True: 0.0, False: 0.0}
+    for values in cases:
+        summary = results.summaries.get(values["id"])
+        if summary is None:
+            raise BenchError(f"cold start {values['id']} gave no summary")
+        if not summary["locked"]:
+            continue
+        true = model_checks.true_gain(parameters, int(summary["band"]), int(summary["code"]),
+                                      values["n"], draw=values["draw"])
+        error = 100 * (summary["gain_reg"] / GAIN_WORD / true - 1)
+        nominal = values["draw"] == 0
+        if abs(error) >= abs(worst[nominal]):
+            worst[nominal] = error
+    return worst[True], worst[False]
 
 
 def lock_time(summary, held):
@@ -226,20 +259,22 @@ def relock_time(summary):
     return (summary["cycles"] - RELOCK_AT + 1) * T_REF
 
 
-def tones_for(record):
-    """One tone a target, each on a DFT bin of the record."""
-    return [model_measure.tone_cycles(f, record) / (record * T_REF) for f in TONE_TARGETS]
+def tones_for():
+    """One tone a target, each on a DFT bin of its record, with the record's length."""
+    return [(model_measure.tone_cycles(target, TONE_RECORD) / (TONE_RECORD * T_REF), TONE_RECORD)
+            for target in TONE_TARGETS]
 
 
 def response_cases(first_id, n, step, gain_factor=1.0, seed=0):
-    """Cold start, lock and trim, then one small tone of the reference per case."""
-    cycles = COLD_CYCLES + TONE_SETTLE + TONE_RECORD
+    """Cold start, lock and the lock gain trim's first window, then one small tone of the reference
+    per case."""
     cases = []
-    for index, frequency in enumerate(tones_for(TONE_RECORD)):
+    for frequency, record in tones_for():
+        cycles = COLD_CYCLES + TONE_SETTLE + record
         # one seed for every tone, so that each tone meets the same cold start and trim
         values = case(id=first_id + len(cases), n=n, cycles=cycles, seed=seed, noise=1,
-                      gain_factor=gain_factor, tones_from=cycles - TONE_RECORD - 256,
-                      record_from=cycles - TONE_RECORD)
+                      gain_factor=gain_factor, tones_from=cycles - record - TONE_LEAD,
+                      record_from=cycles - record)
         cases.append(with_tones(values, [(frequency, TONE_STEPS * step, 0.0)]))
     return cases
 
@@ -248,11 +283,16 @@ def read_response(results, cases):
     frequencies, response = [], []
     for values in cases:
         summary = results.summaries[values["id"]]
+        record = values["cycles"] - values["record_from"]
         if not (summary["locked"] and summary["held"]):
             raise BenchError(f"the response case {values['id']} did not end in lock")
-        if summary["tone_cycles"] + summary["tone_missing"] != TONE_RECORD:
+        if not 0 <= summary["locked_from"] <= values["tones_from"] - TRIM_WINDOW - 64:
+            raise BenchError(f"the response case {values['id']} locked at cycle "
+                             f"{summary['locked_from']:.0f}, too late for the lock gain trim to act "
+                             "before its tone")
+        if summary["tone_cycles"] + summary["tone_missing"] != record:
             raise BenchError(f"the response case {values['id']} read {summary['tone_cycles']:.0f} "
-                             f"cycles, {TONE_RECORD} expected")
+                             f"cycles, {record} expected")
         frequencies.append(values["tone0_hz"])
         response.append(model_measure.lock_in(
             summary["tone_cos"], summary["tone_sin"], summary["tone_cycles"],
@@ -291,19 +331,23 @@ def run_bench():
     folder = corner.folder
     note(f"corner {corner.name}: {corner.vdd} V, {corner.temp} C, schematic")
 
-    parameters, band, code = fit_blocks(corner, folder / "fits")
+    parameters, band, code = fit_blocks(corner, folder / "fits", stages)
     device = size_noise(parameters, corner, folder, band, code)
+    device.save(folder / "device_noise.json")
     stages.done("noise")
+    edges = measure_edges(parameters, corner, folder, device)
+    stages.done("edge_noise")
     parameters.check()
     (folder / PARAMETER_FILE).write_text(parameters.to_json())
-    run_model(parameters, device, band, code, folder, stages)
+    run_model(parameters, device, band, code, folder, stages, edges)
     note(f"wall time {time.time() - started:.0f} s")
     figure("cpu_s", cpu_seconds())
 
 
-def run_model(parameters, device, band, code, folder, stages):
+def run_model(parameters, device, band, code, folder, stages, edges=None):
     """Every figure of the model at the fitted parameters, DEVICE being the budget's device noise
-    and BAND and CODE the fitted point nearest 5 GHz."""
+    and BAND and CODE the fitted point nearest 5 GHz. EDGES, the divider and TDC edge noise, adds
+    its term to the budget."""
     folder = Path(folder)
     draws = model_run.worst_draws(parameters.dac_currents)
     step = parameters.tdc_step
@@ -318,6 +362,9 @@ def run_model(parameters, device, band, code, folder, stages):
          f"{times[worst] * 1e6:.3f} us")
     figure("cold_lock_max_us", max(times.values()) * 1e6)
     figure("cold_lock_unlocked", sum(t > LOCK_LIMIT for t in times.values()))
+    nominal, mismatched = gain_errors(parameters, cases, results)
+    figure("trim_gain_error_nominal_pct", nominal)
+    figure("trim_gain_error_worst_seed_pct", mismatched)
     stages.done("cold_start")
 
     # Relock after frequency steps of both signs
@@ -328,7 +375,7 @@ def run_model(parameters, device, band, code, folder, stages):
     stages.done("relock")
 
     # Bandwidth and peaking by phase modulation of the locked, noisy loop
-    bandwidths, peaks = [], []
+    bandwidths, peaks, lock_gains = [], [], []
     forced = {factor: [] for factor in FORCED_GAINS}
     for n in DIVIDERS:
         plan = [(1.0, response_cases(20000 + 100 * n, n, step, seed=n * 7))]
@@ -343,16 +390,21 @@ def run_model(parameters, device, band, code, folder, stages):
             width, peak, effective, residual, direct, top = loop_figures(
                 *read_response(measured, group))
             alone = "above the tones" if direct is None else f"{direct / 1e6:.2f} MHz"
+            ratios = [measured.summaries[c["id"]]["lock_gain_reg"] / LOCK_GAIN_WORD for c in group]
             note(f"N = {n}, g x {factor}: {width / 1e6:.2f} MHz, {peak:.2f} dB (g Kp {effective:.4f}, "
-                 f"fit residual {residual:.3f}; tones alone {alone}, {top:.2f} dB)")
+                 f"fit residual {residual:.3f}; tones alone {alone}, {top:.2f} dB; LOCK_GAIN "
+                 f"{min(ratios):.3f} to {max(ratios):.3f})")
             if factor == 1.0:
                 bandwidths.append(width)
                 peaks.append(peak)
+                lock_gains += ratios
             else:
                 forced[factor].append((width, peak))
     figure("bandwidth_min_mhz", min(bandwidths) / 1e6)
     figure("bandwidth_max_mhz", max(bandwidths) / 1e6)
     figure("peaking_max_db", max(peaks))
+    figure("lock_gain_min", min(lock_gains))
+    figure("lock_gain_max", max(lock_gains))
     for factor, found in forced.items():
         tag = f"{round(factor * 10):02d}"
         figure(f"bandwidth_g{tag}_min_mhz", min(w for w, _ in found) / 1e6)
@@ -360,8 +412,8 @@ def run_model(parameters, device, band, code, folder, stages):
         figure(f"peaking_g{tag}_max_db", max(p for _, p in found))
     stages.done("response")
 
-    # Jitter and spur of each sigma-delta order at 5 GHz
-    jitter = sigma_delta(parameters, device, folder, band, code)
+    # Jitter and spur of each sigma-delta order at 5 GHz, and the worst DAC draws
+    jitter = sigma_delta(parameters, device, folder, band, code, edges)
     figure("jitter_rms_ps", jitter)
     stages.done("sigma_delta")
 
@@ -374,53 +426,73 @@ def words(trajectory):
     return np.where(trajectory["lead"] > 0, value, -value)
 
 
-def sigma_delta(parameters, device, folder, band, code):
-    """Locked runs at N = 16 with each order: the budget's jitter with the locked series (noise
-    on) and the largest line of the ring's phase spectrum (noise off). Returns the jitter of the
-    logic's default order."""
-    from oliphase import noise
+def locked_budget(parameters, device, folder, kdco, order, draw=0, edges=None):
+    """The budget's jitter and the locked rms, both in ps, of a locked run at N = 16 with noise,
+    the sigma-delta ORDER and the DAC DRAW."""
+    from oliphase import edge_noise, noise
 
     cycles = COLD_CYCLES + TONE_SETTLE + LOCKED_RECORD
-    cases = []
+    values = case(id=0, n=16, cycles=cycles, seed=77, noise=1, order=order, draw=draw,
+                  record=RECORD_TRAJECTORY, record_from=cycles - LOCKED_RECORD)
+    locked = model_run.run(parameters, [values], folder, trajectory=True)
+    summary = locked.summaries[0]
+    trajectory = locked.trajectories.get(0)
+    if trajectory is None or not (summary["locked"] and summary["held"]):
+        raise BenchError(f"the locked run in {Path(folder).name} did not end in lock")
+    # The budget decodes the phase error with the step alone, so the TDC's offset comes off. The
+    # filter's exact output is rebuilt from the model's own words, so that the lock gain trim's
+    # dither counts with the DAC's quantization.
+    errors = trajectory["error"][-LOCKED_RECORD:] - parameters.tdc_offset
+    codes = trajectory["code"][-LOCKED_RECORD:]
+    kp, ki = summary["kp_reg"] / KP_WORD, summary["ki_reg"] / KI_WORD
+    exact = noise.filter_output(words(trajectory)[-LOCKED_RECORD:], kp, ki)[:-1]
+    exact += np.mean(codes[1:] - exact)
+    loop = noise.Loop(g=summary["gain_reg"] / GAIN_WORD, kp=kp, ki=ki, n=16,
+                      tdc_step=parameters.tdc_step, kdco=kdco)
+    extra = None if edges is None else {"tdc_divider_devices": edge_noise.budget_term(edges, loop)}
+    budget = noise.budget(device, {"phase_error_s": errors[1:], "code": codes[1:],
+                                   "code_exact": exact, "order": order}, loop, extra=extra)
+    (Path(folder) / "budget.json").write_text(json.dumps(budget))
+    return budget, float(np.nanstd(errors)) * 1e12
+
+
+def sigma_delta(parameters, device, folder, band, code, edges=None):
+    """Locked runs at N = 16 with each order: the budget's jitter with the locked series (noise
+    on) and the largest line of the ring's phase spectrum (noise off), then the logic's default
+    order with the worst DAC draws. Returns the largest jitter of the default order."""
+    cases = {}
     for order in range(len(ORDERS)):
-        cases.append(case(id=2 * order, n=16, cycles=cycles, seed=77, noise=1, order=order,
-                          record=RECORD_TRAJECTORY, record_from=cycles - LOCKED_RECORD))
-        cases.append(case(id=2 * order + 1, n=16, cycles=COLD_CYCLES + TONE_SETTLE + SPUR_CYCLES,
-                          noise=0, order=order, record=RECORD_EDGES,
-                          edges_from=COLD_CYCLES + TONE_SETTLE))
+        cases[order] = case(id=order, n=16, cycles=COLD_CYCLES + TONE_SETTLE + SPUR_CYCLES,
+                            noise=0, order=order, record=RECORD_EDGES,
+                            edges_from=COLD_CYCLES + TONE_SETTLE)
     jitters = {}
     kdco = local_kdco(parameters, band, code)
     for order, name in enumerate(ORDERS):
-        locked = model_run.run(parameters, [cases[2 * order]], Path(folder) / f"order_{name}",
-                               trajectory=True)
-        summary = locked.summaries[2 * order]
-        trajectory = locked.trajectories.get(2 * order)
-        if trajectory is None or not (summary["locked"] and summary["held"]):
-            raise BenchError(f"the locked run with {name} sigma-delta did not end in lock")
-        # The budget decodes the phase error with the step alone, so the TDC's offset comes off.
-        # The filter's exact output is rebuilt from the model's own words, so that the lock gain
-        # trim's dither counts with the DAC's quantization.
-        errors = trajectory["error"][-LOCKED_RECORD:] - parameters.tdc_offset
-        codes = trajectory["code"][-LOCKED_RECORD:]
-        kp, ki = summary["kp_reg"] / KP_WORD, summary["ki_reg"] / KI_WORD
-        exact = noise.filter_output(words(trajectory)[-LOCKED_RECORD:], kp, ki)[:-1]
-        exact += np.mean(codes[1:] - exact)
-        loop = noise.Loop(g=summary["gain_reg"] / GAIN_WORD, kp=kp, ki=ki, n=16,
-                          tdc_step=parameters.tdc_step, kdco=kdco)
-        budget = noise.budget(device, {"phase_error_s": errors[1:], "code": codes[1:],
-                                       "code_exact": exact, "order": order}, loop)
+        budget, rms = locked_budget(parameters, device, Path(folder) / f"order_{name}", kdco, order,
+                                    edges=edges)
         jitters[order] = budget["total_ps"]
         figure(f"sd_{name}_jitter_ps", budget["total_ps"])
-        figure(f"sd_{name}_locked_rms_ps", float(np.nanstd(errors)) * 1e12)
+        figure(f"sd_{name}_locked_rms_ps", rms)
         for term, value in budget["terms_ps"].items():
             note(f"{name}: {term} {value:.3f} ps")
 
-        quiet = model_run.run(parameters, [cases[2 * order + 1]], Path(folder) / f"spur_{name}",
+        quiet = model_run.run(parameters, [cases[order]], Path(folder) / f"spur_{name}",
                               edges=True)
-        if not (quiet.summaries[2 * order + 1]["locked"] and len(quiet.edges) > 1000):
+        if not (quiet.summaries[order]["locked"] and len(quiet.edges) > 1000):
             raise BenchError(f"the noiseless run with {name} sigma-delta did not end in lock")
         offset, level = model_measure.spur_lines(quiet.edges)
         figure(f"sd_{name}_spur_dbc", level)
         figure(f"sd_{name}_spur_offset_mhz", offset / 1e6)
         figure(f"sd_{name}_reference_spur_dbc", reference_spur_dbc(quiet.edges, 16))
-    return jitters[DEFAULT_ORDER]
+
+    # The worst mismatch draws of the DAC with the default order
+    seeds = []
+    for draw in model_run.worst_draws(parameters.dac_currents)[1:]:
+        budget, rms = locked_budget(parameters, device, Path(folder) / f"draw_{draw}", kdco,
+                                    DEFAULT_ORDER, draw, edges)
+        note(f"DAC seed {parameters.dac_seeds[draw]}: jitter {budget['total_ps']:.3f} ps, "
+             f"locked rms {rms:.3f} ps")
+        seeds.append(budget["total_ps"])
+    if seeds:
+        figure("jitter_worst_seed_ps", max(seeds))
+    return max([jitters[DEFAULT_ORDER]] + seeds)

@@ -43,6 +43,7 @@ READ_CYCLES = 2             # whole cycles, counted over all eight phases
 SPARE = 0.1                 # of a period, on top of the window that holds READ_CYCLES
 SPREAD = 0.01               # largest spread of the single periods, as a share of their mean
 ATTEMPTS = 3
+STEP_REPEATS = 2
 # Looser current and voltage tolerances save about a tenth of the Newton iterations and left the
 # periods of a band 0 run at tt unchanged to 0.001 ps.
 OPTIONS = "abstol=1e-9 vntol=1e-5"
@@ -314,18 +315,23 @@ class RingSweep:
         wanted = [p for p in points if p not in self.readings]
         for group in runs_of(wanted):
             guesses = {p: guess(p, known, expected) for p in group}
-            for _ in range(ATTEMPTS):
+            # A run stopped by its step says nothing of the guesses, so it does not use up one
+            # of their attempts; it has a count of its own.
+            attempts = step_repeats = 0
+            while attempts < ATTEMPTS:
                 try:
                     readings, missed = self.run(group, guesses)
                 except spice.SimulationError as error:
                     log = self.folder / f"{self.name(group)}.log"
                     text = log.read_text(errors="replace") if log.is_file() else ""
-                    if "timestep too small" not in text.lower():
+                    if "timestep too small" not in text.lower() or step_repeats == STEP_REPEATS:
                         raise
                     readings, missed = {}, {p: (str(error), None) for p in group}
                     self.repeats.append((self.runs, "time step too small"))
                     self.longest = SHORTER * self.step
+                    step_repeats += 1
                     continue
+                attempts += 1
                 if not missed:
                     break
                 self.repeats.append((self.runs, "; ".join(f"band {b} code {c}: {why}"
@@ -335,7 +341,7 @@ class RingSweep:
                     guesses[point] = (seen, 1.1) if seen else (f / 2, 2.0)
                 for point, reading in readings.items():
                     guesses[point] = (reading.frequency, 1.0)
-            else:
+            if missed:
                 reasons = "; ".join(f"band {b} code {c}: {why}" for (b, c), (why, _) in missed.items())
                 raise SweepError(f"after {ATTEMPTS} runs: {reasons}")
             self.readings.update(readings)

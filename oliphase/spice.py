@@ -121,7 +121,7 @@ def measures(text):
 
 
 def read_raw(path):
-    """Every vector of an ASCII rawfile (set filetype=ascii, write FILE) as a dict of arrays.
+    """Every vector of a real rawfile from ngspice's write, ASCII or binary, as a dict of arrays.
 
     Names are kept as ngspice wrote them, lowercased. A missing file, a header that does not match
     its values, or a value that is not finite fails.
@@ -129,26 +129,34 @@ def read_raw(path):
     path = Path(path)
     if not path.is_file():
         raise SimulationError(f"no rawfile {path}")
-    lines = path.read_text().splitlines()
+    data = path.read_bytes()
+    binary = data.find(b"\nBinary:\n")
+    ascii_values = data.find(b"\nValues:\n")
+    if binary < 0 and ascii_values < 0:
+        raise SimulationError(f"{path}: no values")
+    end = binary if binary >= 0 else ascii_values
+    lines = data[:end].decode(errors="replace").splitlines()
     header = {}
     names = []
     for k, line in enumerate(lines):
         key, _, value = line.partition(":")
         if key == "Variables":
-            count = int(header.get("No. Variables", "0"))
-            names = [lines[k + 1 + j].split()[1].lower() for j in range(count)]
-            body = lines[k + 1 + count:]
+            names = [entry.split()[1].lower() for entry in lines[k + 1:] if entry.strip()]
             break
         header[key] = value.strip()
-    else:
-        raise SimulationError(f"{path}: no variable list")
-    if not body or body[0].strip() != "Values:" or not names:
-        raise SimulationError(f"{path}: no values")
     try:
         points = int(header["No. Points"])
-        fields = " ".join(body[1:]).split()
-        # each point is its index followed by one value a variable
-        values = np.array(fields, dtype=float).reshape(points, len(names) + 1)[:, 1:]
+        if len(names) != int(header["No. Variables"]) or not names:
+            raise ValueError(f"{len(names)} names for {header['No. Variables']} variables")
+        if header.get("Flags", "real").split()[0] != "real":
+            raise ValueError(f"flags {header['Flags']}")
+        if binary >= 0:
+            values = np.frombuffer(data[binary + len(b"\nBinary:\n"):], dtype="<f8")
+            values = values.reshape(points, len(names))
+        else:
+            fields = data[ascii_values + len(b"\nValues:\n"):].split()
+            # each point is its index followed by one value a variable
+            values = np.array(fields, dtype=float).reshape(points, len(names) + 1)[:, 1:]
     except (KeyError, ValueError) as error:
         raise SimulationError(f"{path}: values do not match the header ({error})") from error
     if not np.all(np.isfinite(values)):

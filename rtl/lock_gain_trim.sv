@@ -1,4 +1,4 @@
-// Small-signal TDC gain in lock, from a pseudo-random dither correlated with the TDC samples
+// Small-signal loop gain in lock, from a pseudo-random dither correlated with the TDC samples
 module lock_gain_trim #(
   parameter int WINDOW_BITS = 14,
   parameter int LAG = 3
@@ -12,7 +12,7 @@ module lock_gain_trim #(
   output logic               window_done,
   output logic signed [20:0] correlation
 );
-  // Dither of +/-A LSB from a 15-bit maximal LFSR
+  // Dither of +/-A TDC steps from a 15-bit maximal LFSR
   logic [14:0] lfsr;
   logic [2:0]  amplitude;
   logic [LAG:0] sign_history;

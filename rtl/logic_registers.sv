@@ -60,7 +60,7 @@ module logic_registers (
   // Writes
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      control         <= 12'h380;
+      control         <= 12'h780;
       start           <= 1'b0;
       divider         <= 5'd16;
       divider_changed <= 1'b0;

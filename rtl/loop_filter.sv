@@ -5,7 +5,8 @@
 // is held at preset until a run of unsaturated samples gives the phase ramp, the integrator is
 // jumped by ramp / g to cancel the frequency error, and only then does the type-II loop take over.
 // The code is the floor of y plus an offset: one half for plain rounding, or the fed-back residual
-// of a first- or second-order sigma-delta, plus the dither of the lock gain trim.
+// of a first- or second-order sigma-delta. The lock gain trim's dither joins the proportional term
+// ahead of that floor.
 
 module loop_filter (
   input  logic        clk,
@@ -224,9 +225,18 @@ module loop_filter (
       default: shaping = (32'(residual_last) <<< 1) - 32'(residual_before);
     endcase
 
+  // Dither of the lock gain trim
+  // The dither is a number of TDC steps taken through Kp alone, as if the sample had moved. So
+  // its phase kick is the same share of a TDC step at any g, it leaves the integrator alone, and
+  // it meets the sigma-delta's quantizer as the loop's own signal does. A whole-LSB dither added
+  // after the quantizer made the trim read the loop gain 13 to 24% high.
+  logic signed [31:0] dither_term;
+
+  assign dither_term = 32'(dither) * signed'(32'({kp, 9'd0}));
+
   // The offset is left combinational, because a register here would delay the feedback by a
   // cycle. It starts from the rising edge, half a cycle ahead of the sample it is added to.
-  assign offset = shaping + (32'(dither) <<< (FRACTION + 1));
+  assign offset = shaping + dither_term;
 
   assign give_up = (ramp_found && ramp_fast) || wait_count == 6'(ACQUIRE_CYCLES - 1);
 

@@ -446,7 +446,7 @@ module startup_sequencer (
                   state    <= OPEN;
                 end else if (band_override) begin
                   band_now <= band_set;
-                  start_code_search();
+                  start_code_search(1'b0);
                 end else begin
                   state          <= BAND_SETTLE;
                   timer          <= 8'(SETTLE_CYCLES - 1);
@@ -640,10 +640,11 @@ module startup_sequencer (
                 end else if (recalibrated) begin
                   fail(CAUSE_LOCK);
                 end else begin
-                  // the ring moved too far for a relock: calibrate again from the code search
+                  // The ring moved too far for a relock: calibrate again from the code search.
+                  // This search runs even with code_override, since CODE_SET was what failed.
                   recalibrated <= 1'b1;
                   relocking    <= 1'b0;
-                  start_code_search();
+                  start_code_search(1'b1);
                 end
               end else begin
                 attempts <= attempts + 4'd1;
@@ -843,10 +844,12 @@ module startup_sequencer (
             end else begin
               case (state)
                 LOCKED:
-                  // ratio = correlation x 4096 / (A g), Q4.12
+                  // The window sums 2 A Kp G half steps a sample for a loop gain G, so
+                  // G / g = correlation x 2^22 / (A Kp g) with Kp and g as words, in Q4.12
                   if (trim_done && correlation > 0) begin
-                    dividend     <= 32'(correlation) << 12;
-                    divisor      <= (24'(dither_select) + 24'd1) * 24'(gain_measured);
+                    dividend     <= 32'(correlation) << 10;
+                    divisor      <= 24'(((36'(dither_select) + 36'd1) * 36'(kp)
+                                         * 36'(gain_measured)) >> 12);
                     divide_start <= 1'b1;
                     state        <= TRIM_RATIO;
                   end
@@ -896,11 +899,11 @@ module startup_sequencer (
     chosen = (rejected_valid && result != 4'd15 && distance(rejected) < distance(kept))
            ? result + 4'd1 : result;
     band_now <= chosen;
-    start_code_search();
+    start_code_search(1'b0);
   endtask
 
-  task automatic start_code_search();
-    if (code_override) begin
+  task automatic start_code_search(input logic search);
+    if (code_override && !search) begin
       coarse_code <= code_set;
       code        <= code_set;
       slope_count <= 6'd3;
@@ -978,7 +981,7 @@ module startup_sequencer (
     end else begin
       band_moves <= band_moves + 2'd1;
       band_now   <= faster ? band_now - 4'd1 : band_now + 4'd1;
-      start_code_search();
+      start_code_search(1'b0);
     end
   endtask
 

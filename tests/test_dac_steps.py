@@ -1,5 +1,7 @@
 """Code steps of the DAC from its bit currents, and the files that ngspice prints them into."""
 
+from types import SimpleNamespace
+
 import numpy as np
 import pytest
 
@@ -94,6 +96,16 @@ def test_code_sources_are_low_for_set_bits():
     assert lines[0] == "alter vc0 dc = 0"
     assert lines[1] == "alter vc1 dc = 0.7"
     assert lines[9] == "alter vc9 dc = 0"
+
+
+def test_start_deck_takes_hints_at_its_own_tolerance():
+    corner = SimpleNamespace(name="nokit", header="header.spice", netlist="cells.spice")
+    seeded = dac_steps.deck(corner, ["op"], 0.41, {"vbp": 0.3612}, reltol=1e-4)
+    assert ".nodeset v(vbp)=0.3612" in seeded
+    assert "option klu reltol=0.0001" in seeded
+    fresh = dac_steps.deck(corner, ["op"], 0.41, None, reltol=1e-4)
+    assert ".nodeset" not in fresh
+    assert "option klu reltol=1e-06" in dac_steps.deck(corner, ["op"], 0.41, {"vbp": 0.36})
 
 
 def write_points(path, count, drop=None, extra=""):

@@ -47,18 +47,21 @@ def test_gain_scales_the_band_about_code_512():
         2 * mc.true_gain(parameters, 0, 600, N), rel=1e-6)
 
 
-def test_settled_code_is_the_mean_of_a_locked_tail():
-    codes = np.concatenate([np.full(100, 800.0), np.tile([600.0, 602.0, 601.0, 605.0], 64)])
+def test_code_after_lock_is_the_mean_from_the_lock_on():
+    # 100 cycles of search, then lock at 600 to 605 with the code drifting down 20 LSB later
+    codes = np.concatenate([np.full(100, 800.0), np.tile([600.0, 602.0, 601.0, 605.0], 32),
+                            np.full(128, 582.0)])
     locked = np.concatenate([np.zeros(100), np.ones(256)])
-    assert mc.settled_code({"code": codes, "locked": locked}) == pytest.approx(602.0)
-    assert mc.settled_code({"code": codes[::-1], "locked": np.ones(356)}, cycles=100) == (
-        pytest.approx(800.0))
-    unlocked = locked.copy()
-    unlocked[-3] = 0
+    trajectory = {"cycle": np.arange(356) + 40, "code": codes, "locked": locked}
+    assert mc.code_after_lock(trajectory, 140) == pytest.approx(602.0)
+    assert mc.code_after_lock(trajectory, 268) == pytest.approx(582.0)
+    unlocked = dict(trajectory, locked=np.where(np.arange(356) == 150, 0.0, locked))
     with pytest.raises(mc.CheckError):
-        mc.settled_code({"code": codes, "locked": unlocked})
+        mc.code_after_lock(unlocked, 140)
     with pytest.raises(mc.CheckError):
-        mc.settled_code({"code": codes[:200], "locked": locked[:200]})
+        mc.code_after_lock(trajectory, 300)
+    with pytest.raises(mc.CheckError):
+        mc.code_after_lock(trajectory, -1)
 
 
 def test_decode_follows_sign_and_offset():

@@ -135,3 +135,20 @@ def test_lock_in_of_a_large_tone_follows_the_linear_loop(tmp_path):
         expected = closed_loop(values["tone0_hz"], g, kp, ki)
         assert abs(20 * np.log10(abs(measured / expected))) < 1.0
         assert abs(np.angle(measured / expected, deg=True)) < 20
+
+
+def test_bias_drift_slows_a_preset_ring(tmp_path):
+    # 4% less current at code 700 of a DAC with a base of 2112 LSB is the current of code 587.5
+    parameters = straight_ring(0.0)
+    parameters.bias_drift = 0.04
+    trajectory = first_cycles(tmp_path, 0.0, parameters=parameters)
+    frequency = N * mr.REFERENCE_FREQUENCY - (CODE - (0.96 * (mr.DAC_BASE_LSB + CODE)
+                                                      - mr.DAC_BASE_LSB)) * KDCO
+    drift = np.diff(trajectory["error"][:6])
+    assert drift == pytest.approx(np.full(5, N / frequency - mr.T_REF), rel=0.01)
+
+
+def test_parameters_refuse_a_large_bias_drift():
+    text = json.loads(straight_ring().to_json())
+    with pytest.raises(mr.ModelError):
+        mr.Parameters.from_json(json.dumps(dict(text, bias_drift=0.5)))

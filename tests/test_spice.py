@@ -1,5 +1,6 @@
 """Reading what ngspice wrote."""
 
+import numpy as np
 import pytest
 
 from oliphase.spice import SimulationError, check_end, measures, read_raw, read_table
@@ -109,3 +110,23 @@ def test_garbled_rawfiles_fail(tmp_path, text):
 def test_missing_rawfile_fails(tmp_path):
     with pytest.raises(SimulationError):
         read_raw(tmp_path / "snap.raw")
+
+
+def binary_raw(values, points=None):
+    head = RAW.split("Values:")[0].replace("No. Points: 2", f"No. Points: {points or len(values)}")
+    return head.encode() + b"Binary:\n" + np.asarray(values, dtype="<f8").tobytes()
+
+
+def test_binary_rawfile_of_a_known_run(tmp_path):
+    path = tmp_path / "snap.raw"
+    path.write_bytes(binary_raw([[2.0e-9, 1.0, 0.75], [2.1e-9, 1.0, 0.77]]))
+    data = read_raw(path)
+    assert data["time"].tolist() == [2.0e-9, 2.1e-9]
+    assert data["v(x1.m)"].tolist() == [0.75, 0.77]
+
+
+def test_truncated_binary_rawfile_fails(tmp_path):
+    path = tmp_path / "snap.raw"
+    path.write_bytes(binary_raw([[2.0e-9, 1.0, 0.75], [2.1e-9, 1.0, 0.77]], points=3))
+    with pytest.raises(SimulationError):
+        read_raw(path)

@@ -77,7 +77,7 @@ module logic_reset_tb;
       check("idle after reset");
     end
     write_register(4'h1, 16'd12);
-    write_register(4'h0, 16'h0381);
+    write_register(4'h0, 16'h0781);
     repeat (400) begin
       @(negedge ref_clk);
       check("cold start");

@@ -75,7 +75,7 @@ module logic_tb;
   task automatic cold_start(input int n, input int limit, output int cycles);
     write_register(4'h0, 16'h0380);
     write_register(4'h1, 16'(n));
-    write_register(4'h0, 16'h0381);
+    write_register(4'h0, 16'h0781);
     cycles = -1;
     for (int cycle = 0; cycle < limit; cycle++) begin
       @(posedge ref_clk);
@@ -165,6 +165,7 @@ module logic_tb;
   endtask
 
   // Dither against the samples at several lags, beside the trim's own sum
+  // Each product is divided by the Kp in use, since the trim changes Kp between its windows.
   real dither_history [8];
   real lag_sums [8];
   int  lag_samples = 0;
@@ -172,7 +173,8 @@ module logic_tb;
   always @(posedge ref_clk) begin
     if (dut.trim_run) begin
       for (int lag = 0; lag < 8; lag++)
-        lag_sums[lag] += dither_history[lag] * real'(dut.sample_error);
+        lag_sums[lag] += dither_history[lag] * real'(dut.sample_error)
+                         / (real'(dut.kp) / 1024.0);
       lag_samples++;
     end
     for (int lag = 7; lag > 0; lag--) dither_history[lag] = dither_history[lag - 1];
@@ -205,7 +207,9 @@ module logic_tb;
     peak = 0;
     foreach (lag_sums[lag]) if (lag_sums[lag] < lag_sums[peak]) peak = lag;
     for (int lag = 7; lag >= 0; lag--) if (lag_sums[lag] < 0.5 * lag_sums[peak]) peak = lag;
-    reference_ratio = -lag_sums[dut.trim.LAG - 1] / real'(lag_samples) / (2.0 * real'(gain_word) / 32768.0);
+    // A dither of A steps gives -2 A^2 Kp G per sample for a loop gain G
+    reference_ratio = -lag_sums[dut.trim.LAG - 1] / real'(lag_samples)
+                      / (2.0 * real'(dut.trim.amplitude) ** 2 * real'(gain_word) / 32768.0);
     expected_kp = 0.084 / (real'(gain_word) / 32768.0 * ratio) * 1024.0;
     $display("%-22s ratio %0.3f (testbench %0.3f)  Kp %0d (0.084 / (g ratio) is %0.1f)  response from lag %0d",
              $sformatf("lock gain, %0.1f ps", jitter), ratio, reference_ratio, kp_word, expected_kp,
@@ -224,7 +228,7 @@ module logic_tb;
     logic [15:0] value;
     logic [15:0] resets [16];
     logic [15:0] written [5];
-    resets = '{16'h0380, 16'd16, 16'd0, 16'd8, 16'd512, 16'd0, 16'd0, 16'd0, 16'd8, 16'd512,
+    resets = '{16'h0780, 16'd16, 16'd0, 16'd8, 16'd512, 16'd0, 16'd0, 16'd0, 16'd8, 16'd512,
                16'd3277, 16'd860, 16'd1651, 16'd0, 16'd4096, 16'd0};
     written = '{16'h0005, 16'h03A5, 16'hBEEF, 16'h2ACE, 16'hFACE};
     for (int address = 0; address < 16; address++) begin

@@ -1,6 +1,8 @@
 # DAC: the major carry of the binary DAC
 
-Bench dac (schematic, 16 seeds) gives a step from code 511 to 512 of -1.47 to 5.77 LSB at tt, -1.12 to 5.00 at ss and -1.67 to 6.18 at ff, against rows `dac_carry_high` (3 LSB) and `dac_carry_monotonic` (0 LSB). One unit's current moves by 8.5% rms under 15 mV (unit_sigma_pct at tt), and the carry switches all 1023 units, so the step spreads by about 32 times that, 2.0 LSB rms.
+Bench dac (schematic, 16 seeds) gave a step from code 511 to 512 of -1.47 to 5.77 LSB at tt, -1.12 to 5.00 at ss and -1.67 to 6.18 at ff, against rows `dac_carry_high` (3 LSB) and `dac_carry_monotonic` (0 LSB). One unit's current moves by 8.5% rms under 15 mV (unit_sigma_pct at tt), and the carry switches all 1023 units, so the step spreads by about 32 times that, 2.0 LSB rms.
+
+Since the units went to 30 nm to cut the gate leakage into vbp (see the note "Bias: vbp moves when settle falls"), the same bench gives -1.62 to 6.06 LSB at tt, -1.32 to 5.41 at ss and -1.79 to 6.40 at ff, with unit_sigma_pct at 9.04% at tt. The smaller base of 2112 units does not enter these figures, because they are in LSB.
 
 Sizing alone cannot close it. Carrying one unit's current on m devices needs m times the length, so the gate area grows as m squared, and the gate leakage through Rf grows with it (see the note "Bias: vbp moves when settle falls"). The binary carry would need about 1% a unit. More degeneration is limited by the headroom: at ss the full-scale current already falls 3.4% when the ring top goes from 0.41 to 0.45 V.
 
