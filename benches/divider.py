@@ -10,7 +10,7 @@ ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
 
 from oliphase import spice  # noqa: E402
-from oliphase.bench import BenchError, Corner, cpu_seconds, fail, figure  # noqa: E402
+from oliphase.bench import BenchError, Corner, cpu_seconds, fail, figure, note  # noqa: E402
 from oliphase.divider import (DividerError, count_errors, first_edge_count, launch_delay,  # noqa: E402
                               launching_edges)
 from oliphase.edges import crossings  # noqa: E402
@@ -117,13 +117,23 @@ def main():
         time = table["time"]
         fb = crossings(time, table["v(fb)"], half)
         clock = crossings(time, table["v(clk)"], half)
+        if len(clock) < len(clock_edges(n)):
+            raise DividerError(f"N = {n}: {len(clock)} clock edges at the divider, "
+                               f"{len(clock_edges(n))} driven")
         launch = launching_edges(fb, clock)
+        wrong_here = 0
         for name, first in (("7g5", 0), ("5ghz", PERIODS)):
             wrong = count_errors(launch, n, first, PERIODS)
             figure(f"count_errors_{name}_n{n}", wrong)
             errors[name] += wrong
+            wrong_here += wrong
+
+        # A divider that drops edges has already counted them as wrong periods, and has no delay
         if len(fb) < 2 * PERIODS + 1:
-            raise DividerError(f"N = {n} gave {len(fb)} divided edges")
+            if wrong_here == 0:
+                raise DividerError(f"N = {n} gave {len(fb)} divided edges and no wrong period")
+            note(f"N = {n} gave {len(fb)} divided edges, so its delay is not measured")
+            continue
         delays[n] = launch_delay(fb[2 * PERIODS], clock)
         if n == 16:
             release = crossings(time, table["v(xcase.rst)"], half, rising=False)
@@ -132,8 +142,10 @@ def main():
             figure("first_edge_clk", first_edge_count(release[0], clock, fb))
 
     # delay at 5 GHz, from the clock edge that launches the last divided edge
-    figure("fb_delay_ps", delays[16] * 1e12)
-    figure("fb_delay_spread_ps", (max(delays.values()) - min(delays.values())) * 1e12)
+    if 16 in delays:
+        figure("fb_delay_ps", delays[16] * 1e12)
+    if delays:
+        figure("fb_delay_spread_ps", (max(delays.values()) - min(delays.values())) * 1e12)
     figure("count_errors", sum(errors.values()))
     figure("smaller_step_runs", repeated)
     figure("cpu_s", cpu_seconds())

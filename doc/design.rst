@@ -656,10 +656,11 @@ Each fault is a patch in ``tests/faults/`` with a ``[[fault]]`` entry in ``signo
 ========================  ===============================  ===========================================
 Fault                     Caught by                        Slip
 ========================  ===============================  ===========================================
-``bias_filter_resistor``  ``jitter``, 5.90 ps against      Rf written 2k for 2meg, so the vbp pole
-                          3.11 ps (model bench, tt)        moves from 8 kHz to 8 MHz
-``divider_modulus_bit``   ``divider_count``, 4 at every    cell 2 takes its modulus bit from n1 in
-                          corner against 0 (divider)       place of n2, so N = 12 divides by 8
+``bias_filter_resistor``  ``cold_lock``, 6.40 us at tt     Rf written 2k for 2meg, so the vbp pole
+                          and ff against 3.58 and 3.65 us  moves from 8 kHz to 8 MHz
+                          (model bench)
+``divider_modulus_bit``   ``divider_count``, 16 at tt      cell 2 takes its modulus bit from n1 in
+                          against 0 (divider)              place of n2, so N = 12 divides by 8
 ``logic_restart_period``  ``logic_bench``, 184 failures    the divider's restart modulus dropped, so
                           against 0 (logic bench)          the PFD pairs edges a period apart
 ========================  ===============================  ===========================================

@@ -162,7 +162,7 @@ Review of the first loop
      - The phase generator was sized from a sensitivity table (ps of spacing per mV of each device
        class). Main inverters, phase buffer inputs and keepers are drawn as several devices in
        parallel, which cut the predicted rms per spacing from 3.83 ps to 0.85 ps.
-     - Row ``phase_spacing`` (bench phases, 16 fixed seeds, lane loads, every corner): @PHASES@.
+     - Row ``phase_spacing`` (bench phases, 16 fixed seeds, lane loads, every corner): worst 2.51, 2.26 and 2.81 ps at tt, ss and ff, rms 0.94, 0.90 and 0.96 ps (schematic, CI).
        The sensitivity table is in the design document (``make phases-sensitivity``).
    * - 12
      - The TDC read a wrong lead bit in 2 of 16 cycles with fb 15% off the reference.
@@ -179,14 +179,14 @@ Review of the first loop
      - Bench model at every corner compares rounding, first and second order (jitter 3.22, 3.14
        and 3.09 ps at tt, 4.38, 4.17 and 4.24 ps at ss, 2.94, 2.31 and 2.32 ps at ff; largest
        spur line of the second order -35.5, -32.8 and -38.4 dBc). The loop bench runs the second
-       order: row ``spur`` @SPUR@.
+       order: row ``spur`` -74.8, -73.5 and -75.4 dBc at tt, ss and ff (transistor run, CI).
    * - 14
      - The loop bench's locked rms held the settling tail.
      - minor
      - The rms is taken over a hold window that opens once the phase has settled, and the README
        explains each figure from its waveform.
      - Bench loop prints ``hold_start_cycle`` and ``hold_cycles`` with ``phase_error_rms_ps``:
-       @HOLD@.
+       the window opens at cycle 85, 73 and 80 of 128 at tt, ss and ff and holds 0.55, 0.65 and 0.48 ps (CI).
    * - 15
      - The loop decks fed vdd from an ideal source.
      - minor
@@ -204,7 +204,7 @@ Review of the first loop
      - major
      - Compared against the transistor run, every analog block on transistors, started at the
        locked code with the 14-step phase step.
-     - Row ``model_agreement`` (bench loop): @AGREE@, with the self-comparison at g + 5% printed
+     - Row ``model_agreement`` (bench loop): 0.79%, 4.96% and 1.27% at tt, ss and ff, with the self-comparison reading 5.0% (CI), with the self-comparison at g + 5% printed
        as ``model_self_error_pct``.
    * - 18
      - In lock the TDC's small-signal gain follows the jitter, and the bandwidth at ss reads

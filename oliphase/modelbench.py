@@ -279,15 +279,19 @@ def response_cases(first_id, n, step, gain_factor=1.0, seed=0):
     return cases
 
 
+class Unlocked(BenchError):
+    """A response case that did not lock, or locked too late for its tones."""
+
+
 def read_response(results, cases):
     frequencies, response = [], []
     for values in cases:
         summary = results.summaries[values["id"]]
         record = values["cycles"] - values["record_from"]
         if not (summary["locked"] and summary["held"]):
-            raise BenchError(f"the response case {values['id']} did not end in lock")
+            raise Unlocked(f"the response case {values['id']} did not end in lock")
         if not 0 <= summary["locked_from"] <= values["tones_from"] - TRIM_WINDOW - 64:
-            raise BenchError(f"the response case {values['id']} locked at cycle "
+            raise Unlocked(f"the response case {values['id']} locked at cycle "
                              f"{summary['locked_from']:.0f}, too late for the lock gain trim to act "
                              "before its tone")
         if summary["tone_cycles"] + summary["tone_missing"] != record:
@@ -374,7 +378,32 @@ def run_model(parameters, device, band, code, folder, stages, edges=None):
     figure("relock_max_us", max(relock_time(relocked.summaries[c["id"]]) for c in relock) * 1e6)
     stages.done("relock")
 
-    # Bandwidth and peaking by phase modulation of the locked, noisy loop
+    # Bandwidth and peaking by phase modulation of the locked, noisy loop, then jitter and spur
+    # of each sigma-delta order at 5 GHz with the worst DAC draws. A stage whose loop does not
+    # lock prints none of its figures, so their rows fail, and is counted in unlocked_stages.
+    unlocked = 0
+    try:
+        failures += response(parameters, folder, step)
+    except Unlocked as error:
+        note(f"bandwidth and peaking not measured: {error}")
+        unlocked += 1
+    stages.done("response")
+
+    try:
+        figure("jitter_rms_ps", sigma_delta(parameters, device, folder, band, code, edges))
+    except Unlocked as error:
+        note(f"jitter and spur not measured: {error}")
+        unlocked += 1
+    stages.done("sigma_delta")
+
+    figure("unlocked_stages", unlocked)
+    figure("model_failures", failures)
+
+
+def response(parameters, folder, step):
+    """Bandwidth and peaking at every N, and with g forced off at some; returns the model's
+    assertion failures."""
+    failures = 0
     bandwidths, peaks, lock_gains = [], [], []
     forced = {factor: [] for factor in FORCED_GAINS}
     for n in DIVIDERS:
@@ -410,14 +439,7 @@ def run_model(parameters, device, band, code, folder, stages, edges=None):
         figure(f"bandwidth_g{tag}_min_mhz", min(w for w, _ in found) / 1e6)
         figure(f"bandwidth_g{tag}_max_mhz", max(w for w, _ in found) / 1e6)
         figure(f"peaking_g{tag}_max_db", max(p for _, p in found))
-    stages.done("response")
-
-    # Jitter and spur of each sigma-delta order at 5 GHz, and the worst DAC draws
-    jitter = sigma_delta(parameters, device, folder, band, code, edges)
-    figure("jitter_rms_ps", jitter)
-    stages.done("sigma_delta")
-
-    figure("model_failures", failures)
+    return failures
 
 
 def words(trajectory):
@@ -438,7 +460,7 @@ def locked_budget(parameters, device, folder, kdco, order, draw=0, edges=None):
     summary = locked.summaries[0]
     trajectory = locked.trajectories.get(0)
     if trajectory is None or not (summary["locked"] and summary["held"]):
-        raise BenchError(f"the locked run in {Path(folder).name} did not end in lock")
+        raise Unlocked(f"the locked run in {Path(folder).name} did not end in lock")
     # The budget decodes the phase error with the step alone, so the TDC's offset comes off. The
     # filter's exact output is rebuilt from the model's own words, so that the lock gain trim's
     # dither counts with the DAC's quantization.
@@ -479,7 +501,7 @@ def sigma_delta(parameters, device, folder, band, code, edges=None):
         quiet = model_run.run(parameters, [cases[order]], Path(folder) / f"spur_{name}",
                               edges=True)
         if not (quiet.summaries[order]["locked"] and len(quiet.edges) > 1000):
-            raise BenchError(f"the noiseless run with {name} sigma-delta did not end in lock")
+            raise Unlocked(f"the noiseless run with {name} sigma-delta did not end in lock")
         offset, level = model_measure.spur_lines(quiet.edges)
         figure(f"sd_{name}_spur_dbc", level)
         figure(f"sd_{name}_spur_offset_mhz", offset / 1e6)

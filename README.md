@@ -32,7 +32,88 @@ review findings.
 
 ## Results
 
-@RESULTS@
+Release 0.2 calibrates itself on the real-number model at every corner and locks the whole loop on
+transistors at tt, ss and ff. Every figure below comes from the benches of signoff/oliphase.toml in
+the CI run of `signoff run` (schematic: the transistor netlists of the cells, no layout), or from the
+real-number model fitted to those netlists by the model bench at the same corner. The corners are
+tt (0.7 V, 25 C), ss (0.665 V, 125 C, passives x1.2) and ff (0.735 V, -40 C, passives x0.8).
+
+| Figure | tt | ss | ff | Specification | Run |
+|---|---|---|---|---|---|
+| lowest frequency, band 15 at code 0 | 1.41 GHz | 1.01 GHz | 2.05 GHz | at most 2.5 | ring, at 125 C (the worse end) |
+| highest frequency, band 0 at code 1023 | 6.50 GHz | 5.57 GHz | 7.61 GHz | at least 5.0 | ring, at 125 C |
+| least band overlap | 57.5% | 32.1% | 98.3% | at least 20 | ring, at 125 C |
+| worst phase spacing error, 16 seeds | 2.51 ps | 2.26 ps | 2.81 ps | at most 4 | phases, 5 GHz, lane loads |
+| rms phase spacing error, 16 seeds | 0.94 ps | 0.90 ps | 0.96 ps | | phases |
+| bandwidth over N = 8 to 16 | 5.32 to 5.93 MHz | 5.44 to 5.62 MHz | 5.42 to 5.87 MHz | 4 to 8 | model, phase modulation in lock |
+| peaking | 1.19 dB | 1.17 dB | 1.21 dB | at most 2 | model |
+| cold-start lock, worst N and phase | 3.58 us | 3.95 us | 3.65 us | at most 6 | model |
+| relock after a frequency step | 0.98 us | 0.89 us | 0.90 us | | model |
+| integrated jitter, 100 kHz to 156.25 MHz | 3.11 ps | 4.24 ps | 2.38 ps | at most 5 (stretch 4) | model with the noise budget |
+| lock (`lock_typical`, `lock_corners`) | 1 | 1 | 1 | 1 | loop |
+| lock time from a 14-step phase error | 73.6 ns | 76.8 ns | 80.0 ns | | loop, settling run |
+| rms phase error over the hold window | 0.55 ps | 0.65 ps | 0.48 ps | | loop, settling run |
+| reference spur | -74.8 dBc | -73.5 dBc | -75.4 dBc | at most -30 | loop, transistor run |
+| power at 5 GHz | 1.21 mW | 1.02 mW | 1.49 mW | at most 32 (tt) | loop, transistor run |
+| model agreement (loop gain fitted from each trajectory) | 0.79% | 4.96% | 1.27% | at most 20 | loop, transistor run against the model |
+| TDC step, range | 6.54 ps, 16.75 | 9.35 ps, 16.91 | 4.62 ps, 16.56 | at most 12 ps, at least 16 steps (own rows) | tdc |
+| wrong lead bits, at 15% frequency offset | 0, 0 | 0, 0 | 0, 0 | 0 (own rows) | tdc |
+| bias current drift, -40 to 125 C | 2.73% | 1.30% | 3.87% | at most 5 (own row) | bias |
+| vbp settling with settle high | 73.6 ns | 109 ns | 46.4 ns | at most 200 (own row) | bias |
+| DAC major carry step, 16 seeds | -1.62 to 6.06 LSB | -1.32 to 5.41 LSB | -1.79 to 6.40 LSB | 0 to 3 (own rows, missed) | dac |
+| ring start from zero supply, from the latched state | 2.40, 2.43 GHz | 1.75, 1.83 GHz | 3.36, 3.37 GHz | at least 1 (own rows) | startup, startup_latched |
+| wrong divided periods, N = 8 to 16 at 5 and 7.5 GHz | 0 | 0 | 0 | 0 (own row) | divider |
+
+The logic bench (RTL in Verilator around the model with the parameters of all three corners) ran
+457 checks with no failure: cold starts at every N and starting phase, ring speeds from 0.75 to 1.35
+times, the DAC steps of the worst mismatch seeds, the jump at half and twice the ring's gain, a band
+that ends short of the target, a silent divider and a refused N. Its Icarus reset test found no
+unknown output. With every wire load doubled, band 0 still reaches 5.46 GHz at ss and 125 C
+(stretch row, ring). The stretch jitter of 4 ps is missed at ss (4.24 ps).
+
+doc/tuning_bands.png shows the 16 bands at tt and 125 C (ring bench), doc/cold_start.png a model
+cold start at N = 16 at tt that locks at 3.56 us in band 1, and doc/phase_noise.png the phase noise
+at 5 GHz by source at tt (model bench, estimate). At tt the budget gives 1.10 ps from the ring's
+devices, 0.86 ps from the DAC and bias, 2.70 ps from the DAC's quantization (its code steps measured
+with mismatch), 0.57 ps from the TDC's quantization and 0.09 ps from the TDC's and divider's devices.
+The reference is taken as noise-free. The DAC quantization leads, because the sigma-delta dithers
+the code across steps whose size the mismatch spreads.
+
+### The loop bench, read from its waveforms
+
+The loop bench measures its corner first. A sweep of a few ring points and two short probes find the
+band and code for 5 GHz (band 1 code 404 at tt, band 0 code 459 at ss, band 3 code 431 at ff), and
+a TDC run fits the step. From those it sets g, Kp and KI as the logic would. A whole loop on
+transistors would take about 95 CPU minutes a corner (priced from the transistor run's CPU per
+simulated nanosecond), so the bench uses the specification's two-run form.
+
+The settling run has the ring, DAC, bank and divider as a behavioural oscillator and counter fitted
+at that corner, the TDC on transistors and the filter in Verilator, with the sigma-delta of second
+order. It starts at the locked code with the divided edge 14.1 TDC steps late (doc/lock_transient.png,
+tt). For eight cycles the filter holds the code and reads the phase ramp for its computed jump; the
+ring already runs at the target, so the ramp is flat and no jump is made. The proportional path then
+lifts the code by 9 LSB, and the phase comes in within about 25 cycles. It passes zero by about two
+steps and creeps back at the rate of the smallest word, so the hold window opens only once the error
+moves by less than a quarter step (cycle 85 of 128 at tt). The lock time counts from the first
+reference edge to the first cycle after which every cycle stays within 3 TDC steps with 16 ring
+cycles. The rms over the hold window (0.55 ps at tt) is a noiseless run's residue, the sigma-delta's
+code toggling between neighbouring codes; the jitter figure comes from the model with noise.
+
+The transistor run has every analog block on transistors for ten reference cycles, from the probe's
+node voltages at the locked code, with the divided edge 14 steps late again and vdd through 1 ohm of
+grid (times res_scale) with 20 pF of decoupling (times cap_scale). The counts are right in every
+divided period, the code's first answer goes the right way (9 LSB up at tt), and the error falls
+from 13.2 to 5.9 steps in ten cycles at tt (13.1 to 6.7 at ss, 12.6 to 2.8 at ff). The spur is the
+largest reference line in the period pattern of the ring over the last eight cycles, with the
+supply ripple it sees (0.34 mV at tt). Power counts every analog block and the logic's output cells
+from the supply current; the logic itself runs in Verilator, so its power is not in the figure.
+The model is run from the same start with the same words, and the loop gain fitted from each
+trajectory agrees within 0.8 to 5.0%; the model against itself at g + 5% reads 5.0%, which shows
+that the comparison can see such a change.
+
+### CPU time of the CI run
+
+@CPU@
 
 ## Sign-off
 
