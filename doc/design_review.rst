@@ -198,7 +198,7 @@ Review of the first loop
      - major
      - Doubled-wire rows left CI for a make target (not built yet, listed), the loop bench fits the
        ring from a few sweep points and two short probes, and faults aim at short benches.
-     - The README's CPU table from the CI run: @CPU@.
+     - The README's CPU table from the CI run: 187 CPU minutes in all and 54.6 minutes on 8 cores, of which the three loop runs take 82 and the bias fault's three model runs 23 (CI).
    * - 17
      - Model agreement against the settling run would compare the model with itself in part.
      - major

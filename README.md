@@ -90,9 +90,9 @@ simulated nanosecond), so the bench uses the specification's two-run form.
 The settling run has the ring, DAC, bank and divider as a behavioural oscillator and counter fitted
 at that corner, the TDC on transistors and the filter in Verilator, with the sigma-delta of second
 order. It starts at the locked code with the divided edge 14.1 TDC steps late (doc/lock_transient.png,
-tt). For eight cycles the filter holds the code and reads the phase ramp for its computed jump; the
-ring already runs at the target, so the ramp is flat and no jump is made. The proportional path then
-lifts the code by 9 LSB, and the phase comes in within about 25 cycles. It passes zero by about two
+tt). For eight cycles the filter holds the code and reads the phase ramp for its computed jump. The
+ring already runs at the target, so the ramp is flat and the jump is close to zero. The proportional
+path then lifts the code by 9 LSB, and the phase comes in within about 25 cycles. It passes zero by about two
 steps and creeps back at the rate of the smallest word, so the hold window opens only once the error
 moves by less than a quarter step (cycle 85 of 128 at tt). The lock time counts from the first
 reference edge to the first cycle after which every cycle stays within 3 TDC steps with 16 ring
@@ -113,7 +113,32 @@ that the comparison can see such a change.
 
 ### CPU time of the CI run
 
-@CPU@
+The CI run on a clean clone (8 cores, benches side by side, faults included) took 54.6 minutes and
+187 CPU minutes in all (`times` at the end of `.ci/run`: 186.0 min user, 1.2 min system). The
+benches printed these `cpu_s`; the rest is the build, the tests and signoff itself.
+
+| Bench | Runs | tt | ss | ff | CPU minutes |
+|---|---|---|---|---|---|
+| loop | 3 | 1447 s | 1433 s | 2042 s | 82.0 |
+| ring (both temperatures, and ss at doubled wire load, ff with passives x1.2) | 9 | 175 + 118 s | 161 + 121, 160 + 128 s | 184 + 147, 206 s | 23.3 |
+| model | 3 | 446 s | 414 s | 496 s | 22.6 |
+| phases | 3 | 110 s | 116 s | 178 s | 6.7 |
+| divider | 3 | 128 s | 124 s | 124 s | 6.3 |
+| tdc | 3 | 94 s | 75 s | 96 s | 4.4 |
+| startup, startup_latched | 6 | 44, 32 s | 38, 24 s | 70, 34 s | 4.0 |
+| bias, dac | 7 | 33, 11 s | 38, 11 s | 37, 8 + 21 s | 2.6 |
+| logic | 1 | 40 s | | | 0.7 |
+| fault bias_filter_resistor (model) | 3 | 456 s | 416 s | 483 s | 22.6 |
+| fault divider_modulus_bit (divider) | 3 | 129 s | 136 s | 123 s | 6.5 |
+| fault logic_restart_period (logic) | 1 | 36 s | | | 0.6 |
+| all benches | 48 | | | | 182.3 |
+
+The loop bench spends its time by stage as follows at tt: ring fit 51 s, probes 132 s, TDC fit 33 s,
+settling run 842 s and transistor run 387 s. At ff the transistor run stopped once on a vanishing
+time step and was repeated at 3 ps (781 s for both), as the note "Loop: transistor run stopped on a
+vanishing time step at ff" describes. Release 0.1 spent 31 to 36 CPU minutes a corner on the loop
+bench. A 2-core machine would need about 95 minutes for the whole run, inside CI's 120 but over
+the 30 aimed at, which stands on the pending list.
 
 ## Sign-off
 
