@@ -68,6 +68,7 @@ PROBE_DRIFT = 2e-4          # largest change of the settled ring's frequency acr
 # The transistor run's TDC starts from its idle state at the end of the TDC fit, half a nanosecond
 # before the first reference edge. The filter is in reset at that edge and ignores its word.
 TDC_SETTLE = 0.5e-9
+TDC_OUTPUTS = frozenset([f"q{k}" for k in range(16)] + ["lead", "sat"])
 # The product's default order (the logic's CONTROL register resets to it)
 SIGMA_DELTA_ORDER = 2
 
@@ -434,16 +435,16 @@ def snapshot_at(data, time):
     index = int(np.searchsorted(times, time, side="right")) - 1
     if index < 0:
         raise BenchError(f"the snapshot window starts after {time:.4g} s")
-    tdc_nets = {f"q{k}" for k in range(16)} | {"lead", "sat"}
-    voltages = {}
-    for name, values in data.items():
-        if not (name.startswith("v(") and name.endswith(")")) or "#" in name:
-            continue
-        node = name[2:-1]
-        if node in tdc_nets or node.endswith("_pin"):
-            continue
-        voltages[node] = float(values[index])
+    voltages = {node: float(values[index]) for node, values in node_voltages(data)
+                if node not in TDC_OUTPUTS and not node.endswith("_pin")}
     return voltages, float(times[index])
+
+
+def node_voltages(data):
+    """Each node of a rawfile's vectors with its voltages, leaving out currents and branches."""
+    for name, values in data.items():
+        if name.startswith("v(") and name.endswith(")") and "#" not in name:
+            yield name[2:-1], values
 
 
 # TDC step
@@ -493,17 +494,13 @@ def tdc_state(data):
     The transistor run starts its TDC from these. Solved as an operating point instead, its
     sense amplifiers sat at their balance point with the outputs at half the supply, and at ff the
     filter's input bridges then stopped the run at the first reference edge."""
-    outputs = {f"q{k}" for k in range(16)} | {"lead", "sat"}
     state = {}
-    for name, values in data.items():
-        if not (name.startswith("v(") and name.endswith(")")) or "#" in name:
-            continue
-        node = name[2:-1]
+    for node, values in node_voltages(data):
         if node.startswith("xtdc."):
             state["xtop." + node] = float(values[-1])
-        elif node in outputs or (node.endswith("_pin") and node[:-4] in outputs):
+        elif node in TDC_OUTPUTS or (node.endswith("_pin") and node[:-4] in TDC_OUTPUTS):
             state[node] = float(values[-1])
-    if len(state) < len(outputs) * 2:
+    if len(state) < len(TDC_OUTPUTS) * 2:
         raise BenchError(f"the TDC fit kept {len(state)} TDC nodes")
     return state
 

@@ -18,7 +18,7 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches.plot_png import PlotError, save, stamp  # noqa: E402
+from benches.plot_png import PlotError, command, save, stamp  # noqa: E402
 from oliphase import model_run  # noqa: E402
 
 DIVIDER = 16
@@ -150,17 +150,5 @@ def draw(run, out):
     save(figure, out)
 
 
-def main(argv):
-    if len(argv) not in (2, 3):
-        raise PlotError(__doc__.strip())
-    out = Path(argv[2]) if len(argv) == 3 else ROOT / "doc" / "cold_start.png"
-    draw(argv[1], out)
-    print(f"wrote {out}")
-
-
 if __name__ == "__main__":
-    try:
-        main(sys.argv)
-    except PlotError as error:
-        print(f"plot_cold_start: {error}", file=sys.stderr)
-        sys.exit(1)
+    command("plot_cold_start", __doc__, ROOT / "doc" / "cold_start.png", draw, sys.argv)

@@ -1,6 +1,7 @@
 """Shared helpers of the PNG plots in doc/."""
 
 import io
+import sys
 from pathlib import Path
 
 import matplotlib
@@ -32,3 +33,17 @@ def save(figure, path):
     plt.close(figure)
     buffer.seek(0)
     Image.open(buffer).convert("RGB").quantize(64).save(path, optimize=True)
+
+
+def command(name, usage, default, draw, argv):
+    """A plot script's command line, RUN [PNG]: DRAW(RUN, PNG), with PNG at DEFAULT when not given.
+    A missing or garbled input ends the script with its message and exit code 1."""
+    try:
+        if len(argv) not in (2, 3):
+            raise PlotError(usage.strip())
+        out = Path(argv[2]) if len(argv) == 3 else Path(default)
+        draw(argv[1], out)
+        print(f"wrote {out}")
+    except PlotError as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)

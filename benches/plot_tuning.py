@@ -16,7 +16,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches.plot_png import PlotError, save, stamp  # noqa: E402
+from benches.plot_png import PlotError, command, save, stamp  # noqa: E402
 
 COLUMNS = ["band", "code", "frequency_ghz", "top_v", "corner", "temp_c", "cwire_ff"]
 
@@ -75,18 +75,10 @@ def draw(bands, run, source, out):
     save(figure, out)
 
 
-def main(argv):
-    if len(argv) not in (2, 3):
-        raise PlotError(__doc__.strip())
-    out = Path(argv[2]) if len(argv) == 3 else Path("doc/tuning_bands.png")
-    bands, run = read_bands(argv[1])
-    draw(bands, run, argv[1], out)
-    print(f"wrote {out}")
+def read_and_draw(source, out):
+    bands, run = read_bands(source)
+    draw(bands, run, source, out)
 
 
 if __name__ == "__main__":
-    try:
-        main(sys.argv)
-    except PlotError as error:
-        print(f"plot_tuning: {error}", file=sys.stderr)
-        sys.exit(1)
+    command("plot_tuning", __doc__, "doc/tuning_bands.png", read_and_draw, sys.argv)

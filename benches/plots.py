@@ -19,7 +19,7 @@ from matplotlib.ticker import MaxNLocator  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches.plot_png import PlotError, save, stamp  # noqa: E402
+from benches.plot_png import PlotError, command, save, stamp  # noqa: E402
 
 LOCK_STEPS = 3
 
@@ -80,17 +80,5 @@ def draw(run, out):
     save(figure, out)
 
 
-def main(argv):
-    if len(argv) not in (2, 3):
-        raise PlotError(__doc__.strip())
-    out = Path(argv[2]) if len(argv) == 3 else ROOT / "doc" / "lock_transient.png"
-    draw(argv[1], out)
-    print(f"wrote {out}")
-
-
 if __name__ == "__main__":
-    try:
-        main(sys.argv)
-    except PlotError as error:
-        print(f"plots: {error}", file=sys.stderr)
-        sys.exit(1)
+    command("plots", __doc__, ROOT / "doc" / "lock_transient.png", draw, sys.argv)
