@@ -77,12 +77,15 @@ pending:
 	@cat signoff/pending
 
 # PNG plots in doc/ from the run folders that signoff sim leaves in build/signoff for the ring,
-# model and loop benches at tt. Runs kept elsewhere are given by these three variables.
+# model and loop benches at tt. Runs kept elsewhere are given by these three variables. The ring's
+# doubled-wire run of make wire2 is drawn dashed over the bands when it is there.
 RING_RUN ?= $(BUILD)/signoff/oliphase.sim.ring/spec/ring/tt_temp_125
+RING_RUN_WIRE2 ?= $(BUILD)/wire2/ring_tt/spec/ring/tt_cwire_3e-16_temp_125
 MODEL_RUN ?= $(BUILD)/signoff/oliphase.sim.model/spec/model/tt
 LOOP_RUN ?= $(BUILD)/signoff/oliphase.sim.loop/spec/loop/tt
 plots: setup
-	$(PYTHON) benches/plot_tuning.py $(RING_RUN) doc/tuning_bands.png
+	$(PYTHON) benches/plot_tuning.py $(RING_RUN) doc/tuning_bands.png \
+	  $(if $(wildcard $(RING_RUN_WIRE2)),--wire2 $(RING_RUN_WIRE2))
 	$(PYTHON) benches/plot_cold_start.py $(MODEL_RUN) doc/cold_start.png
 	$(PYTHON) benches/plot_noise.py $(MODEL_RUN) doc/phase_noise.png
 	$(PYTHON) benches/plots.py $(LOOP_RUN) doc/lock_transient.png
@@ -106,3 +109,11 @@ clean:
 .PHONY: crossings
 crossings: setup
 	$(PYTHON) benches/crossings.py $(CROSSINGS_ARGS)
+
+# Ring, phases, TDC, model and loop at doubled wire load at every corner, outside CI (doc/wire2.rst)
+.PHONY: wire2 wire2-report
+wire2: setup cosim model model-filter
+	$(PYTHON) benches/wire2.py run
+
+wire2-report:
+	$(PYTHON) benches/wire2.py report

@@ -95,98 +95,102 @@ Nsample_drive_p sample sample_b vdd vdd pmos_rvt nfin=12 l=20n
 Nsample_drive_n sample sample_b vss vss nmos_rvt nfin=12 l=20n
 
 * lead-in: sets where the first tap falls against the sample clock
-Nlead1_p n1 n0 vdd vdd pmos_rvt nfin=2 l=20n
-Nlead1_n n1 n0 vss vss nmos_rvt nfin=2 l=20n
-Nlead2_p n2 n1 vdd vdd pmos_rvt nfin=2 l=20n
-Nlead2_n n2 n1 vss vss nmos_rvt nfin=2 l=20n
+Nlead1_p n1 n0 vdd vdd pmos_rvt nfin=3 l=20n
+Nlead1_n n1 n0 vss vss nmos_rvt nfin=3 l=20n
+Nlead2_p n2 n1 vdd vdd pmos_rvt nfin=6 l=20n  $ drives the 3-fin split of both lines
+Nlead2_n n2 n1 vss vss nmos_rvt nfin=6 l=20n
+* gate load on n1 trims code 0 to one step; a gate tracks the line over corners where a wire would not
+Nlead_load_n vss n1 vss vss nmos_rvt nfin=2 l=20n
+Nlead_load_p vdd n1 vdd vdd pmos_rvt nfin=2 l=20n
 
 * split into true and complement lines; the pass gate matches the inverter delay
-Nsplit_tn n2 vdd a0 vss nmos_rvt nfin=1 l=20n
-Nsplit_tp n2 vss a0 vdd pmos_rvt nfin=2 l=20n
-Nsplit_p b0 n2 vdd vdd pmos_rvt nfin=2 l=20n
-Nsplit_n b0 n2 vss vss nmos_rvt nfin=2 l=20n
+Nsplit_tn n2 vdd a0 vss nmos_rvt nfin=3 l=20n
+Nsplit_tp n2 vss a0 vdd pmos_rvt nfin=6 l=20n
+Nsplit_p b0 n2 vdd vdd pmos_rvt nfin=6 l=20n
+Nsplit_n b0 n2 vss vss nmos_rvt nfin=6 l=20n
 
-* delay lines
-Nline_a1_p a1 a0 vdd vdd pmos_rvt nfin=1 l=20n
-Nline_a1_n a1 a0 vss vss nmos_rvt nfin=1 l=20n
-Nline_a2_p a2 a1 vdd vdd pmos_rvt nfin=1 l=20n
-Nline_a2_n a2 a1 vss vss nmos_rvt nfin=1 l=20n
-Nline_a3_p a3 a2 vdd vdd pmos_rvt nfin=1 l=20n
-Nline_a3_n a3 a2 vss vss nmos_rvt nfin=1 l=20n
-Nline_a4_p a4 a3 vdd vdd pmos_rvt nfin=1 l=20n
-Nline_a4_n a4 a3 vss vss nmos_rvt nfin=1 l=20n
-Nline_a5_p a5 a4 vdd vdd pmos_rvt nfin=1 l=20n
-Nline_a5_n a5 a4 vss vss nmos_rvt nfin=1 l=20n
-Nline_a6_p a6 a5 vdd vdd pmos_rvt nfin=1 l=20n
-Nline_a6_n a6 a5 vss vss nmos_rvt nfin=1 l=20n
-Nline_a7_p a7 a6 vdd vdd pmos_rvt nfin=1 l=20n
-Nline_a7_n a7 a6 vss vss nmos_rvt nfin=1 l=20n
-Nline_a8_p a8 a7 vdd vdd pmos_rvt nfin=1 l=20n
-Nline_a8_n a8 a7 vss vss nmos_rvt nfin=1 l=20n
-Nline_a9_p a9 a8 vdd vdd pmos_rvt nfin=1 l=20n
-Nline_a9_n a9 a8 vss vss nmos_rvt nfin=1 l=20n
-Nline_a10_p a10 a9 vdd vdd pmos_rvt nfin=1 l=20n
-Nline_a10_n a10 a9 vss vss nmos_rvt nfin=1 l=20n
-Nline_a11_p a11 a10 vdd vdd pmos_rvt nfin=1 l=20n
-Nline_a11_n a11 a10 vss vss nmos_rvt nfin=1 l=20n
-Nline_a12_p a12 a11 vdd vdd pmos_rvt nfin=1 l=20n
-Nline_a12_n a12 a11 vss vss nmos_rvt nfin=1 l=20n
-Nline_a13_p a13 a12 vdd vdd pmos_rvt nfin=1 l=20n
-Nline_a13_n a13 a12 vss vss nmos_rvt nfin=1 l=20n
-Nline_a14_p a14 a13 vdd vdd pmos_rvt nfin=1 l=20n
-Nline_a14_n a14 a13 vss vss nmos_rvt nfin=1 l=20n
-Nline_a15_p a15 a14 vdd vdd pmos_rvt nfin=1 l=20n
-Nline_a15_n a15 a14 vss vss nmos_rvt nfin=1 l=20n
-Nline_a16_p a16 a15 vdd vdd pmos_rvt nfin=1 l=20n
-Nline_a16_n a16 a15 vss vss nmos_rvt nfin=1 l=20n
-Nline_a17_p a17 a16 vdd vdd pmos_rvt nfin=1 l=20n
-Nline_a17_n a17 a16 vss vss nmos_rvt nfin=1 l=20n
-Nline_a18_p a18 a17 vdd vdd pmos_rvt nfin=1 l=20n
-Nline_a18_n a18 a17 vss vss nmos_rvt nfin=1 l=20n
-Nline_a19_p a19 a18 vdd vdd pmos_rvt nfin=1 l=20n
-Nline_a19_n a19 a18 vss vss nmos_rvt nfin=1 l=20n
-Nline_a20_p a20 a19 vdd vdd pmos_rvt nfin=1 l=20n
-Nline_a20_n a20 a19 vss vss nmos_rvt nfin=1 l=20n
-Nline_b1_p b1 b0 vdd vdd pmos_rvt nfin=1 l=20n
-Nline_b1_n b1 b0 vss vss nmos_rvt nfin=1 l=20n
-Nline_b2_p b2 b1 vdd vdd pmos_rvt nfin=1 l=20n
-Nline_b2_n b2 b1 vss vss nmos_rvt nfin=1 l=20n
-Nline_b3_p b3 b2 vdd vdd pmos_rvt nfin=1 l=20n
-Nline_b3_n b3 b2 vss vss nmos_rvt nfin=1 l=20n
-Nline_b4_p b4 b3 vdd vdd pmos_rvt nfin=1 l=20n
-Nline_b4_n b4 b3 vss vss nmos_rvt nfin=1 l=20n
-Nline_b5_p b5 b4 vdd vdd pmos_rvt nfin=1 l=20n
-Nline_b5_n b5 b4 vss vss nmos_rvt nfin=1 l=20n
-Nline_b6_p b6 b5 vdd vdd pmos_rvt nfin=1 l=20n
-Nline_b6_n b6 b5 vss vss nmos_rvt nfin=1 l=20n
-Nline_b7_p b7 b6 vdd vdd pmos_rvt nfin=1 l=20n
-Nline_b7_n b7 b6 vss vss nmos_rvt nfin=1 l=20n
-Nline_b8_p b8 b7 vdd vdd pmos_rvt nfin=1 l=20n
-Nline_b8_n b8 b7 vss vss nmos_rvt nfin=1 l=20n
-Nline_b9_p b9 b8 vdd vdd pmos_rvt nfin=1 l=20n
-Nline_b9_n b9 b8 vss vss nmos_rvt nfin=1 l=20n
-Nline_b10_p b10 b9 vdd vdd pmos_rvt nfin=1 l=20n
-Nline_b10_n b10 b9 vss vss nmos_rvt nfin=1 l=20n
-Nline_b11_p b11 b10 vdd vdd pmos_rvt nfin=1 l=20n
-Nline_b11_n b11 b10 vss vss nmos_rvt nfin=1 l=20n
-Nline_b12_p b12 b11 vdd vdd pmos_rvt nfin=1 l=20n
-Nline_b12_n b12 b11 vss vss nmos_rvt nfin=1 l=20n
-Nline_b13_p b13 b12 vdd vdd pmos_rvt nfin=1 l=20n
-Nline_b13_n b13 b12 vss vss nmos_rvt nfin=1 l=20n
-Nline_b14_p b14 b13 vdd vdd pmos_rvt nfin=1 l=20n
-Nline_b14_n b14 b13 vss vss nmos_rvt nfin=1 l=20n
-Nline_b15_p b15 b14 vdd vdd pmos_rvt nfin=1 l=20n
-Nline_b15_n b15 b14 vss vss nmos_rvt nfin=1 l=20n
-Nline_b16_p b16 b15 vdd vdd pmos_rvt nfin=1 l=20n
-Nline_b16_n b16 b15 vss vss nmos_rvt nfin=1 l=20n
-Nline_b17_p b17 b16 vdd vdd pmos_rvt nfin=1 l=20n
-Nline_b17_n b17 b16 vss vss nmos_rvt nfin=1 l=20n
-Nline_b18_p b18 b17 vdd vdd pmos_rvt nfin=1 l=20n
-Nline_b18_n b18 b17 vss vss nmos_rvt nfin=1 l=20n
-Nline_b19_p b19 b18 vdd vdd pmos_rvt nfin=1 l=20n
-Nline_b19_n b19 b18 vss vss nmos_rvt nfin=1 l=20n
-Nline_b20_p b20 b19 vdd vdd pmos_rvt nfin=1 l=20n
-Nline_b20_n b20 b19 vss vss nmos_rvt nfin=1 l=20n
+* Delay lines. Three fins at 30 nm keep one step near 5.6 ps at tt while the wire is a small part
+* of each tap's load: with every wire load doubled the step grows by 21 to 25% (57% with one fin at 20 nm).
+Nline_a1_p a1 a0 vdd vdd pmos_rvt nfin=3 l=30n
+Nline_a1_n a1 a0 vss vss nmos_rvt nfin=3 l=30n
+Nline_a2_p a2 a1 vdd vdd pmos_rvt nfin=3 l=30n
+Nline_a2_n a2 a1 vss vss nmos_rvt nfin=3 l=30n
+Nline_a3_p a3 a2 vdd vdd pmos_rvt nfin=3 l=30n
+Nline_a3_n a3 a2 vss vss nmos_rvt nfin=3 l=30n
+Nline_a4_p a4 a3 vdd vdd pmos_rvt nfin=3 l=30n
+Nline_a4_n a4 a3 vss vss nmos_rvt nfin=3 l=30n
+Nline_a5_p a5 a4 vdd vdd pmos_rvt nfin=3 l=30n
+Nline_a5_n a5 a4 vss vss nmos_rvt nfin=3 l=30n
+Nline_a6_p a6 a5 vdd vdd pmos_rvt nfin=3 l=30n
+Nline_a6_n a6 a5 vss vss nmos_rvt nfin=3 l=30n
+Nline_a7_p a7 a6 vdd vdd pmos_rvt nfin=3 l=30n
+Nline_a7_n a7 a6 vss vss nmos_rvt nfin=3 l=30n
+Nline_a8_p a8 a7 vdd vdd pmos_rvt nfin=3 l=30n
+Nline_a8_n a8 a7 vss vss nmos_rvt nfin=3 l=30n
+Nline_a9_p a9 a8 vdd vdd pmos_rvt nfin=3 l=30n
+Nline_a9_n a9 a8 vss vss nmos_rvt nfin=3 l=30n
+Nline_a10_p a10 a9 vdd vdd pmos_rvt nfin=3 l=30n
+Nline_a10_n a10 a9 vss vss nmos_rvt nfin=3 l=30n
+Nline_a11_p a11 a10 vdd vdd pmos_rvt nfin=3 l=30n
+Nline_a11_n a11 a10 vss vss nmos_rvt nfin=3 l=30n
+Nline_a12_p a12 a11 vdd vdd pmos_rvt nfin=3 l=30n
+Nline_a12_n a12 a11 vss vss nmos_rvt nfin=3 l=30n
+Nline_a13_p a13 a12 vdd vdd pmos_rvt nfin=3 l=30n
+Nline_a13_n a13 a12 vss vss nmos_rvt nfin=3 l=30n
+Nline_a14_p a14 a13 vdd vdd pmos_rvt nfin=3 l=30n
+Nline_a14_n a14 a13 vss vss nmos_rvt nfin=3 l=30n
+Nline_a15_p a15 a14 vdd vdd pmos_rvt nfin=3 l=30n
+Nline_a15_n a15 a14 vss vss nmos_rvt nfin=3 l=30n
+Nline_a16_p a16 a15 vdd vdd pmos_rvt nfin=3 l=30n
+Nline_a16_n a16 a15 vss vss nmos_rvt nfin=3 l=30n
+Nline_a17_p a17 a16 vdd vdd pmos_rvt nfin=3 l=30n
+Nline_a17_n a17 a16 vss vss nmos_rvt nfin=3 l=30n
+Nline_a18_p a18 a17 vdd vdd pmos_rvt nfin=3 l=30n
+Nline_a18_n a18 a17 vss vss nmos_rvt nfin=3 l=30n
+Nline_a19_p a19 a18 vdd vdd pmos_rvt nfin=3 l=30n
+Nline_a19_n a19 a18 vss vss nmos_rvt nfin=3 l=30n
+Nline_a20_p a20 a19 vdd vdd pmos_rvt nfin=3 l=30n
+Nline_a20_n a20 a19 vss vss nmos_rvt nfin=3 l=30n
+Nline_b1_p b1 b0 vdd vdd pmos_rvt nfin=3 l=30n
+Nline_b1_n b1 b0 vss vss nmos_rvt nfin=3 l=30n
+Nline_b2_p b2 b1 vdd vdd pmos_rvt nfin=3 l=30n
+Nline_b2_n b2 b1 vss vss nmos_rvt nfin=3 l=30n
+Nline_b3_p b3 b2 vdd vdd pmos_rvt nfin=3 l=30n
+Nline_b3_n b3 b2 vss vss nmos_rvt nfin=3 l=30n
+Nline_b4_p b4 b3 vdd vdd pmos_rvt nfin=3 l=30n
+Nline_b4_n b4 b3 vss vss nmos_rvt nfin=3 l=30n
+Nline_b5_p b5 b4 vdd vdd pmos_rvt nfin=3 l=30n
+Nline_b5_n b5 b4 vss vss nmos_rvt nfin=3 l=30n
+Nline_b6_p b6 b5 vdd vdd pmos_rvt nfin=3 l=30n
+Nline_b6_n b6 b5 vss vss nmos_rvt nfin=3 l=30n
+Nline_b7_p b7 b6 vdd vdd pmos_rvt nfin=3 l=30n
+Nline_b7_n b7 b6 vss vss nmos_rvt nfin=3 l=30n
+Nline_b8_p b8 b7 vdd vdd pmos_rvt nfin=3 l=30n
+Nline_b8_n b8 b7 vss vss nmos_rvt nfin=3 l=30n
+Nline_b9_p b9 b8 vdd vdd pmos_rvt nfin=3 l=30n
+Nline_b9_n b9 b8 vss vss nmos_rvt nfin=3 l=30n
+Nline_b10_p b10 b9 vdd vdd pmos_rvt nfin=3 l=30n
+Nline_b10_n b10 b9 vss vss nmos_rvt nfin=3 l=30n
+Nline_b11_p b11 b10 vdd vdd pmos_rvt nfin=3 l=30n
+Nline_b11_n b11 b10 vss vss nmos_rvt nfin=3 l=30n
+Nline_b12_p b12 b11 vdd vdd pmos_rvt nfin=3 l=30n
+Nline_b12_n b12 b11 vss vss nmos_rvt nfin=3 l=30n
+Nline_b13_p b13 b12 vdd vdd pmos_rvt nfin=3 l=30n
+Nline_b13_n b13 b12 vss vss nmos_rvt nfin=3 l=30n
+Nline_b14_p b14 b13 vdd vdd pmos_rvt nfin=3 l=30n
+Nline_b14_n b14 b13 vss vss nmos_rvt nfin=3 l=30n
+Nline_b15_p b15 b14 vdd vdd pmos_rvt nfin=3 l=30n
+Nline_b15_n b15 b14 vss vss nmos_rvt nfin=3 l=30n
+Nline_b16_p b16 b15 vdd vdd pmos_rvt nfin=3 l=30n
+Nline_b16_n b16 b15 vss vss nmos_rvt nfin=3 l=30n
+Nline_b17_p b17 b16 vdd vdd pmos_rvt nfin=3 l=30n
+Nline_b17_n b17 b16 vss vss nmos_rvt nfin=3 l=30n
+Nline_b18_p b18 b17 vdd vdd pmos_rvt nfin=3 l=30n
+Nline_b18_n b18 b17 vss vss nmos_rvt nfin=3 l=30n
+Nline_b19_p b19 b18 vdd vdd pmos_rvt nfin=3 l=30n
+Nline_b19_n b19 b18 vss vss nmos_rvt nfin=3 l=30n
+Nline_b20_p b20 b19 vdd vdd pmos_rvt nfin=3 l=30n
+Nline_b20_n b20 b19 vss vss nmos_rvt nfin=3 l=30n
 
 * sampling flops, each on one true/complement pair so every tap carries one input
 Xsense0 vdd vss sample b3 a3 q0 q0_b tdc_sense

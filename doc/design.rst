@@ -299,7 +299,7 @@ TDC
 
 Two flip-flops with D tied high form the PFD, reset through three inverters once both are set. The
 first edge starts a lead-in of two inverters, split by an inverter and a matched pass gate into a
-true and a complement line of one-fin rvt inverters. The later edge fires the sample clock, and
+true and a complement line of rvt inverters with three fins at 30 nm. The later edge fires the sample clock, and
 sixteen StrongARM sense amplifiers compare tap k of one line with tap k of the other (a3/b3 to
 a18/b18) to give the thermometer q0 to q15. A pair's crossing is the middle of that tap's transition
 in either direction, and each tap carries one comparator input. A further sense amplifier on the
@@ -313,6 +313,15 @@ margin on the range"). The PFD keeps the right sign for any frequency offset, an
 still pulls the loop the right way. The word must be valid 1.0 ns after the reference's rising edge
 and stay stable until 0.6 ns after its falling edge, whatever the divided clock does, and the logic
 captures it on the falling edge.
+
+The line's devices are sized against the wire. With one fin at 20 nm the wire was about half of a
+tap's load, and doubling it stretched the step by 57% (14.7 ps at ss) and widened code 0 to nearly
+two steps, because the lead-in slowed far more than the sample path (note "TDC: step over 12 ps and
+code 0 two steps wide with every wire load doubled"). Three fins carry three times the current into
+much the same share of gate load, so the wire matters a third as much, and the 30 nm channel brings
+the step back to about 5.6 ps at tt without extra devices. A 2-fin gate load on the lead-in node n1
+puts code 0 at about one step. A gate is used here rather than a capacitor, because it tracks the
+line's own gates over process.
 
 Bench tdc, schematic:
 

@@ -172,12 +172,21 @@ def fit_tdc(corner, folder):
     # A later edge at timeout x step would fire the sense amplifiers with the timeout
     timeout = (np.mean(line_ends) - np.median(fire_after_later)) / step
     pfd_reset = float(np.median(resets))
-    if not 17 < timeout < 40 or not 0 < pfd_reset < 1e-9:
-        raise BenchError(f"TDC timeout {timeout:.3g} steps or reset {pfd_reset:.3g} s is implausible")
+    check_timeout(timeout, step, pfd_reset)
     return {"tdc_step": float(step), "tdc_offset": float(offset), "tdc_timeout": float(timeout),
             "pfd_reset": pfd_reset,
             "words": [[float(o), int(c), bool(l), bool(s)] for o, c, l, s
                       in zip(offsets, count, lead, sat)]}
+
+
+def check_timeout(timeout, step, pfd_reset):
+    """Stop on a timeout (steps) or PFD reset (s) that the TDC fit cannot have measured.
+
+    The timeout must lie past the line's 17 steps, and before the saturated probes, because from
+    there on the later edge and not the timeout fires the sample clock.
+    """
+    if not 17 < timeout or not timeout * step < TDC_SATURATED[-1] or not 0 < pfd_reset < 1e-9:
+        raise BenchError(f"TDC timeout {timeout:.3g} steps or reset {pfd_reset:.3g} s is implausible")
 
 
 # Ring start and divider

@@ -565,11 +565,11 @@ module startup_sequencer (
               end
             end
 
-          // Gain: unit = 16.7 / slope_count LSB per half step a cycle (Q.4), from a count slope
+          // Gain: unit = 14.4 / slope_count LSB per half step a cycle (Q.4), from a count slope
           // of 0.03 g counts per LSB at a typical TDC step. It only places the codes.
           GAIN_PREPARE: begin
             relocking   <= 1'b0;
-            unit        <= 16'((32'd267 * 32'(reciprocal(slope_count))) >> 12);
+            unit        <= 16'((32'd230 * 32'(reciprocal(slope_count))) >> 12);
             state       <= GAIN_RESTART;
             attempts    <= '0;
             low_scale   <= '0;

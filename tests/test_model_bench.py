@@ -3,6 +3,7 @@ import pytest
 
 from oliphase import model_checks, model_run as mr, modelbench as mb
 from oliphase.bench import BenchError
+from oliphase.model_fits import check_timeout
 
 STEP = 6.5e-12
 KDCO = 0.98e6
@@ -87,3 +88,22 @@ def test_response_fails_on_a_short_record():
     cases, results = results_of([response_pair(cycles_read=1000)])
     with pytest.raises(BenchError):
         mb.read_response(results, cases)
+
+
+# TDC timeout and reset from the fit
+
+def test_timeout_inside_the_probes_passes():
+    check_timeout(42.4, 4.1e-12, 55e-12)
+    check_timeout(18.0, 12e-12, 100e-12)
+
+
+@pytest.mark.parametrize("timeout, step, reset", [
+    (16.5, 6e-12, 70e-12),      # inside the line
+    (42.0, 6.5e-12, 70e-12),    # 273 ps, past the saturated probes
+    (30.0, 6e-12, 0.0),
+    (30.0, 6e-12, 2e-9),
+    (float("nan"), 6e-12, 70e-12),
+])
+def test_implausible_timeout_or_reset_stops(timeout, step, reset):
+    with pytest.raises(BenchError):
+        check_timeout(timeout, step, reset)

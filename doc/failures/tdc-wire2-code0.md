@@ -1,5 +1,15 @@
-# TDC: code 0 nearly two steps wide with every wire load doubled
+# TDC: step over 12 ps and code 0 two steps wide with every wire load doubled
 
-With cwire doubled to 0.3 fF the TDC bench reads code 0 as 1.87 steps wide on each side of the sign change at tt and 1.75 steps at ss (schematic), against 0.94 at tt with the nominal wire load. The lead-in from the start gate to the first tap (the start gate, two lead inverters, the split and three line inverters) slows by 16 ps at tt, while the sample path, built of larger devices, slows by 3.6 ps. The first tap therefore meets the decision about 9 ps later than it should. The mid-rise decoder takes code 0 as one step, so the loop would see a dead zone of about one step on each side, the case that the design review's third finding warns about. The wide code 0 also lifts the fitted step above the tap spacing (10.3 against 9.5 ps at tt). The step, range and sign rows still hold at tt (10.3 ps, 17.7 steps counted in tap spacings, no wrong lead bit), and at ss the step is 14.7 ps, over the 12 ps row, with 17.6 steps of range and no wrong lead bit (bench tdc, schematic, cwire 0.3 fF).
+With cwire doubled to 0.3 fF the TDC of release 0.2 read a step of 14.7 ps at ss, over the 12 ps row, and 10.3 ps at tt (bench tdc, schematic). Its line inverters had one fin at 20 nm, so the wire was about half of each tap's load and the tap spacing grew by 46 to 49% at every corner. Code 0 also widened from 0.94 to 1.87 steps at tt and 1.75 at ss, because the lead-in from the start gate to the first tap (start gate, two lead inverters, the split and three line inverters) slowed by 16 ps at tt while the sample path, built of larger devices, slowed by 3.6 ps. The mid-rise decoder takes code 0 as one step, so the loop would have seen a dead zone of about one step on each side.
 
-A fix would make the lead-in track the line: tap 0 closer to the start with the fixed part of the lead-in in larger, wire-insensitive devices, or line-sized stages in the sample path. Both move the nominal code 0 and need the nominal rows rerun at every corner, so this stays open for the doubled-wire release.
+## Fix
+
+The line inverters now have three fins at 30 nm, and the split and the second lead inverter are scaled with them, so the wire is a small part of each tap's load. The longer channel keeps the nominal step near the middle of the 5 to 8 ps aimed at for tt without extra devices. A 2-fin gate load on the lead-in node n1 sets code 0 to about one step, because a gate tracks the line over process where a wire capacitor would not. Variants tried on the way (tt, schematic, nominal against doubled tap spacing): two fins at 20 nm 4.75 to 6.26 ps, three fins with a 3-fin gate load on every tap 5.92 to 6.93 ps (80 more devices), three fins at 30 nm 5.59 to 6.83 ps. The last was taken.
+
+| Corner | Step, nominal | Step, doubled | Range, nominal | Range, doubled | Code 0, nominal | Code 0, doubled |
+|---|---|---|---|---|---|---|
+| tt | 5.60 ps | 6.93 ps | 17.11 | 17.20 | 0.84 | 1.00 |
+| ss | 7.82 ps | 9.81 ps | 16.75 | 17.07 | 0.92 | 0.92 |
+| ff | 4.12 ps | 4.97 ps | 17.17 | 16.86 | 0.89 | 1.13 |
+
+Bench tdc, schematic, scratch runs of the committed netlist; range in steps each way, code 0 in steps. Every run read no wrong lead bit, in the sweep and under the frequency offsets. The range at ss fell from 16.91 to 16.75 steps, within the 0.2 to 0.4 step bracket of the probes, and the step fell at every corner.
