@@ -22,6 +22,7 @@ from oliphase.loop_model import (REFERENCE_FREQUENCY as F_REF, gain_word, integr
 from oliphase.power import average_power  # noqa: E402
 from oliphase.ringsweep import RingSweep, SweepError  # noqa: E402
 from oliphase.spur import reference_spur_dbc  # noqa: E402
+from oliphase.tdc import word_agreement  # noqa: E402
 from oliphase.tuning import code_for, local_gain, pick_band  # noqa: E402
 
 N = 16
@@ -519,6 +520,17 @@ def codes_at(table, times, vdd):
 
 
 CODE_VECTORS = [f"v(d{k})" for k in range(10)]
+WORD_VECTORS = [f"v({x})" for x in sorted(TDC_OUTPUTS)]
+# just ahead of the reference's falling edge, on which the filter captures the word
+WORD_CAPTURE = T_REF / 2 - 50e-12
+
+
+def words_at(table, times, vdd):
+    """Count, lead and sat of the TDC word at TIMES."""
+    def level(name):
+        return np.interp(times, table["time"], table[f"v({name})"]) > vdd / 2
+    count = sum(level(f"q{k}").astype(int) for k in range(16))
+    return count, level("lead").astype(int), level("sat").astype(int)
 
 
 def settling_run(corner, folder, line, divider_delay, step, receiver_delay):
@@ -546,7 +558,7 @@ def settling_run(corner, folder, line, divider_delay, step, receiver_delay):
     first_ref = fb[0] - PHASE_STEP_STEPS * step - receiver_delay
 
     stop = first_ref + SETTLE_CYCLES * T_REF + 0.2e-9
-    vectors = ["v(ref)", "v(fb)"] + CODE_VECTORS
+    vectors = ["v(ref)", "v(fb)"] + CODE_VECTORS + WORD_VECTORS
     table = run_table(deck(first_ref, True).transient(stop, vectors, truncation=True,
                                                       events=["ring_d"]),
                       folder, "settle", vectors, stop)
@@ -554,7 +566,9 @@ def settling_run(corner, folder, line, divider_delay, step, receiver_delay):
     ref = ref[ref > first_ref - T_REF / 4]
     fb = rising(table, "fb", corner.vdd)
     ring = event_rising(Path(folder) / "ring_d.txt")
-    return ref, fb, ring, codes_at(table, ref + 0.9 * T_REF, corner.vdd)
+    # the filter captures the word on the reference's falling edge
+    words = words_at(table, ref + WORD_CAPTURE, corner.vdd)
+    return ref, fb, ring, codes_at(table, ref + 0.9 * T_REF, corner.vdd), words
 
 
 def transistor_run(corner, folder, band, probed, tdc_idle, first_error, receiver_delay):
@@ -666,12 +680,21 @@ def main():
     note("settling run: behavioural oscillator and divider fitted above, TDC on transistors")
     settle = folder / "settle"
     write_settings(settle, words, band, preset, jump=True)
-    ref, fb, ring, codes = settling_run(corner, settle, line, probed.divider_delay, step,
-                                        receiver_delay)
+    ref, fb, ring, codes, tdc_words = settling_run(corner, settle, line, probed.divider_delay,
+                                                   step, receiver_delay)
     stages.done("settling_run")
     settled = lock(ref, fb, ring, N, step, LOCK_WINDOW, hold_least=HOLD_LEAST)
     errors = phase_errors(ref, fb)
     figure("phase_step_steps", errors[0] / step)
+    # The first word pairs the reference edge with a divided edge from before the reference
+    # started, so the comparison begins with the second.
+    wrong_lead, unpaired, word_gap = word_agreement(errors[1:], *(w[1:] for w in tdc_words), step)
+    figure("tdc_word_wrong_lead", wrong_lead)
+    figure("tdc_word_unpaired", unpaired)
+    if np.isfinite(word_gap):
+        figure("tdc_word_gap_steps", word_gap)
+    else:
+        note("no unsaturated TDC word in the settling run, so the words were not compared")
     figure("settle_locked", int(settled.locked))
     if settled.locked:
         figure("lock_time_ns", settled.lock_time * 1e9)
@@ -697,7 +720,9 @@ def main():
         "tdc": [[float(o), float(e)] for o, e in zip(offsets, tdc_errors)],
         "settle": {"ref_edges": ref.tolist(), "phase_error_s": np.nan_to_num(errors).tolist(),
                    "code": codes.tolist(), "locked": settled.locked,
-                   "hold_start": settled.hold_start},
+                   "hold_start": settled.hold_start,
+                   "tdc_count": tdc_words[0].tolist(), "tdc_lead": tdc_words[1].tolist(),
+                   "tdc_sat": tdc_words[2].tolist()},
     }
     if not settled.locked:
         note("the settling run did not lock, so the transistor run has no lock to start from")

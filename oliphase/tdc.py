@@ -434,3 +434,29 @@ def measure(simulate, vdd):
     figures.update(final_figures(main, runs, figures["offset_ps"] * 1e-12, figures["tap_step_ps"] * 1e-12))
     figures["probe_rounds"] = len(runs)
     return figures
+
+
+def word_agreement(errors, count, lead, sat, step, margin=1.0):
+    """How the words captured in a loop run read the phase errors measured from its edges.
+
+    Returns the cycles whose lead bit points the other way from a measured error more than MARGIN
+    steps from zero, the cycles with no measured error, and the largest distance in steps between
+    an unsaturated word's mid-rise value and the measured error, after their median offset.
+    """
+    errors = np.asarray(errors, dtype=float)
+    count, lead, sat = (np.asarray(x) for x in (count, lead, sat))
+    if not len(errors) == len(count) == len(lead) == len(sat):
+        raise TdcError("words and phase errors differ in length")
+    if not step > 0:
+        raise TdcError(f"TDC step of {step!r} s")
+    measured = errors / step
+    known = np.isfinite(measured)
+    wrong = known & (np.abs(measured) > margin) & ((lead > 0) != (measured > 0))
+    read = mid_rise(count, lead, sat)
+    linear = known & (sat == 0)
+    worst = np.nan
+    if linear.any():
+        gap = read[linear] - measured[linear]
+        worst = float(np.max(np.abs(gap - np.median(gap))))
+    return int(wrong.sum()), int((~known).sum()), worst
+

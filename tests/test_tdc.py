@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from oliphase.tdc import (TAPS, TdcError, aperture, lead_errors, main_figures, measure, next_probes, plan,
-                          probe_offsets, saturation_edge, sign_offset)
+                          probe_offsets, saturation_edge, sign_offset, word_agreement)
 
 VDD = 0.7
 RAMP = 8e-12
@@ -238,3 +238,63 @@ def test_probes_that_never_straddle_fail(monkeypatch):
     monkeypatch.setattr(tdc, "next_probes", lambda offsets, sat, side: np.asarray(offsets))
     with pytest.raises(TdcError):
         bench()
+
+
+# Words of a loop run against its measured phase errors
+
+STEP = 6e-12
+
+
+def loop_words(steps):
+    """Ideal mid-rise words for errors given in steps (> 0: divided edge late)."""
+    steps = np.asarray(steps, dtype=float)
+    sat = (np.abs(steps) >= 17).astype(int)
+    count = np.clip(np.floor(np.abs(steps)), 0, 16).astype(int)
+    lead = (steps > 0).astype(int)
+    return count, lead, sat
+
+
+def test_ideal_words_agree():
+    steps = [14.2, 9.6, 3.3, -2.7, -0.4, 0.3, 25.0, -30.0]
+    wrong, unpaired, gap = word_agreement(np.array(steps) * STEP, *loop_words(steps), STEP)
+    assert (wrong, unpaired) == (0, 0)
+    assert gap < 0.55
+
+
+def test_swapped_lead_is_counted_outside_the_margin():
+    steps = [14.2, -9.6, 3.3, 0.4]
+    count, lead, sat = loop_words(steps)
+    wrong, _, _ = word_agreement(np.array(steps) * STEP, count, 1 - lead, sat, STEP)
+    assert wrong == 3
+
+
+def test_offset_word_gives_its_gap():
+    steps = [10.2, 8.2, 6.2, 4.2, 2.2]
+    count, lead, sat = loop_words(steps)
+    count = count.copy()
+    count[2] += 2
+    _, _, gap = word_agreement(np.array(steps) * STEP, count, lead, sat, STEP)
+    assert gap == pytest.approx(2.0, abs=0.01)
+
+
+def test_saturated_words_leave_the_gap_alone():
+    steps = [30.0, 25.0, 4.2, 3.2]
+    _, _, gap = word_agreement(np.array(steps) * STEP, *loop_words(steps), STEP)
+    assert gap == pytest.approx(0.0, abs=0.01)
+
+
+def test_missing_error_is_unpaired():
+    steps = np.array([5.0, np.nan, -5.0])
+    wrong, unpaired, _ = word_agreement(steps * STEP, *loop_words([5.0, 0.0, -5.0]), STEP)
+    assert (wrong, unpaired) == (0, 1)
+
+
+@pytest.mark.parametrize("step", [0.0, -6e-12, float("nan")])
+def test_bad_step_fails(step):
+    with pytest.raises(TdcError):
+        word_agreement([1e-12], [0], [1], [0], step)
+
+
+def test_lengths_must_match():
+    with pytest.raises(TdcError):
+        word_agreement([1e-12, 2e-12], [0], [1], [0], STEP)
