@@ -408,8 +408,8 @@ A cold start runs the bias step with ``settle`` high, a clock check at N = 8 (at
 edges in 64 cycles, three kicks before ``cal_fail`` with cause 1), a binary band search at code 512
 that also counts the neighbouring band, a binary search of the top five code bits, the gain trim,
 the scaling of Kp and KI, and acquisition. The gain trim reads open-loop ramps at a code on the fast
-side and one on the slow side of lock, because one count of the coarse search is already 7.7 TDC
-steps a cycle of ramp at a 6.5 ps step, with unknown sign. Lock is 64 samples in a row within 3.5
+side and one on the slow side of lock, because one count of the coarse search is already about 9 TDC
+steps a cycle of ramp at a 5.6 ps step, with unknown sign. Lock is 64 samples in a row within 3.5
 steps with ``sat`` clear. The states, cycle counts and relock rules are in "oliphase logic", section
 Sequence.
 

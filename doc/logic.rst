@@ -376,7 +376,7 @@ ramp with an unknown sign. The trim therefore first finds a code on the fast sid
 bounces the divided edge back through the window from a code on the slow side:
 
 1. A first guess of g comes from the count slope between the first two coarse trials (256 LSB
-   apart), taking a TDC step of 6.5 ps. It only places the codes.
+   apart), taking a TDC step of 5.6 ps, the typical step at tt. It only places the codes.
 2. The divider is restarted at ``c_high``, about 4 steps a cycle fast by that guess. The edge starts
    late and must fall through the window. A run of unsaturated samples that falls by 4 steps or
    more gives the ramp, from its first and last samples and the cycles between them. A run that
