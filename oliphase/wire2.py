@@ -306,7 +306,9 @@ def bench_failures(text, bench):
         if not line.startswith(f"{bench} ") or ": " not in line:
             continue
         where, _, rest = line[len(bench) + 1:].partition(": ")
-        figures = [part.partition("=") for part in rest.split(", ")]
+        # a long summary ends "... name=value and 13 more"
+        shown = re.sub(r" and \d+ more$", "", rest)
+        figures = [part.partition("=") for part in shown.split(", ")]
         if not all(sep and FIGURE_LINE.match(f"{name} = {value}") for name, sep, value in figures):
             failures.append(f"{where}: {rest}")
     return failures

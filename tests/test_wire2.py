@@ -186,6 +186,16 @@ def test_bench_failure_makes_a_failed_run(tmp_path):
     assert any("tdc_step not measured" in failure for failure in run.failures)
 
 
+def test_long_summary_is_not_a_failure():
+    line = "loop tt cwire=3e-16: tdc_step_ps=7, locked=1, lock_time_ns=73.6 and 13 more\n"
+    assert wire2.bench_failures(line, "loop") == []
+
+
+def test_failure_after_a_long_summary_is_found():
+    line = "loop tt: the command of bench loop exited with 1: bench failed: no table\n"
+    assert len(wire2.bench_failures(line, "loop")) == 1
+
+
 def test_run_without_exit_line_failed(tmp_path):
     text = (CASES / "ring_tt.log").read_text().rsplit("exit ", 1)[0]
     (tmp_path / "ring_tt.log").write_text(text)
