@@ -674,10 +674,62 @@ Fault                     Caught by                        Slip
                           against 0 (logic bench)          the PFD pairs edges a period apart
 ========================  ===============================  ===========================================
 
+Every wire load doubled
+-----------------------
+
+Nothing analog is drawn yet, so we stand in for layout by doubling the load on every local net
+(``cwire`` from 0.15 fF to 0.3 fF) and rerunning the ring, the phases, the TDC, the model and the
+loop at every corner. ``make wire2`` does this through ``signoff sim`` and writes the document
+"Doubled wire load" with every figure and row it read, failures included. Only the specification's
+stretch row on 5.0 GHz at ss (``range_high_wire2_slow``) runs in CI. In the table, nominal figures
+come from the CI run of ``signoff run`` and doubled ones from ``make wire2``, all on the schematic,
+with the ring at the worse of its two temperature ends.
+
+@WIRE2_TABLE@
+
+The ring barely moves. Each ring node already carries its 6 fF node capacitor, the band bank and
+the buffers' gates, about 7.8 fF in all by the shift of fmax, so 0.15 fF more costs 1.6 to 1.9% of
+fmax and almost nothing at fmin, where the bank dominates. The top of each band drops a little more
+than its bottom, so the overlap grows. The phase spacing moves by at most 0.03 ps, because every
+node gets the same extra load and the spread comes from device mismatch, not from wire.
+
+The TDC moves most. Its step grows by 21 to 25%, because the wire is still about a fifth of a tap's
+load with three fins at 30 nm. The range in steps holds, and code 0 stays within 0.84 to 1.13
+steps wide at both loads. The loop gain g follows the step and the trim rescales Kp and KI, so the
+bandwidth and peaking hardly move. The jitter grows by 0.3 to 0.8 ps. Its largest term at every
+corner and load is the DAC's quantization, and that term grows about as much as the step (2.35 to
+2.94 ps at tt), because the locked loop dithers its phase over about one TDC step and its code with
+it. At ss the jitter passes the stretch limit of 4 ps but stays inside 5 ps. Kdco falls by 3% at tt
+and ss with the ring's load. Lock is counted within 3 TDC steps, so with the larger step the
+settling run counts lock earlier (73.6 ns at every corner against 92.8 ns at tt and 198 ns at ff).
+Spur, power and model agreement move by at most 1.2 dB, 2% and 3 points.
+
+With the line of release 0.2 (one fin at 20 nm) the step at doubled load was 10.6 ps at tt and
+17.5 ps at ss in the loop bench's own TDC fit, and the settling run did not lock at tt or ss. The
+saved TDC words showed every cycle saturated with the wrong lead bit. The PFD held a divided edge
+from the period before, because the bench's 14-step phase step (149 ps at tt) came after the PFD's
+reset had released (note "Loop: no lock with every wire load doubled"). With the present line the
+step is 99 ps at tt and 137 ps at ss, inside that window, and the loop locks at every corner.
+
+Margin
+~~~~~~
+
+The tuning curves give the margin for layout at the slow corner. At ss and 125 C band 0 reaches
+5.569 GHz at code 1023 (ring bench, CI), so the ring may run at 0.898 of its bare schematic speed,
+10.2% slower, before 5.0 GHz is lost. With every wire load doubled it reaches 5.464 GHz, which leaves
+0.915 of that speed. At -40 C the margin is larger (5.943 and 5.823 GHz). Read as a load that slows
+the ring as 1/C, the same shift says that each ring node could take about 0.9 fF more before the
+slow corner loses 5.0 GHz. A drawn ring that runs below 0.898 of its schematic will therefore miss
+5.0 GHz at ss unless its node capacitor gives way. The 6 fF node capacitor is that reserve, because
+it sets the top of band 0 and can shrink by the parasitic capacitance that extraction finds. Band 15
+at code 0 sits at 2.05 GHz at ff, 18% below 2.5 GHz, so a ring made 10% faster that way would still
+cover the bottom of the range.
+
 Open
 ----
 
 What is not met or not built yet stands in ``signoff/pending`` with its reason. For the design, the
-main items are the DAC's major carry, the TDC and the loop with every wire load doubled (note "Loop: no lock with every wire load doubled") and the
-make target that reruns the benches that way, the logic's OpenROAD flow, and the register map, C
-driver and datasheet.
+main items are the DAC's major carry, the logic's OpenROAD flow, and the register map, C driver and
+datasheet. The loop bench starts its settling run with a stale divided edge in the PFD, which the
+product's restart avoids, and the margin of its phase step against the PFD's release is in the note
+"Loop: no lock with every wire load doubled".
