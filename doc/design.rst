@@ -328,9 +328,9 @@ Bench tdc, schematic:
 ======  =======  ======  =====  =====  ====  ====  ========  ====  =====
 Corner  step     tap     range  code0  lead  freq  valid_ns  INL   cpu_s
 ======  =======  ======  =====  =====  ====  ====  ========  ====  =====
-tt      6.54 ps  6.52    16.75  0.94   0     0     0.23      0.43  97.9
-ss      9.35 ps  9.20    16.91  1.08   0     0     0.33      0.29  88.1
-ff      4.62 ps  4.70    16.56  0.85   0     0     0.17      0.44  107.3
+tt      5.60 ps  5.59    17.11  0.83   0     0     0.21      0.58  160.1
+ss      7.82 ps  7.82    16.75  0.92   0     0     0.30      0.41  112.4
+ff      4.12 ps  4.12    17.17  0.89   0     0     0.16      0.53  195.2
 ======  =======  ======  =====  =====  ====  ====  ========  ====  =====
 
 The step is the slope of the mid-rise words against the offset, and ``tap`` the tap spacing (ps) of
@@ -338,10 +338,10 @@ an undisturbed line. The range is the shorter side in tap spacings, and code0 th
 the narrower side, which should be one step. ``lead`` and ``freq`` count wrong lead bits over the
 sweep and over seven cycles with fb at 1.15 and 0.87 times the reference period. ``valid_ns`` is the
 last change of any output after the reference edge. Rows ``tdc_step`` (at most 12 ps),
-``tdc_range`` (at least 16 steps) and ``tdc_sign`` (no wrong lead bit) are met. With every
-wire load doubled the step at ss is 14.72 ps and code 0 is 1.86 steps wide at tt, which stays open
-for the doubled-wire release (note "TDC: code 0 nearly two steps wide with every wire load
-doubled").
+``tdc_range`` (at least 16 steps) and ``tdc_sign`` (no wrong lead bit) are met. The ``cpu_s`` column
+comes from a CI run that shared the machine with other simulations, and the bench took about 110 to
+150 s a corner when run on its own. With every wire load doubled the step is 6.93, 9.81 and
+4.97 ps at tt, ss and ff (``make wire2``, section "Every wire load doubled").
 
 Logic
 -----

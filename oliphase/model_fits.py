@@ -17,9 +17,6 @@ STEP = 2e-12
 # The TDC idles between edges, so its runs take their step from the truncation error, with a
 # charge tolerance below a node's charge (the default 10 fC leaves the error control blind).
 TRUNCATION = ".option trtol=1 chgtol=1e-16"
-# The TDC fit reads whole words, and trtol=3 read the same nine words as trtol=1 at tt, with the
-# timeout and the PFD reset within 0.2%, in 31% less CPU.
-TDC_FIT_TRUNCATION = ".option trtol=3 chgtol=1e-16"
 TDC_LARGEST_STEP = 20e-12
 
 
@@ -133,8 +130,8 @@ def fit_tdc(corner, folder):
     vectors = ([f"v({x})" for x in pins] + ["v(ref)", "v(fb)", "v(xtdc.sample)", "v(xtdc.up)",
                                               "v(xtdc.down)"])
     # from zero volts: the PFD and the sense amplifiers have no DC solution and settle within 1 ns
-    table = run_table(deck.transient(stop, vectors, TDC_LARGEST_STEP, [TDC_FIT_TRUNCATION]),
-                      folder, "tdc_fit", vectors, stop)
+    table = run_table(deck.transient(stop, vectors, TDC_LARGEST_STEP, [TRUNCATION]), folder,
+                      "tdc_fit", vectors, stop)
     vdd = corner.vdd
 
     count, lead, sat = tdc_words(table, ref_edges + 0.45 * TDC_SPACING, vdd)

@@ -19,7 +19,7 @@ power-up: bias, ring start, band search, coarse code, loop gain trim, computed a
                                               +---------------------------+
 ```
 
-The TDC measures the divided edge against the reference in steps of about 6.5 ps (tt). The logic,
+The TDC measures the divided edge against the reference in steps of about 5.6 ps (tt). The logic,
 in SystemVerilog, decodes the word mid-rise and runs a PI filter that keeps the zero of the
 charge-pump prototype, with a second-order sigma-delta of its fraction bits onto the DAC's LSB. At
 start-up it settles the bias, kicks the ring, searches the band and the coarse code by counting
@@ -32,8 +32,8 @@ review findings.
 
 ## Results
 
-Release 0.2 calibrates itself on the real-number model at every corner and locks the whole loop on
-transistors at tt, ss and ff. Every figure below comes from the benches of signoff/oliphase.toml in
+Release 0.3 calibrates itself on the real-number model at every corner and locks the whole loop on
+transistors at tt, ss and ff, at the estimated wire load and with every wire load doubled. Every figure below comes from the benches of signoff/oliphase.toml in
 the CI run of `signoff run` (schematic: the transistor netlists of the cells, no layout), or from the
 real-number model fitted to those netlists by the model bench at the same corner. The corners are
 tt (0.7 V, 25 C), ss (0.665 V, 125 C, passives x1.2) and ff (0.735 V, -40 C, passives x0.8).
@@ -45,18 +45,18 @@ tt (0.7 V, 25 C), ss (0.665 V, 125 C, passives x1.2) and ff (0.735 V, -40 C, pas
 | least band overlap | 57.5% | 32.1% | 98.3% | at least 20 | ring, at 125 C |
 | worst phase spacing error, 16 seeds | 2.51 ps | 2.26 ps | 2.81 ps | at most 4 | phases, 5 GHz, lane loads |
 | rms phase spacing error, 16 seeds | 0.94 ps | 0.90 ps | 0.96 ps | | phases |
-| bandwidth over N = 8 to 16 | 5.32 to 5.93 MHz | 5.44 to 5.62 MHz | 5.42 to 5.87 MHz | 4 to 8 | model, phase modulation in lock |
-| peaking | 1.19 dB | 1.17 dB | 1.21 dB | at most 2 | model |
-| cold-start lock, worst N and phase | 3.58 us | 3.95 us | 3.65 us | at most 6 | model |
-| relock after a frequency step | 0.98 us | 0.89 us | 0.90 us | | model |
-| integrated jitter, 100 kHz to 156.25 MHz | 3.11 ps | 4.24 ps | 2.38 ps | at most 5 (stretch 4) | model with the noise budget |
+| bandwidth over N = 8 to 16 | 5.38 to 5.97 MHz | 5.48 to 5.63 MHz | 5.46 to 6.11 MHz | 4 to 8 | model, phase modulation in lock |
+| peaking | 1.14 dB | 1.15 dB | 1.25 dB | at most 2 | model |
+| cold-start lock, worst N and phase | 3.78 us | 4.17 us | 3.65 us | at most 6 | model |
+| relock after a frequency step | 0.92 us | 0.77 us | 1.01 us | | model |
+| integrated jitter, 100 kHz to 156.25 MHz | 2.76 ps | 3.67 ps | 2.17 ps | at most 5 (stretch 4) | model with the noise budget |
 | lock (`lock_typical`, `lock_corners`) | 1 | 1 | 1 | 1 | loop |
-| lock time from a 14-step phase error | 73.6 ns | 76.8 ns | 80.0 ns | | loop, settling run |
-| rms phase error over the hold window | 0.55 ps | 0.65 ps | 0.48 ps | | loop, settling run |
-| reference spur | -74.8 dBc | -73.5 dBc | -75.4 dBc | at most -30 | loop, transistor run |
-| power at 5 GHz | 1.21 mW | 1.02 mW | 1.49 mW | at most 32 (tt) | loop, transistor run |
-| model agreement (loop gain fitted from each trajectory) | 0.79% | 4.96% | 1.27% | at most 20 | loop, transistor run against the model |
-| TDC step, range | 6.54 ps, 16.75 | 9.35 ps, 16.91 | 4.62 ps, 16.56 | at most 12 ps, at least 16 steps (own rows) | tdc |
+| lock time from a 14-step phase error | 92.8 ns | 73.6 ns | 198 ns | | loop, settling run |
+| rms phase error over the hold window | 0.48 ps | 0.57 ps | no hold window | | loop, settling run |
+| reference spur | -71.9 dBc | -73.5 dBc | -74.1 dBc | at most -30 | loop, transistor run |
+| power at 5 GHz | 1.21 mW | 1.02 mW | 1.50 mW | at most 32 (tt) | loop, transistor run |
+| model agreement (loop gain fitted from each trajectory) | 7.76% | 5.19% | 3.20% | at most 20 | loop, transistor run against the model |
+| TDC step, range | 5.60 ps, 17.11 | 7.82 ps, 16.75 | 4.12 ps, 17.17 | at most 12 ps, at least 16 steps (own rows) | tdc |
 | wrong lead bits, at 15% frequency offset | 0, 0 | 0, 0 | 0, 0 | 0 (own rows) | tdc |
 | bias current drift, -40 to 125 C | 2.73% | 1.30% | 3.87% | at most 5 (own row) | bias |
 | vbp settling with settle high | 73.6 ns | 109 ns | 46.4 ns | at most 200 (own row) | bias |
@@ -69,22 +69,41 @@ The logic bench (RTL in Verilator around the model with the parameters of all th
 times, the DAC steps of the worst mismatch seeds, the jump at half and twice the ring's gain, a band
 that ends short of the target, a silent divider and a refused N. Its Icarus reset test found no
 unknown output. With every wire load doubled, band 0 still reaches 5.46 GHz at ss and 125 C
-(stretch row, ring). The stretch jitter of 4 ps is missed at ss (4.24 ps).
+(stretch row, ring). The stretch jitter of 4 ps is met at every corner (3.67 ps at ss), and missed
+at ss only with every wire load doubled (4.46 ps).
 
 doc/tuning_bands.png shows the 16 bands at tt and 125 C (ring bench), doc/cold_start.png a model
-cold start at N = 16 at tt that locks at 3.56 us in band 1, and doc/phase_noise.png the phase noise
-at 5 GHz by source at tt (model bench, estimate). At tt the budget gives 1.10 ps from the ring's
-devices, 0.86 ps from the DAC and bias, 2.70 ps from the DAC's quantization (its code steps measured
-with mismatch), 0.57 ps from the TDC's quantization and 0.09 ps from the TDC's and divider's devices.
+cold start at N = 16 at tt, and doc/phase_noise.png the phase noise at 5 GHz by source at tt (model
+bench, estimate). At tt the budget gives 1.08 ps from the ring's devices, 0.84 ps from the DAC and
+bias, 2.35 ps from the DAC's quantization (its code steps measured with mismatch), 0.48 ps from the
+TDC's quantization and 0.08 ps from the TDC's and divider's devices.
 The reference is taken as noise-free. The DAC quantization leads, because the sigma-delta dithers
 the code across steps whose size the mismatch spreads.
+
+### With every wire load doubled
+
+`make wire2` reruns the ring, phases, TDC, model and loop benches at every corner with cwire at
+0.3 fF in place of 0.15 fF, as a stand-in for layout, and writes doc/wire2.rst with every figure
+and row it read. Nominal figures below come from the CI run, doubled ones from `make wire2`, all on
+the schematic; the ring figures are the worse of its two temperature ends.
+
+@README_WIRE2@
+
+The ring moves by 2% at most, because each node already carries about 7.8 fF of node capacitor,
+bank and gates. The phase spacing comes from device mismatch and moves by 0.03 ps at most. The TDC
+step grows by 21 to 25%, the largest move, and the jitter with it, because the DAC's quantization
+term follows the phase dither of about one step in lock. Kdco falls by 3% at tt and ss. The loop
+locks at every corner at both loads, and with the larger step it counts lock earlier, since lock is
+counted within 3 steps. The ring has 10.2% of speed in hand at ss and 125 C before 5.0 GHz is lost
+(8.5% with the wires doubled), which is where a drawn layout will have to come from the 6 fF node
+capacitor. doc/design.rst explains each move.
 
 ### The loop bench, read from its waveforms
 
 The loop bench measures its corner first. A sweep of a few ring points and two short probes find the
 band and code for 5 GHz (band 1 code 404 at tt, band 0 code 459 at ss, band 3 code 431 at ff), and
 a TDC run fits the step. From those it sets g, Kp and KI as the logic would. A whole loop on
-transistors would take about 95 CPU minutes a corner (priced from the transistor run's CPU per
+transistors would take about 90 to 130 CPU minutes a corner (priced from the transistor run's CPU per
 simulated nanosecond), so the bench uses the specification's two-run form.
 
 The settling run has the ring, DAC, bank and divider as a behavioural oscillator and counter fitted
@@ -92,23 +111,26 @@ at that corner, the TDC on transistors and the filter in Verilator, with the sig
 order. It starts at the locked code with the divided edge 14.1 TDC steps late (doc/lock_transient.png,
 tt). For eight cycles the filter holds the code and reads the phase ramp for its computed jump. The
 ring already runs at the target, so the ramp is flat and the jump is close to zero. The proportional
-path then lifts the code by 9 LSB, and the phase comes in within about 25 cycles. It passes zero by about two
-steps and creeps back at the rate of the smallest word, so the hold window opens only once the error
-moves by less than a quarter step (cycle 85 of 128 at tt). The lock time counts from the first
+path then lifts the code by 5 to 7 LSB, and the phase comes in within about 30 cycles. At tt it
+settles without passing zero, and the hold window opens at cycle 53 of 128. At ff it passes zero by
+about three steps (12 ps) and creeps back at the rate of the smallest word, and the run ends before
+the error stops drifting, so ff has no hold window and the bench prints no locked rms there. The
+settling run also keeps the TDC word of every cycle, and no word after the first read the wrong
+lead bit at any corner. The lock time counts from the first
 reference edge to the first cycle after which every cycle stays within 3 TDC steps with 16 ring
-cycles. The rms over the hold window (0.55 ps at tt) is a noiseless run's residue, the sigma-delta's
+cycles. The rms over the hold window (0.48 ps at tt) is a noiseless run's residue, the sigma-delta's
 code toggling between neighbouring codes; the jitter figure comes from the model with noise.
 
 The transistor run has every analog block on transistors for ten reference cycles, from the probe's
 node voltages at the locked code, with the divided edge 14 steps late again and vdd through 1 ohm of
 grid (times res_scale) with 20 pF of decoupling (times cap_scale). The counts are right in every
-divided period, the code's first answer goes the right way (9 LSB up at tt), and the error falls
-from 13.2 to 5.9 steps in ten cycles at tt (13.1 to 6.7 at ss, 12.6 to 2.8 at ff). The spur is the
+divided period, the code's first answer goes the right way (7 LSB up at tt), and the error falls
+from 14.1 to 6.9 steps in ten cycles at tt (13.6 to 6.8 at ss, 11.7 to 2.2 at ff). The spur is the
 largest reference line in the period pattern of the ring over the last eight cycles, with the
-supply ripple it sees (0.34 mV at tt). Power counts every analog block and the logic's output cells
+supply ripple it sees (0.39 mV at tt). Power counts every analog block and the logic's output cells
 from the supply current; the logic itself runs in Verilator, so its power is not in the figure.
 The model is run from the same start with the same words, and the loop gain fitted from each
-trajectory agrees within 0.8 to 5.0%; the model against itself at g + 5% reads 5.0%, which shows
+trajectory agrees within 3.2 to 7.8%; the model against itself at g + 5% reads 5.0%, which shows
 that the comparison can see such a change.
 
 ### CPU time of the CI run
