@@ -323,14 +323,14 @@ the step back to about 5.6 ps at tt without extra devices. A 2-fin gate load on 
 puts code 0 at about one step. A gate is used here rather than a capacitor, because it tracks the
 line's own gates over process.
 
-Bench tdc, schematic:
+Bench tdc, schematic, CI:
 
 ======  =======  ======  =====  =====  ====  ====  ========  ====  =====
 Corner  step     tap     range  code0  lead  freq  valid_ns  INL   cpu_s
 ======  =======  ======  =====  =====  ====  ====  ========  ====  =====
-tt      5.60 ps  5.59    17.11  0.83   0     0     0.21      0.58  160.1
-ss      7.82 ps  7.82    16.75  0.92   0     0     0.30      0.41  112.4
-ff      4.12 ps  4.12    17.17  0.89   0     0     0.16      0.53  195.2
+tt      5.60 ps  5.59    17.11  0.83   0     0     0.21      0.58  134.8
+ss      7.82 ps  7.82    16.75  0.92   0     0     0.30      0.41  89.9
+ff      4.12 ps  4.12    17.17  0.89   0     0     0.16      0.53  143.2
 ======  =======  ======  =====  =====  ====  ====  ========  ====  =====
 
 The step is the slope of the mid-rise words against the offset, and ``tap`` the tap spacing (ps) of
@@ -339,8 +339,7 @@ the narrower side, which should be one step. ``lead`` and ``freq`` count wrong l
 sweep and over seven cycles with fb at 1.15 and 0.87 times the reference period. ``valid_ns`` is the
 last change of any output after the reference edge. Rows ``tdc_step`` (at most 12 ps),
 ``tdc_range`` (at least 16 steps) and ``tdc_sign`` (no wrong lead bit) are met. The ``cpu_s`` column
-comes from a CI run that shared the machine with other simulations, and the bench took about 110 to
-150 s a corner when run on its own. With every wire load doubled the step is 6.93, 9.81 and
+is that of the CI run, which shared its first minutes with other simulations. With every wire load doubled the step is 6.93, 9.81 and
 4.97 ps at tt, ss and ff (``make wire2``, section "Every wire load doubled").
 
 Logic
@@ -469,32 +468,36 @@ not measured. The model bench writes its fits to ``model_parameters.json``, and 
 writes them as ``tests/cases/model_<corner>.json`` for the logic bench.
 
 Bench model, schematic fits, model with the RTL in Verilator, second order and a dither of 2 steps
-(the runs that wrote the committed case files):
+(the CI run; its fits are those of the committed case files):
 
 ====================================  ==================  ==================  ==================
 Figure                                tt                  ss                  ff
 ====================================  ==================  ==================  ==================
-TDC step                              6.47 ps             9.16 ps             4.57 ps
+TDC step                              5.54 ps             7.79 ps             4.06 ps
 ``bias_drift_pct``                    0.42                0.61                0.19
-``cold_lock_max_us``                  3.58 (N = 10)       3.95 (N = 16)       3.65 (N = 11)
-``relock_max_us``                     0.98                0.89                0.90
-trim g error, nominal and worst seed  3.4, -7.0%          -4.3, 5.1%          4.0, 5.9%
-bandwidth                             5.32 to 5.93 MHz    5.44 to 5.62 MHz    5.42 to 5.87 MHz
-``peaking_max_db``                    1.19                1.17                1.21
-``LOCK_GAIN`` in the response cases   1.00 to 1.08        1.01 to 1.11        0.98 to 1.08
-g forced 0.7 times (MHz, dB)          5.02 to 5.29, 1.13  4.78 to 5.06, 1.06  5.47 to 5.58, 1.11
-g forced 1.4 times (MHz, dB)          5.72 to 5.99, 1.03  5.82 to 5.98, 1.06  5.65 to 5.87, 1.25
-``jitter_rms_ps``                     3.11                4.24                2.38
+``cold_lock_max_us``                  3.78 (N = 13)       4.17 (N = 16)       3.65 (N = 10)
+``relock_max_us``                     0.92                0.77                1.01
+trim g error, nominal and worst seed  -4.3, -5.6%         -4.6, 6.8%          5.2, -5.9%
+bandwidth                             5.38 to 5.97 MHz    5.48 to 5.63 MHz    5.46 to 6.11 MHz
+``peaking_max_db``                    1.14                1.15                1.25
+``LOCK_GAIN`` in the response cases   0.99 to 1.06        0.99 to 1.12        0.98 to 1.06
+g forced 0.7 times (MHz, dB)          5.04 to 5.38, 1.16  5.13 to 5.43, 1.11  5.44 to 5.61, 1.10
+g forced 1.4 times (MHz, dB)          5.52 to 5.89, 1.12  5.71 to 6.04, 1.16  5.58 to 5.82, 1.02
+``jitter_rms_ps``                     2.76                3.67                2.17
 ``model_failures``                    0                   0                   0
-``cpu_s``                             286                 330                 347
+``cpu_s``                             370                 339                 417
 ====================================  ==================  ==================  ==================
 
 Cold start is the worst over N = 8 to 16 and 8 starting phases, plus the two worst DAC seeds.
 Relock follows ring steps of -2 to +2%. Bandwidth and peaking come from six tones of 0.3 TDC steps
 from 1 to 10 MHz on the locked, noisy loop after the trim's first window, with g Kp and g KI fitted to
 the complex response, and are never computed from the gains the trim chose. All model rows are met
-at all three corners. The stretch row on jitter (4 ps) is missed at ss, where the dither raises the locked
-rms from about 3.0 to 4.2 ps. The assertions flag ``locked`` with or after ``cal_fail``, a band move
+at all three corners, and so is the stretch row on jitter (4 ps). With the line of release 0.2 the
+stretch row was missed at ss (4.24 ps). The smaller step of the present line took 0.35 ps off the
+DAC's quantization term at tt (2.70 to 2.35 ps), and the jitter fell by 0.2 to 0.6 ps at every
+corner. The worst cold start rose from 3.95 to
+4.17 us (ss), because the gain trim's retries land differently with the new step (note "Logic: cold
+lock at ff slowed with a smaller TDC step"). The assertions flag ``locked`` with or after ``cal_fail``, a band move
 while locked, and ``locked`` held with the phase outside the TDC window or a slipped ring cycle.
 
 Noise budget
@@ -534,12 +537,11 @@ DAC and bias, Rf shorted             5.34 ps       5.00 ps       5.12 ps
 Split by device at tt, the DAC's cells and degeneration give 0.66 ps and the thermal noise of Rf
 0.29 ps. A larger Rf with a smaller Cf would raise that term, because Rf's noise on vbp leads the
 current noise up to about 2 MHz. The total with the model's locked record at N = 16 and second order
-is the model's ``jitter_rms_ps`` above (3.11, 4.24 and 2.38 ps), against the specification's 5 ps.
+is the model's ``jitter_rms_ps`` above (2.76, 3.67 and 2.17 ps), against the specification's 5 ps.
 The model bench also measures the edge noise that the divider and the TDC add
 (``oliphase/edge_noise.py``, ``.noise`` at the nodes that carry each edge) and passes it to the
-budget as a white term. The divider adds 307, 489 and 226 fs per edge and the TDC 263, 431 and
-150 fs at tt, ss and ff, which come to 0.09, 0.15 and 0.06 ps after the loop (model bench,
-schematic). The totals above contain it.
+budget as a white term. The divider adds 307, 489 and 226 fs per edge and the TDC 187, 320 and
+117 fs at tt, ss and ff, which come to 0.08 ps at tt after the loop (model bench, schematic, CI). The totals above contain it.
 
 Verification
 ------------
@@ -665,12 +667,13 @@ Each fault is a patch in ``tests/faults/`` with a ``[[fault]]`` entry in ``signo
 ========================  ===============================  ===========================================
 Fault                     Caught by                        Slip
 ========================  ===============================  ===========================================
-``bias_filter_resistor``  ``cold_lock``, 6.40 us at tt     Rf written 2k for 2meg, so the vbp pole
-                          and ff against 3.58 and 3.65 us  moves from 8 kHz to 8 MHz
-                          (model bench)
+``bias_filter_resistor``  ``cold_lock``, 6.40 us at every  Rf written 2k for 2meg, so the vbp pole
+                          corner against 3.78, 4.17 and    moves from 8 kHz to 8 MHz
+                          3.65 us
+                          (model bench, CI)
 ``divider_modulus_bit``   ``divider_count``, 16 at tt      cell 2 takes its modulus bit from n1 in
                           against 0 (divider)              place of n2, so N = 12 divides by 8
-``logic_restart_period``  ``logic_bench``, 184 failures    the divider's restart modulus dropped, so
+``logic_restart_period``  ``logic_bench``, 279 failures    the divider's restart modulus dropped, so
                           against 0 (logic bench)          the PFD pairs edges a period apart
 ========================  ===============================  ===========================================
 
@@ -685,12 +688,113 @@ stretch row on 5.0 GHz at ss (``range_high_wire2_slow``) runs in CI. In the tabl
 come from the CI run of ``signoff run`` and doubled ones from ``make wire2``, all on the schematic,
 with the ring at the worse of its two temperature ends.
 
-@WIRE2_TABLE@
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt nominal
+     - tt doubled
+     - ss nominal
+     - ss doubled
+     - ff nominal
+     - ff doubled
+   * - fmin, band 15 at code 0 (GHz)
+     - 1.41
+     - 1.41
+     - 1.01
+     - 1.01
+     - 2.05
+     - 2.05
+   * - fmax, band 0 at code 1023 (GHz)
+     - 6.5
+     - 6.38
+     - 5.57
+     - 5.46
+     - 7.61
+     - 7.49
+   * - least band overlap (%)
+     - 57.5
+     - 63.8
+     - 32.1
+     - 37.1
+     - 98.3
+     - 107.3
+   * - worst phase spacing error (ps)
+     - 2.51
+     - 2.53
+     - 2.26
+     - 2.26
+     - 2.81
+     - 2.79
+   * - rms phase spacing error (ps)
+     - 0.941
+     - 0.949
+     - 0.9
+     - 0.913
+     - 0.961
+     - 0.968
+   * - jitter estimate (ps)
+     - 2.76
+     - 3.31
+     - 3.67
+     - 4.47
+     - 2.17
+     - 2.51
+   * - largest jitter term (ps)
+     - DAC quantization, 2.35
+     - DAC quantization, 2.95
+     - DAC quantization, 3.26
+     - DAC quantization, 4.11
+     - DAC quantization, 1.84
+     - DAC quantization, 2.17
+   * - TDC step (ps)
+     - 5.6
+     - 6.93
+     - 7.82
+     - 9.81
+     - 4.12
+     - 4.97
+   * - TDC range (steps)
+     - 17.1
+     - 17.2
+     - 16.8
+     - 17.1
+     - 17.2
+     - 16.9
+   * - Kdco at 5 GHz (MHz/LSB)
+     - 1.31
+     - 1.27
+     - 1.13
+     - 1.09
+     - 1.33
+     - 1.34
+   * - loop lock
+     - yes
+     - yes
+     - yes
+     - yes
+     - yes
+     - yes
+   * - lock time (ns)
+     - 92.8
+     - 73.6
+     - 73.6
+     - 73.6
+     - 198.4
+     - 73.6
+   * - locked rms (ps)
+     - 0.48
+     - 0.552
+     - 0.566
+     - 0.593
+     - no hold window
+     - 0.422
 
 The ring barely moves. Each ring node already carries its 6 fF node capacitor, the band bank and
 the buffers' gates, about 7.8 fF in all by the shift of fmax, so 0.15 fF more costs 1.6 to 1.9% of
-fmax and almost nothing at fmin, where the bank dominates. The top of each band drops a little more
-than its bottom, so the overlap grows. The phase spacing moves by at most 0.03 ps, because every
+fmax and almost nothing at fmin, where the bank dominates. Band 0, with the least bank
+capacitance, slows the most, so its step to band 1 shrinks and the overlap between the two, the
+least of all pairs, grows. The phase spacing moves by at most 0.03 ps, because every
 node gets the same extra load and the spread comes from device mismatch, not from wire.
 
 The TDC moves most. Its step grows by 21 to 25%, because the wire is still about a fifth of a tap's
@@ -698,11 +802,11 @@ load with three fins at 30 nm. The range in steps holds, and code 0 stays within
 steps wide at both loads. The loop gain g follows the step and the trim rescales Kp and KI, so the
 bandwidth and peaking hardly move. The jitter grows by 0.3 to 0.8 ps. Its largest term at every
 corner and load is the DAC's quantization, and that term grows about as much as the step (2.35 to
-2.94 ps at tt), because the locked loop dithers its phase over about one TDC step and its code with
+2.95 ps at tt), because the locked loop dithers its phase over about one TDC step and its code with
 it. At ss the jitter passes the stretch limit of 4 ps but stays inside 5 ps. Kdco falls by 3% at tt
 and ss with the ring's load. Lock is counted within 3 TDC steps, so with the larger step the
 settling run counts lock earlier (73.6 ns at every corner against 92.8 ns at tt and 198 ns at ff).
-Spur, power and model agreement move by at most 1.2 dB, 2% and 3 points.
+Spur, power and model agreement move by at most 1.2 dB, 2% and 3.4 points.
 
 With the line of release 0.2 (one fin at 20 nm) the step at doubled load was 10.6 ps at tt and
 17.5 ps at ss in the loop bench's own TDC fit, and the settling run did not lock at tt or ss. The

@@ -33,14 +33,14 @@ First review
        for g errors of -28% to +37%.
      - ``tests/test_loop_model.py`` (known answer of the transfer, Kp and KI from g). Rows
        ``bandwidth_low``, ``bandwidth_high`` and ``peaking`` on the model at every N and corner:
-       5.32 to 5.93 MHz and 1.21 dB at most (model, tt, ss and ff).
+       5.38 to 6.11 MHz and 1.25 dB at most (model, tt, ss and ff, CI).
    * - 2
      - After the band search the ramp is wider than the TDC window, so the jump never fires and the
        saturated fallback needs 2100 to 4460 cycles.
      - blocking
      - Neighbouring band counted too, a count search of the DAC code, the gain measured, then the
        jump.
-     - Row ``cold_lock`` (model, every N, starting phase swept): 3.95 us at most (ss). The logic
+     - Row ``cold_lock`` (model, every N, starting phase swept): 4.17 us at most (ss, CI). The logic
        bench checks the jump's residual with the ring 2.5 TDC steps a cycle off at g x 0.5, 1 and 2.
    * - 3
      - A signed-count decode leaves a dead zone two steps wide, 7 ps rms of wander at a 12 ps step.
@@ -136,7 +136,7 @@ Second review
        (schematic), so rows ``dac_carry_high`` (at most 3 LSB) and ``dac_carry_monotonic``
        (at least 0) miss after three recorded attempts (failure note "DAC: major carry").
        The model takes its code steps from this bench at each corner, and its jitter with the worst
-       seeds stays at 3.11 ps (tt), 4.20 ps (ss) and 2.38 ps (ff) against 5 ps.
+       seeds stays at 2.74 ps (tt), 3.66 ps (ss) and 2.17 ps (ff) against 5 ps (CI).
    * - 5
      - In lock the TDC's effective gain is set by the jitter, not by its step, so the bandwidth row
        computed from the trimmed gains reads low.
@@ -170,23 +170,28 @@ Review of the first loop
      - Traced in the waveforms to the bench, not the PFD: in both cycles the divided edge came
        late enough for the timeout to fire, and lead was right for that phase. The bench now runs
        each offset segment from its own side through a slip.
-     - Row ``tdc_sign_frequency`` (bench tdc): 0 wrong cycles at tt, ss and ff, and at doubled
-       wire load. The model's cold start sweeps the starting phase (row ``cold_lock``).
+     - Row ``tdc_sign_frequency`` (bench tdc): 0 wrong cycles at tt, ss and ff (CI), and at
+       doubled wire load at every corner (``make wire2``). The loop bench saves the TDC word of its
+       settling run and prints ``tdc_word_wrong_lead``: 0 at every corner at both loads. The model's
+       cold start sweeps the starting phase (row ``cold_lock``).
    * - 13
      - Kp/2 is under one DAC LSB near lock, so the rounded code ignores the TDC's sign.
      - major
      - Sigma-delta of the filter's fraction bits onto the DAC LSB, second order by default.
-     - Bench model at every corner compares rounding, first and second order (jitter 3.22, 3.14
-       and 3.09 ps at tt, 4.38, 4.17 and 4.24 ps at ss, 2.94, 2.31 and 2.32 ps at ff; largest
-       spur line of the second order -35.5, -32.8 and -38.4 dBc). The loop bench runs the second
-       order: row ``spur`` -74.8, -73.5 and -75.4 dBc at tt, ss and ff (transistor run, CI).
+     - Bench model at every corner compares rounding, first and second order (jitter 3.24, 2.77
+       and 2.76 ps at tt, 3.81, 3.64 and 3.67 ps at ss, 2.65, 2.08 and 2.11 ps at ff; largest
+       spur line of the second order -37.3, -34.2 and -39.6 dBc, and of rounding -29.7 dBc at tt).
+       The loop bench runs the second order: row ``spur`` -71.9, -73.5 and -74.1 dBc at tt, ss
+       and ff (transistor run, CI).
    * - 14
      - The loop bench's locked rms held the settling tail.
      - minor
      - The rms is taken over a hold window that opens once the phase has settled, and the README
        explains each figure from its waveform.
      - Bench loop prints ``hold_start_cycle`` and ``hold_cycles`` with ``phase_error_rms_ps``:
-       the window opens at cycle 85, 73 and 80 of 128 at tt, ss and ff and holds 0.55, 0.65 and 0.48 ps (CI).
+       the window opens at cycle 53 and 70 of 128 at tt and ss and holds 0.48 and 0.57 ps (CI). At
+       ff the error still drifts by 2.45 ps over the last 32 cycles, so the bench finds no window
+       and says so.
    * - 15
      - The loop decks fed vdd from an ideal source.
      - minor
@@ -196,16 +201,16 @@ Review of the first loop
      - CI took 205 CPU minutes for release 0.1, and release 0.2 at the plan's bench times would
        take about 300.
      - major
-     - Doubled-wire rows left CI for a make target (not built yet, listed), the loop bench fits the
+     - Doubled-wire rows left CI for a make target (``make wire2``), the loop bench fits the
        ring from a few sweep points and two short probes, and faults aim at short benches.
-     - The README's CPU table from the CI run: 187 CPU minutes in all and 54.6 minutes on 8 cores, of which the three loop runs take 82 and the bias fault's three model runs 23 (CI).
+     - The README's CPU table from the CI run: 174.5 CPU minutes in all and 52 minutes on 8 cores, of which the three loop runs take 81 and the bias fault's three model runs 19 (CI).
    * - 17
      - Model agreement against the settling run would compare the model with itself in part.
      - major
      - Compared against the transistor run, every analog block on transistors, started at the
        locked code with the 14-step phase step.
-     - Row ``model_agreement`` (bench loop): 0.79%, 4.96% and 1.27% at tt, ss and ff, with the self-comparison reading 5.0% (CI), with the self-comparison at g + 5% printed
-       as ``model_self_error_pct``.
+     - Row ``model_agreement`` (bench loop): 7.76%, 5.19% and 3.20% at tt, ss and ff (CI), with
+       the self-comparison at g + 5% reading 5.0% and printed as ``model_self_error_pct``.
    * - 18
      - In lock the TDC's small-signal gain follows the jitter, and the bandwidth at ss reads
        11.0 MHz with the ramp-trimmed gain.
@@ -213,9 +218,9 @@ Review of the first loop
      - A lock gain trim: a dither of two TDC steps at the filter input, correlated with the TDC
        word, rescales Kp and KI in the background.
      - Rows ``bandwidth_low``, ``bandwidth_high`` and ``peaking`` by phase modulation on the locked,
-       noisy model at every N: 5.32 to 5.93 MHz (tt), 5.44 to 5.62 MHz (ss), 5.42 to 5.87 MHz (ff),
-       peaking 1.21 dB at most. With g scaled by 0.7 and 1.4 the bandwidth stays within 4.78 to
-       5.99 MHz.
+       noisy model at every N: 5.38 to 5.97 MHz (tt), 5.48 to 5.63 MHz (ss), 5.46 to 6.11 MHz (ff),
+       peaking 1.25 dB at most (CI). With g scaled by 0.7 and 1.4 the bandwidth stays within 5.04 to
+       6.04 MHz.
    * - 19
      - The vbp filter cannot settle in the bias step, and the model had no bias.
      - major

@@ -491,9 +491,9 @@ is fed back:
 A clamped code, or a held one, clears the residuals. The loop bench's filter takes the order from an
 optional eighth word of ``loop_settings.hex`` and uses second order without it.
 
-Second order is the reset value. On the model bench's fits (schematic) first and second order come
-within 0.07 ps of jitter and 1 dB of spur of each other at every corner, and plain rounding is worse
-on both:
+Second order is the reset value. On the model bench's fits (schematic, CI) first and second order
+come within 0.04 ps of jitter and 1 dB of spur of each other at every corner, and plain rounding is
+worse on both:
 
 .. list-table::
    :header-rows: 1
@@ -503,17 +503,17 @@ on both:
      - First order
      - Second order
    * - tt
-     - 3.22 ps, -34.6 dBc
-     - 3.14 ps, -36.2 dBc
-     - 3.09 ps, -35.5 dBc
+     - 3.24 ps, -29.7 dBc
+     - 2.77 ps, -36.7 dBc
+     - 2.76 ps, -37.3 dBc
    * - ss
-     - 4.38 ps, -33.7 dBc
-     - 4.17 ps, -32.8 dBc
-     - 4.24 ps, -32.8 dBc
+     - 3.81 ps, -33.1 dBc
+     - 3.64 ps, -33.8 dBc
+     - 3.67 ps, -34.2 dBc
    * - ff
-     - 2.94 ps, -29.2 dBc
-     - 2.31 ps, -39.1 dBc
-     - 2.32 ps, -38.4 dBc
+     - 2.65 ps, -34.5 dBc
+     - 2.08 ps, -40.1 dBc
+     - 2.11 ps, -39.6 dBc
 
 The jitter is the noise budget's with the locked record at N = 16 and the spur the strongest line of
 the locked ring without noise (bench model). Plain rounding should not be used with the lock gain

@@ -87,7 +87,21 @@ the code across steps whose size the mismatch spreads.
 and row it read. Nominal figures below come from the CI run, doubled ones from `make wire2`, all on
 the schematic; the ring figures are the worse of its two temperature ends.
 
-@README_WIRE2@
+| Figure | tt nominal | tt doubled | ss nominal | ss doubled | ff nominal | ff doubled |
+|---|---|---|---|---|---|---|
+| fmin, band 15 at code 0 (GHz) | 1.41 | 1.41 | 1.01 | 1.01 | 2.05 | 2.05 |
+| fmax, band 0 at code 1023 (GHz) | 6.5 | 6.38 | 5.57 | 5.46 | 7.61 | 7.49 |
+| least band overlap (%) | 57.5 | 63.8 | 32.1 | 37.1 | 98.3 | 107.3 |
+| worst phase spacing error (ps) | 2.51 | 2.53 | 2.26 | 2.26 | 2.81 | 2.79 |
+| rms phase spacing error (ps) | 0.941 | 0.949 | 0.9 | 0.913 | 0.961 | 0.968 |
+| jitter estimate (ps) | 2.76 | 3.31 | 3.67 | 4.47 | 2.17 | 2.51 |
+| largest jitter term (ps) | DAC quantization, 2.35 | DAC quantization, 2.95 | DAC quantization, 3.26 | DAC quantization, 4.11 | DAC quantization, 1.84 | DAC quantization, 2.17 |
+| TDC step (ps) | 5.6 | 6.93 | 7.82 | 9.81 | 4.12 | 4.97 |
+| TDC range (steps) | 17.1 | 17.2 | 16.8 | 17.1 | 17.2 | 16.9 |
+| Kdco at 5 GHz (MHz/LSB) | 1.31 | 1.27 | 1.13 | 1.09 | 1.33 | 1.34 |
+| loop lock | yes | yes | yes | yes | yes | yes |
+| lock time (ns) | 92.8 | 73.6 | 73.6 | 73.6 | 198.4 | 73.6 |
+| locked rms (ps) | 0.48 | 0.552 | 0.566 | 0.593 | no hold window | 0.422 |
 
 The ring moves by 2% at most, because each node already carries about 7.8 fF of node capacitor,
 bank and gates. The phase spacing comes from device mismatch and moves by 0.03 ps at most. The TDC
@@ -135,32 +149,34 @@ that the comparison can see such a change.
 
 ### CPU time of the CI run
 
-The CI run on a clean clone (8 cores, benches side by side, faults included) took 54.6 minutes and
-187 CPU minutes in all (`times` at the end of `.ci/run`: 186.0 min user, 1.2 min system). The
-benches printed these `cpu_s`; the rest is the build, the tests and signoff itself.
+The CI run on a clean clone (8 cores, benches side by side, faults included) took 52 minutes and
+174.5 CPU minutes in all (`times` at the end of `.ci/run`: 173.3 min user, 1.2 min system). Three
+doubled-wire model runs of `make wire2` shared the machine with its first ten minutes. The benches
+printed these `cpu_s`; the rest is the build, the tests and signoff itself.
 
 | Bench | Runs | tt | ss | ff | CPU minutes |
 |---|---|---|---|---|---|
-| loop | 3 | 1447 s | 1433 s | 2042 s | 82.0 |
-| ring (both temperatures, and ss at doubled wire load, ff with passives x1.2) | 9 | 175 + 118 s | 161 + 121, 160 + 128 s | 184 + 147, 206 s | 23.3 |
-| model | 3 | 446 s | 414 s | 496 s | 22.6 |
-| phases | 3 | 110 s | 116 s | 178 s | 6.7 |
-| divider | 3 | 128 s | 124 s | 124 s | 6.3 |
-| tdc | 3 | 94 s | 75 s | 96 s | 4.4 |
-| startup, startup_latched | 6 | 44, 32 s | 38, 24 s | 70, 34 s | 4.0 |
-| bias, dac | 7 | 33, 11 s | 38, 11 s | 37, 8 + 21 s | 2.6 |
-| logic | 1 | 40 s | | | 0.7 |
-| fault bias_filter_resistor (model) | 3 | 456 s | 416 s | 483 s | 22.6 |
-| fault divider_modulus_bit (divider) | 3 | 129 s | 136 s | 123 s | 6.5 |
-| fault logic_restart_period (logic) | 1 | 36 s | | | 0.6 |
-| all benches | 48 | | | | 182.3 |
+| loop | 3 | 1519 s | 1351 s | 1970 s | 80.7 |
+| ring (both temperatures, and ss at doubled wire load, ff with passives x1.2) | 9 | 144 + 109 s | 140 + 114, 123 + 109 s | 154 + 134, 215 s | 20.7 |
+| model | 3 | 370 s | 339 s | 417 s | 18.8 |
+| tdc | 3 | 135 s | 90 s | 143 s | 6.1 |
+| phases | 3 | 104 s | 102 s | 137 s | 5.7 |
+| divider | 3 | 102 s | 96 s | 117 s | 5.2 |
+| startup, startup_latched | 6 | 48, 32 s | 44, 29 s | 64, 32 s | 4.2 |
+| bias, dac | 7 | 24, 9 s | 27, 7 s | 30, 7 + 19 s | 2.1 |
+| logic | 1 | 32 s | | | 0.5 |
+| fault bias_filter_resistor (model) | 3 | 378 s | 374 s | 409 s | 19.4 |
+| fault divider_modulus_bit (divider) | 3 | 122 s | 102 s | 121 s | 5.8 |
+| fault logic_restart_period (logic) | 1 | 30 s | | | 0.5 |
+| all benches | 48 | | | | 169.6 |
 
-The loop bench spends its time by stage as follows at tt: ring fit 51 s, probes 132 s, TDC fit 33 s,
-settling run 842 s and transistor run 387 s. At ff the transistor run stopped once on a vanishing
-time step and was repeated at 3 ps (781 s for both), as the note "Loop: transistor run stopped on a
-vanishing time step at ff" describes. Release 0.1 spent 31 to 36 CPU minutes a corner on the loop
-bench. A 2-core machine would need about 95 minutes for the whole run, inside CI's 120 but over
-the 30 aimed at, which stands on the pending list.
+The loop bench spends its time by stage as follows at tt: ring fit 38 s, probes 115 s, TDC fit 41 s,
+settling run 914 s and transistor run 409 s. The TDC's line of three fins at 30 nm costs about a
+quarter more CPU in the settling run than the one-fin line of release 0.2 (778 s at tt then). At ff
+the transistor run stopped once on a vanishing time step and was repeated at 3 ps (507 s for both),
+as the note "Loop: transistor run stopped on a vanishing time step at ff" describes. A 2-core machine
+would need about 90 minutes for the whole run, inside CI's 120 but over the 30 aimed at, which
+stands on the pending list. `make wire2` takes about 150 CPU minutes more, outside CI.
 
 ## Sign-off
 
@@ -181,11 +197,15 @@ Both install the Python packages of requirements.txt and build the Verilator mod
 `make startup_latched` run the block benches, `make model` builds the real-number model and
 `signoff sim signoff/oliphase.toml model --corner tt` runs its bench (set `CORNER=ss` or
 `CORNER=ff` for another corner of a make target). `make signoff` runs the whole sign-off. Longer
-runs outside CI: `make crossings` writes doc/crossings.rst, `make phases-sensitivity` prints the
+runs outside CI: `make wire2` reruns the ring, phases, TDC, model and loop benches at every corner
+with every wire load doubled and writes doc/wire2.rst (`make wire2-report` rewrites it from the last
+runs, WIRE2_BENCHES and WIRE2_CORNERS pick a subset and WIRE2_JOBS the runs side by side),
+`make crossings` writes doc/crossings.rst, `make phases-sensitivity` prints the
 phase generator's sensitivity table, and `make model-cases` refits the model parameters that the
 logic bench loads (tests/cases/, generated). `make plots` draws doc/tuning_bands.png,
 doc/cold_start.png, doc/phase_noise.png and doc/lock_transient.png from the ring, model and loop
-runs at tt under build/signoff (other runs with RING_RUN, MODEL_RUN and LOOP_RUN). `.ci/run` is the
+runs at tt under build/signoff (other runs with RING_RUN, MODEL_RUN and LOOP_RUN), with the
+doubled-wire ring of `make wire2` dashed over the bands. `.ci/run` is the
 CI job.
 
 The tools are ngspice 45 with the OSDI BSIM-CMG model of ASAP7 under `$PDK_ROOT/asap7`, Verilator
@@ -202,5 +222,5 @@ scipy, control, matplotlib, pillow and pytest, and `signoff`.
 | benches/ | block decks and command benches, the loop bench and its cosimulation wrapper, crossings, plots |
 | oliphase/ | measurement code (edges, lock, spur, power, tuning, DAC steps, TDC, mismatch), model fits and runs, the noise budget |
 | tests/ | pytest tests of the measurements, RTL benches of the logic, model parameters (cases/) and fault patches (faults/) |
-| doc/ | design document, logic reference, review table, crossings, plots, and doc/failures/ with each design failure |
+| doc/ | design document, logic reference, review table, crossings, doubled-wire report (generated), plots, and doc/failures/ with each design failure |
 | signoff/ | limits, configuration and the pending list |
