@@ -19,6 +19,7 @@ from oliphase.edges import crossings, event_rising, frequency  # noqa: E402
 from oliphase.lock import correction_right, cycle_counts, lock, phase_errors  # noqa: E402
 from oliphase.loop_model import (REFERENCE_FREQUENCY as F_REF, gain_word, integral_gain,  # noqa: E402
                                  ki_word, kp_word, proportional_gain)
+from oliphase.model_fits import tdc_words  # noqa: E402
 from oliphase.power import average_power  # noqa: E402
 from oliphase.ringsweep import RingSweep, SweepError  # noqa: E402
 from oliphase.spur import reference_spur_dbc  # noqa: E402
@@ -468,11 +469,9 @@ def fit_tdc(corner, folder):
                       "tdc_step", vectors, stop)
     idle = tdc_state(spice.read_raw(Path(folder) / "tdc.raw"))
 
-    sample = ref_edges + T_REF / 2
-    level = {x: np.interp(sample, table["time"], table[f"v({x})"]) > corner.vdd / 2 for x in outputs}
-    count = sum(level[f"q{k}"].astype(int) for k in range(16))
-    error = np.where(level["lead"], 1.0, -1.0) * (count + 0.5)
-    usable = ~level["sat"] & (count < 15)
+    count, lead, sat = tdc_words(table, ref_edges + T_REF / 2, corner.vdd)
+    error = np.where(lead, 1.0, -1.0) * (count + 0.5)
+    usable = ~sat & (count < 15)
     if usable.sum() < 5:
         raise BenchError(f"only {usable.sum()} unsaturated TDC samples")
     # a late divided edge (offset > 0) must read as a positive error
@@ -525,14 +524,6 @@ WORD_VECTORS = [f"v({x})" for x in sorted(TDC_OUTPUTS)]
 WORD_CAPTURE = T_REF / 2 - 50e-12
 
 
-def words_at(table, times, vdd):
-    """Count, lead and sat of the TDC word at TIMES."""
-    def level(name):
-        return np.interp(times, table["time"], table[f"v({name})"]) > vdd / 2
-    count = sum(level(f"q{k}").astype(int) for k in range(16))
-    return count, level("lead").astype(int), level("sat").astype(int)
-
-
 def settling_run(corner, folder, line, divider_delay, step, receiver_delay):
     """Behavioural oscillator and divider, transistor TDC, the filter in Verilator."""
 
@@ -567,7 +558,8 @@ def settling_run(corner, folder, line, divider_delay, step, receiver_delay):
     fb = rising(table, "fb", corner.vdd)
     ring = event_rising(Path(folder) / "ring_d.txt")
     # the filter captures the word on the reference's falling edge
-    words = words_at(table, ref + WORD_CAPTURE, corner.vdd)
+    count, lead, sat = tdc_words(table, ref + WORD_CAPTURE, corner.vdd)
+    words = (count, lead.astype(int), sat.astype(int))
     return ref, fb, ring, codes_at(table, ref + 0.9 * T_REF, corner.vdd), words
 
 
