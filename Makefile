@@ -117,3 +117,50 @@ wire2: setup cosim model model-filter
 
 wire2-report:
 	$(PYTHON) benches/wire2.py report
+
+# Results tables of doc/datasheet.rst from the last signoff run and the make wire2 runs
+DATASHEET_RUN ?= $(BUILD)/signoff/oliphase
+WIRE2_TREE ?= $(BUILD)/wire2
+.PHONY: datasheet
+datasheet: setup
+	$(PYTHON) benches/datasheet.py $(DATASHEET_RUN) $(WIRE2_TREE) doc/datasheet_results.rst
+
+# C driver against the model over DPI. The driver is compiled on its own as plain C99 first.
+DRIVER_BUILD := $(BUILD)/driver
+DRIVER := $(DRIVER_BUILD)/Vmodel_bench
+.PHONY: driver
+driver: $(DRIVER)
+
+$(DRIVER_BUILD)/oliphase.o: driver/oliphase.c driver/oliphase.h
+	mkdir -p $(DRIVER_BUILD)
+	$(CC) -std=c99 -pedantic -Wall -Wextra -Werror -O2 -c $< -o $@
+
+$(DRIVER): $(DRIVER_BUILD)/oliphase.o $(MODEL_BLOCKS) model/model_bench.sv model/driver_main.cpp \
+  $(wildcard rtl/*.sv)
+	verilator $(MODEL_FLAGS) -DDRIVER -Mdir $(DRIVER_BUILD) -CFLAGS -I$(CURDIR)/driver \
+	  -LDFLAGS $(CURDIR)/$(DRIVER_BUILD)/oliphase.o $(MODEL_BLOCKS) $(wildcard rtl/*.sv) \
+	  model/model_bench.sv model/driver_main.cpp > $(DRIVER_BUILD)/build.log 2>&1 \
+	  || (tail -30 $(DRIVER_BUILD)/build.log; exit 1)
+
+# Logic through the stock OpenROAD flow on ASAP7 into build/flow, and the PNG of its routed GDS
+FLOW_WORK ?= $(BUILD)/flow
+.PHONY: flow flow-estimate layout-plot
+# FLOW_TARGET=grt stops after global routing, for make flow-estimate
+FLOW_TARGET ?= finish
+flow:
+	flow/run.sh $(FLOW_WORK) $(FLOW_TARGET)
+
+# Slack, size and power from the global-routed database of the last make flow
+flow-estimate:
+	$(PYTHON) benches/flow.py --global-route $(FLOW_WORK)
+
+# The routed GDS when the flow has finished, else a DEF of the global-routed database
+FLOW_RESULTS = $(FLOW_WORK)/results/asap7/oliphase_logic/base
+layout-plot:
+	if [ -f $(FLOW_RESULTS)/6_final.gds ]; then \
+	  $(PYTHON_EXE) benches/plot_layout.py $(FLOW_RESULTS)/6_final.gds doc/layout.png; \
+	else \
+	  echo "read_db $(FLOW_RESULTS)/5_1_grt.odb; write_def $(FLOW_WORK)/5_1_grt.def" \
+	    | openroad -exit -no_init > $(FLOW_WORK)/layout_def.log 2>&1 \
+	    && $(PYTHON_EXE) benches/plot_layout.py $(FLOW_WORK)/5_1_grt.def doc/layout.png; \
+	fi

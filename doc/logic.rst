@@ -115,189 +115,8 @@ The filter's code lands on the rising edge after the falling edge that captured 
 Register map
 ------------
 
-Registers are 16 bits wide. A write lands at the rising edge of ``ref_clk`` where ``reg_write`` is
-high. A read takes one cycle: ``reg_rdata`` shows at each rising edge the register that ``reg_addr``
-named at the edge before. Unused bits read 0, and writes to read-only registers are ignored.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 8 20 8 12 52
-
-   * - Address
-     - Name
-     - Access
-     - Reset
-     - Contents
-   * - 0x0
-     - ``CONTROL``
-     - rw
-     - 0x0780
-     - Enable, start, overrides, sigma-delta order, dither (below)
-   * - 0x1
-     - ``DIVIDER``
-     - rw
-     - 16
-     - N in bits 4:0. A write outside 8 to 16 is refused, the old N is kept and
-       ``STATUS.refused`` is set
-   * - 0x2
-     - ``STATUS``
-     - ro
-     - 0
-     - Lock, failure, cause and state (below)
-   * - 0x3
-     - ``BAND``
-     - ro
-     - 8
-     - Band on ``band``, bits 3:0
-   * - 0x4
-     - ``CODE``
-     - ro
-     - 512
-     - Code on ``dac_code``, bits 9:0
-   * - 0x5
-     - ``GAIN``
-     - ro
-     - 0
-     - Measured loop gain g, unsigned Q1.15 (32768 is 1.0 TDC step a cycle per LSB)
-   * - 0x6
-     - ``KP``
-     - ro
-     - 0
-     - Kp in use, unsigned Q4.10 in bits 13:0
-   * - 0x7
-     - ``KI``
-     - ro
-     - 0
-     - KI in use, unsigned Q0.18 (the register holds bits 15:0, KI stays below 0.25)
-   * - 0x8
-     - ``BAND_SET``
-     - rw
-     - 8
-     - Band override, bits 3:0
-   * - 0x9
-     - ``CODE_SET``
-     - rw
-     - 512
-     - Code override, bits 9:0
-   * - 0xA
-     - ``GAIN_SET``
-     - rw
-     - 3277
-     - g override, Q1.15 (3277 is 0.1)
-   * - 0xB
-     - ``KP_SET``
-     - rw
-     - 860
-     - Kp override, Q4.10 (860 is 0.84)
-   * - 0xC
-     - ``KI_SET``
-     - rw
-     - 1651
-     - KI override, Q0.18 (1651 is 0.0063)
-   * - 0xD
-     - ``LOCK_TIME``
-     - ro
-     - 0
-     - Reference cycles from the start of calibration to the first lock, saturating at 65535
-   * - 0xE
-     - ``LOCK_GAIN``
-     - ro
-     - 4096
-     - Small-signal loop gain in lock over the trimmed g, Q4.12 (4096 is 1.0)
-   * - 0xF
-     - ``COUNT``
-     - ro
-     - 0
-     - Divided cycles in the last 64-cycle count, bits 8:0
-
-``CONTROL`` bits:
-
-.. list-table::
-   :header-rows: 1
-   :widths: 10 16 10 64
-
-   * - Bits
-     - Field
-     - Reset
-     - Meaning
-   * - 0
-     - ``enable``
-     - 0
-     - 1 runs calibration and the loop. Setting it starts a cold start, clearing it returns to idle
-       and clears ``locked``, ``cal_fail`` and the cause
-   * - 1
-     - ``start``
-     - 0
-     - Writing 1 restarts calibration from the bias step. Reads 0
-   * - 2
-     - ``band_override``
-     - 0
-     - Band from ``BAND_SET``, the band search is skipped
-   * - 3
-     - ``code_override``
-     - 0
-     - Coarse code from ``CODE_SET``, the coarse search is skipped. Acquisition starts from it, and
-       the loop still locks at whatever code the ring needs
-   * - 4
-     - ``gain_override``
-     - 0
-     - g, Kp and KI from ``GAIN_SET``, ``KP_SET`` and ``KI_SET``. The gain trim and the lock gain
-       trim are skipped
-   * - 5
-     - ``open_loop``
-     - 0
-     - After the clock check the band is held at ``BAND_SET`` and the code at ``CODE_SET``, and the
-       filter never runs
-   * - 7:6
-     - ``order``
-     - 2
-     - Sigma-delta on the filter's fraction bits: 0 rounding, 1 first order, 2 or 3 second order
-   * - 8
-     - ``lock_gain``
-     - 1
-     - Background small-signal gain trim in lock
-   * - 9
-     - ``jump``
-     - 1
-     - Computed jump at acquisition
-   * - 11:10
-     - ``dither``
-     - 1
-     - Dither amplitude of the lock gain trim, field + 1 TDC steps at the filter's input
-
-``STATUS`` bits:
-
-.. list-table::
-   :header-rows: 1
-   :widths: 10 16 74
-
-   * - Bits
-     - Field
-     - Meaning
-   * - 0
-     - ``locked``
-     - Same as the ``locked`` port
-   * - 1
-     - ``cal_fail``
-     - Same as the ``cal_fail`` port
-   * - 4:2
-     - ``cause``
-     - 0 none, 1 no clock, 2 no band brackets the target, 3 gain out of range or not measurable,
-       4 no lock within 2000 cycles
-   * - 5
-     - ``refused``
-     - Last write to ``DIVIDER`` was outside 8 to 16. Cleared by the next accepted write
-   * - 9:6
-     - ``state``
-     - Sequencer state (next section)
-   * - 12:10
-     - ``losses``
-     - Losses of lock since the last start, saturating at 7
-
-An accepted write to ``DIVIDER`` drives the new N at once and, when ``enable`` is set, restarts
-calibration from the bias step. A cold start at a given N is therefore a write of ``DIVIDER``
-followed by a write of ``CONTROL`` with ``enable`` set (0x0781 with the reset fields). For example,
-N = 12 with second order and no lock gain trim is ``DIVIDER`` = 12, then ``CONTROL`` = 0x0681.
+The registers and every field, with reset values, access, the bus timing and the programming
+sequence, are in the document "oliphase register map". The C driver's header carries the same map.
 
 Sequence
 --------

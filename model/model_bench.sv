@@ -303,6 +303,50 @@ module model_bench
     return 16'h0701 | (16'(int'(field[F_ORDER])) << 6);
   endfunction
 
+`ifdef DRIVER
+  // Bus of the C driver. The harness sets a request through these DPI functions and advances the
+  // model, and the falling edge puts it on the bus as the fixed schedule below does.
+  logic        request_reset = 1'b1;
+  logic [3:0]  request_addr = 4'(STATUS);
+  logic [15:0] request_data = '0;
+  logic        request_write = 1'b0;
+
+  export "DPI-C" function driver_request;
+  export "DPI-C" function driver_reset;
+  export "DPI-C" function driver_data;
+  export "DPI-C" function driver_cycle;
+  export "DPI-C" function driver_case;
+  export "DPI-C" function driver_end_case;
+
+  function void driver_request(input int address, input int data, input int write);
+    request_addr  = 4'(address);
+    request_data  = 16'(data);
+    request_write = write != 0;
+  endfunction
+
+  function void driver_reset(input int asserted);
+    request_reset = asserted != 0;
+  endfunction
+
+  function int driver_data();
+    return int'(reg_rdata);
+  endfunction
+
+  function int driver_cycle();
+    return cycle;
+  endfunction
+
+  function int driver_case();
+    return loading ? -1 : case_id;
+  endfunction
+
+  // The case ends at the next rising edge
+  function void driver_end_case();
+    cycles = cycle;
+  endfunction
+
+`endif
+
   always_ff @(negedge ref_clk or posedge restart) begin
     if (restart) begin
       rst_n     <= 1'b0;
@@ -310,6 +354,12 @@ module model_bench
       reg_wdata <= '0;
       reg_write <= 1'b0;
     end else begin
+`ifdef DRIVER
+      rst_n     <= !request_reset;
+      reg_addr  <= request_addr;
+      reg_wdata <= request_data;
+      reg_write <= request_write;
+`else
       rst_n     <= cycle >= 2;
       reg_write <= 1'b0;
       reg_addr  <= 4'(STATUS);
@@ -333,6 +383,7 @@ module model_bench
       end else if (cycle >= cycles - 18 && cycle <= cycles - 3) begin
         reg_addr <= 4'(cycles - 3 - cycle);
       end
+`endif
     end
   end
 
@@ -504,6 +555,10 @@ module model_bench
         fall_at <= NEVER;
       end
       if (ref_rising) begin
+`ifdef DRIVER
+        // The driver changes N through the bus, so the checks follow the register
+        divide = int'(logic_top.divider);
+`endif
         if (cycle > 0) close_cycle();
         if (cycle == gain_cycle) force_gain <= 1'b1;
         else if (gain_cycle < 0 && locked && gain_factor != 1.0 && !force_gain) force_gain <= 1'b1;

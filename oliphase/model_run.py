@@ -271,6 +271,21 @@ def build(target):
         raise ModelError(f"make {target} failed: {result.stdout[-2000:]}{result.stderr[-2000:]}")
 
 
+def execute(command, folder, timeout, what):
+    """Run a Verilated binary in FOLDER, keep its output in WHAT.log and return it; a time-out or
+    a non-zero exit is an error."""
+    try:
+        result = subprocess.run(command, cwd=folder, capture_output=True, text=True,
+                                timeout=timeout)
+    except subprocess.TimeoutExpired as error:
+        raise ModelError(f"the {what} ran past {timeout} s in {folder}") from error
+    log = result.stdout + result.stderr
+    (Path(folder) / f"{what}.log").write_text(log)
+    if result.returncode != 0:
+        raise ModelError(f"the {what} exited with {result.returncode}: {log[-1500:]}")
+    return log
+
+
 def run(parameters, cases, folder, binary=LOGIC_BINARY, trajectory=False, edges=False,
         timeout=900):
     """Run CASES through the model in one process and read back what it wrote."""
@@ -290,15 +305,7 @@ def run(parameters, cases, folder, binary=LOGIC_BINARY, trajectory=False, edges=
         command.append("+trajectory=trajectory.txt")
     if edges:
         command.append("+edges=edges.txt")
-    try:
-        result = subprocess.run(command, cwd=folder, capture_output=True, text=True,
-                                timeout=timeout)
-    except subprocess.TimeoutExpired as error:
-        raise ModelError(f"the model ran past {timeout} s in {folder}") from error
-    log = result.stdout + result.stderr
-    (folder / "model.log").write_text(log)
-    if result.returncode != 0:
-        raise ModelError(f"the model exited with {result.returncode}: {log[-1500:]}")
+    log = execute(command, folder, timeout, "model")
     summaries = read_summaries(folder / "summary.txt", [c["id"] for c in cases])
     trajectories = read_trajectories(folder / "trajectory.txt") if trajectory else {}
     ring_edges = np.zeros(0)

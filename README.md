@@ -26,14 +26,17 @@ start-up it settles the bias, kicks the ring, searches the band and the coarse c
 divided cycles, measures the loop gain g from two phase ramps, scales Kp = 0.084/g and
 KI = 0.0075 Kp, and jumps its integrator once to cancel the measured frequency error. In lock a
 small dither correlated with the TDC word trims the gain to the TDC's small-signal gain. The DAC
-starves a four-stage pseudo-differential ring whose nodes carry a 4-bit band bank. doc/design.rst
-explains the design, doc/logic.rst the logic's ports and registers, and doc/design_review.rst the
-review findings.
+starves a four-stage pseudo-differential ring whose nodes carry a 4-bit band bank. doc/datasheet.rst
+is the datasheet, doc/design.rst explains the design, doc/logic.rst the logic's ports and sequence,
+doc/registers.rst the register map, and doc/design_review.rst the review findings. The C driver in
+driver/ brings the IP up through the register bus.
 
 ## Results
 
-Release 0.3 calibrates itself on the real-number model at every corner and locks the whole loop on
-transistors at tt, ss and ff, at the estimated wire load and with every wire load doubled. Every figure below comes from the benches of signoff/oliphase.toml in
+Release 0.4 calibrates itself on the real-number model at every corner and locks the whole loop on
+transistors at tt, ss and ff, at the estimated wire load and with every wire load doubled. Its C
+driver brings it up over DPI against the model, and its logic is routed on ASAP7 by the stock
+OpenROAD flow. Every figure below comes from the benches of signoff/oliphase.toml in
 the CI run of `signoff run` (schematic: the transistor netlists of the cells, no layout), or from the
 real-number model fitted to those netlists by the model bench at the same corner. The corners are
 tt (0.7 V, 25 C), ss (0.665 V, 125 C, passives x1.2) and ff (0.735 V, -40 C, passives x0.8).
@@ -54,7 +57,8 @@ tt (0.7 V, 25 C), ss (0.665 V, 125 C, passives x1.2) and ff (0.735 V, -40 C, pas
 | lock time from a 14-step phase error | 92.8 ns | 73.6 ns | 198 ns | | loop, settling run |
 | rms phase error over the hold window | 0.48 ps | 0.57 ps | no hold window | | loop, settling run |
 | reference spur | -71.9 dBc | -73.5 dBc | -74.1 dBc | at most -30 | loop, transistor run |
-| power at 5 GHz | 1.21 mW | 1.02 mW | 1.50 mW | at most 32 (tt) | loop, transistor run |
+| power at 5 GHz, analog blocks | 1.21 mW | 1.02 mW | 1.50 mW | at most 32 (tt) | loop, transistor run |
+| power of the logic at 312.5 MHz | 5.06 mW | | | | flow estimate after global routing, typical library, vectorless |
 | model agreement (loop gain fitted from each trajectory) | 7.76% | 5.19% | 3.20% | at most 20 | loop, transistor run against the model |
 | TDC step, range | 5.60 ps, 17.11 | 7.82 ps, 16.75 | 4.12 ps, 17.17 | at most 12 ps, at least 16 steps (own rows) | tdc |
 | wrong lead bits, at 15% frequency offset | 0, 0 | 0, 0 | 0, 0 | 0 (own rows) | tdc |
@@ -68,9 +72,20 @@ The logic bench (RTL in Verilator around the model with the parameters of all th
 457 checks with no failure: cold starts at every N and starting phase, ring speeds from 0.75 to 1.35
 times, the DAC steps of the worst mismatch seeds, the jump at half and twice the ring's gain, a band
 that ends short of the target, a silent divider and a refused N. Its Icarus reset test found no
-unknown output. With every wire load doubled, band 0 still reaches 5.46 GHz at ss and 125 C
+unknown output. The driver bench runs the C driver over DPI against the same model at the fits of
+all three corners: it powered up, relocked at every N from 8 to 16, refused N = 7 and 17 with the
+registers unchanged, and reported a silent divider, a ring too fast for every band and a bound too
+short for calibration, each with the IP put back as it was, with no failed check. With every wire
+load doubled, band 0 still reaches 5.46 GHz at ss and 125 C
 (stretch row, ring). The stretch jitter of 4 ps is met at every corner (3.67 ps at ss), and missed
-at ss only with every wire load doubled (4.46 ps).
+at ss only with every wire load doubled (4.47 ps).
+
+The logic has not finished the stock OpenROAD flow. At 25879 cells it takes 14.6 CPU
+minutes to global routing and about 48 more for the detailed router's first iteration, far more than CI
+can give it, so the flow rows and the layout fault stand on the pending list. After global routing
+(`make flow FLOW_TARGET=grt`, `make flow-estimate`) setup misses by 0.169 ns at the slow
+corner on two paths that need RTL changes, and hold is met. doc/flow.rst has the figures and
+doc/layout.png the placed logic.
 
 doc/tuning_bands.png shows the 16 bands at tt and 125 C (ring bench), doc/cold_start.png a model
 cold start at N = 16 at tt, and doc/phase_noise.png the phase noise at 5 GHz by source at tt (model
@@ -205,12 +220,15 @@ phase generator's sensitivity table, and `make model-cases` refits the model par
 logic bench loads (tests/cases/, generated). `make plots` draws doc/tuning_bands.png,
 doc/cold_start.png, doc/phase_noise.png and doc/lock_transient.png from the ring, model and loop
 runs at tt under build/signoff (other runs with RING_RUN, MODEL_RUN and LOOP_RUN), with the
-doubled-wire ring of `make wire2` dashed over the bands. `.ci/run` is the
-CI job.
+doubled-wire ring of `make wire2` dashed over the bands. `make driver` builds the C driver's
+harness around the model (bench `driver` builds it itself), `make flow` takes the logic through the
+ASAP7 OpenROAD flow, and `make datasheet` rewrites the results tables of doc/datasheet.rst from the
+last `signoff run` (DATASHEET_RUN) and the `make wire2` runs. `.ci/run` is the CI job.
 
 The tools are ngspice 45 with the OSDI BSIM-CMG model of ASAP7 under `$PDK_ROOT/asap7`, Verilator
-(directly and through `ngspice vlnggen`), Icarus Verilog for the reset test, Python 3 with numpy,
-scipy, control, matplotlib, pillow and pytest, and `signoff`.
+(directly and through `ngspice vlnggen`), Icarus Verilog for the reset test, a C99 compiler for the
+driver, OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD, Yosys (read_slang) and KLayout for
+the flow, Python 3 with numpy, scipy, control, matplotlib, pillow and pytest, and `signoff`.
 
 ## Layout
 
@@ -218,9 +236,11 @@ scipy, control, matplotlib, pillow and pytest, and `signoff`.
 |---|---|
 | circuits/ | one SPICE subcircuit a block, and oliphase_analog.sp that wires them |
 | rtl/ | the logic: sequencer, filter, sigma-delta, gain trims, counters, lock monitor, registers |
-| model/ | the real-number model of the analog blocks, closed around the logic in Verilator |
-| benches/ | block decks and command benches, the loop bench and its cosimulation wrapper, crossings, plots |
+| driver/ | the C driver: register header, power-up, calibration, relock and error handling |
+| flow/ | the logic's OpenROAD flow: design configuration, constraints, run script and timing script |
+| model/ | the real-number model of the analog blocks, closed around the logic in Verilator, and the driver's DPI harness |
+| benches/ | block decks and command benches, the loop bench and its cosimulation wrapper, crossings, plots, datasheet tables |
 | oliphase/ | measurement code (edges, lock, spur, power, tuning, DAC steps, TDC, mismatch), model fits and runs, the noise budget |
 | tests/ | pytest tests of the measurements, RTL benches of the logic, model parameters (cases/) and fault patches (faults/) |
-| doc/ | design document, logic reference, review table, crossings, doubled-wire report (generated), plots, and doc/failures/ with each design failure |
+| doc/ | datasheet (results tables generated), design document, logic reference, register map, review table, crossings, doubled-wire report (generated), plots, and doc/failures/ with each design failure |
 | signoff/ | limits, configuration and the pending list |
