@@ -210,7 +210,7 @@ def document(run_tree, wire2_tree, config):
     lines += ["Logic, driver and flow", "~~~~~~~~~~~~~~~~~~~~~~", "",
               "These benches take no corner. The logic and driver benches load the model "
               "parameters of tt, ss and ff, and the flow bench times the routed logic at the slow "
-              "and fast corners.", ""]
+              "and fast corners. A row that the run did not measure says so.", ""]
     list_table(lines, ["Quantity", "Value", "Limit", "Unit", "Run", "Status"], single,
                [40, 8, 10, 6, 22, 14])
     lines += ["With every wire load doubled", "~~~~~~~~~~~~~~~~~~~~~~~~~~~~", "",

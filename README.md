@@ -164,34 +164,35 @@ that the comparison can see such a change.
 
 ### CPU time of the CI run
 
-The CI run on a clean clone (8 cores, benches side by side, faults included) took 52 minutes and
-174.5 CPU minutes in all (`times` at the end of `.ci/run`: 173.3 min user, 1.2 min system). Three
-doubled-wire model runs of `make wire2` shared the machine with its first ten minutes. The benches
-printed these `cpu_s`; the rest is the build, the tests and signoff itself.
+The CI run on a clean clone (8 cores, benches side by side, faults included, nothing else running)
+took 40 minutes and 147.8 CPU minutes in all (`times` at the end of `.ci/run`: 146.8 min user,
+1.0 min system). The benches printed these `cpu_s`; the rest is the build, the tests and signoff
+itself.
 
 | Bench | Runs | tt | ss | ff | CPU minutes |
 |---|---|---|---|---|---|
-| loop | 3 | 1519 s | 1351 s | 1970 s | 80.7 |
-| ring (both temperatures, and ss at doubled wire load, ff with passives x1.2) | 9 | 144 + 109 s | 140 + 114, 123 + 109 s | 154 + 134, 215 s | 20.7 |
-| model | 3 | 370 s | 339 s | 417 s | 18.8 |
-| tdc | 3 | 135 s | 90 s | 143 s | 6.1 |
-| phases | 3 | 104 s | 102 s | 137 s | 5.7 |
-| divider | 3 | 102 s | 96 s | 117 s | 5.2 |
-| startup, startup_latched | 6 | 48, 32 s | 44, 29 s | 64, 32 s | 4.2 |
-| bias, dac | 7 | 24, 9 s | 27, 7 s | 30, 7 + 19 s | 2.1 |
-| logic | 1 | 32 s | | | 0.5 |
-| fault bias_filter_resistor (model) | 3 | 378 s | 374 s | 409 s | 19.4 |
-| fault divider_modulus_bit (divider) | 3 | 122 s | 102 s | 121 s | 5.8 |
-| fault logic_restart_period (logic) | 1 | 30 s | | | 0.5 |
-| all benches | 48 | | | | 169.6 |
+| loop | 3 | 1282 s | 1190 s | 1588 s | 67.7 |
+| ring (both temperatures, and ss at doubled wire load, ff with passives x1.2) | 9 | 141 + 95 s | 133 + 100, 123 + 86 s | 150 + 119, 224 s | 19.5 |
+| model | 3 | 313 s | 297 s | 384 s | 16.6 |
+| tdc | 3 | 102 s | 81 s | 163 s | 5.8 |
+| phases | 3 | 103 s | 93 s | 115 s | 5.2 |
+| divider | 3 | 104 s | 82 s | 118 s | 5.1 |
+| startup, startup_latched | 6 | 36, 24 s | 29, 28 s | 53, 30 s | 3.4 |
+| bias, dac | 7 | 34, 8 s | 23, 6 s | 26, 6 + 17 s | 2.0 |
+| logic | 1 | 31 s | | | 0.5 |
+| driver (with its build) | 1 | 25 s | | | 0.4 |
+| fault bias_filter_resistor (model) | 3 | 252 s | 249 s | 285 s | 13.1 |
+| fault divider_modulus_bit (divider) | 3 | 83 s | 81 s | 76 s | 4.0 |
+| fault logic_restart_period (logic) | 1 | 27 s | | | 0.5 |
+| all benches | 49 | | | | 143.6 |
 
-The loop bench spends its time by stage as follows at tt: ring fit 38 s, probes 115 s, TDC fit 41 s,
-settling run 914 s and transistor run 409 s. The TDC's line of three fins at 30 nm costs about a
-quarter more CPU in the settling run than the one-fin line of release 0.2 (778 s at tt then). At ff
-the transistor run stopped once on a vanishing time step and was repeated at 3 ps (507 s for both),
-as the note "Loop: transistor run stopped on a vanishing time step at ff" describes. A 2-core machine
-would need about 90 minutes for the whole run, inside CI's 120 but over the 30 aimed at, which
-stands on the pending list. `make wire2` takes about 150 CPU minutes more, outside CI.
+The loop bench spends most of its time in its settling run and its transistor run. The earlier CI
+run of release 0.3 read 174.5 CPU minutes for the same benches less the driver, with three doubled-wire model runs
+of `make wire2` sharing the machine, which shows how much the `cpu_s` of a bench grows when the
+machine is shared. A 2-core machine would need about 75 minutes for the whole run, inside CI's 120
+but over the 30 aimed at, which stands on the pending list. The logic's OpenROAD flow is not in the
+run: it takes 14.6 CPU minutes to global routing alone and far longer to route (doc/flow.rst).
+`make wire2` takes about 150 CPU minutes more, outside CI.
 
 ## Sign-off
 
