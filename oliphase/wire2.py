@@ -263,16 +263,22 @@ class Run:
         return f"{self.bench}_{self.corner}"
 
 
-def stretch_rows(config):
-    """Names of the stretch rows of a configuration and the files it includes."""
+def config_rows(config):
+    """Rows of a configuration's included files, then its own, each as (row, own)."""
     settings = tomllib.loads(Path(config).read_text())
     included = settings.get("include", [])
-    rows = list(settings.get("spec", []))
+    rows = []
     for name in [included] if isinstance(included, str) else included:
-        rows += tomllib.loads(Path(name).read_text()).get("spec", [])
+        rows += [(row, False) for row in tomllib.loads(Path(name).read_text()).get("spec", [])]
+    rows += [(row, True) for row in settings.get("spec", [])]
     if not rows:
         raise Wire2Error(f"{config} and its includes hold no rows")
-    return {row["name"] for row in rows if row.get("stretch")}
+    return rows
+
+
+def stretch_rows(config):
+    """Names of the stretch rows of a configuration and the files it includes."""
+    return {row["name"] for row, _ in config_rows(config) if row.get("stretch")}
 
 
 def read_verdicts(text, stretch=()):
