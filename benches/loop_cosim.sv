@@ -63,10 +63,10 @@ module loop_cosim (
   initial started = 1'b0;
   always_ff @(posedge reference) started <= 1'b1;
 
-  loop_filter filter (
+  filter_alone filter (
     .clk(reference), .rst_n(started), .enable(started),
-    .tdc_q, .tdc_lead, .tdc_sat, .kp, .ki, .gain, .jump_enable, .preset, .order, .dither(4'sd0),
-    .code, .tracking, .jumped, .error, .saturated, .at_floor, .at_ceiling
+    .tdc_q, .tdc_lead, .tdc_sat, .kp, .ki, .gain, .jump_enable, .preset, .order,
+    .code, .tracking, .jumped, .missed(), .error, .saturated, .at_floor, .at_ceiling
   );
 
   // Each output passes one inverting driver cell on its way to the DAC, bank and divider.

@@ -260,12 +260,12 @@ module model_bench
     if (restart) started <= 1'b0;
     else started <= 1'b1;
 
-  loop_filter filter (
+  filter_alone filter (
     .clk(ref_clk), .rst_n(started), .enable(started), .tdc_q, .tdc_lead, .tdc_sat,
     .kp(14'(int'(field[F_KP]))), .ki(18'(int'(field[F_KI]))),
     .gain(16'(int'(field[F_GAIN_WORD]))), .jump_enable(field[F_JUMP] != 0.0),
-    .preset(10'(int'(field[F_CODE]))), .order(2'(int'(field[F_ORDER]))), .dither(4'sd0), .code,
-    .tracking, .jumped
+    .preset(10'(int'(field[F_CODE]))), .order(2'(int'(field[F_ORDER]))), .code, .tracking,
+    .jumped, .missed(), .error(), .saturated(), .at_floor(), .at_ceiling()
   );
 
   assign band = 4'(int'(field[F_BAND]));

@@ -89,7 +89,8 @@ module oliphase_logic (
   logic [9:0]         filter_preset;
   logic [9:0]         filter_code;
   logic               filter_tracking;
-  logic               filter_jumped;
+  logic               filter_missed;
+  logic               filter_missed_late;
   logic signed [3:0]  dither;
   logic signed [6:0]  filter_error;
   logic               filter_saturated;
@@ -97,12 +98,36 @@ module oliphase_logic (
   logic               at_ceiling;
   logic signed [6:0]  sample_error;
   logic               sample_saturated;
+  logic [17:0]        reciprocal;
+  logic               multiply_start;
+  logic [5:0]         multiplier;
+
+  // Arithmetic unit, shared by the sequencer and, for its jump, the filter
+  logic        filter_owns_unit;
+  logic        sequence_start;
+  logic        sequence_divide;
+  logic [35:0] sequence_a;
+  logic [16:0] sequence_b;
+  logic        unit_done;
+  logic [35:0] unit_result;
+
+  arithmetic_unit unit (
+    .clk(ref_clk), .rst_n(reset_n),
+    .start(filter_owns_unit ? multiply_start : sequence_start),
+    .divide(!filter_owns_unit && sequence_divide),
+    .a(filter_owns_unit ? 36'(reciprocal) : sequence_a),
+    .b(filter_owns_unit ? 17'(multiplier) : sequence_b),
+    .busy(), .done(unit_done), .result(unit_result)
+  );
 
   loop_filter filter (
     .clk(ref_clk), .rst_n(reset_n), .enable(filter_enable),
-    .tdc_q, .tdc_lead, .tdc_sat, .kp, .ki, .gain, .jump_enable, .preset(filter_preset), .order,
-    .dither, .code(filter_code), .tracking(filter_tracking), .jumped(filter_jumped),
-    .error(filter_error),
+    .tdc_q, .tdc_lead, .tdc_sat, .kp, .ki, .jump_enable, .placed(1'b1),
+    .preset(filter_preset), .order, .dither,
+    .multiply_start, .multiplier, .multiply_done(filter_owns_unit && unit_done),
+    .product(unit_result),
+    .code(filter_code), .tracking(filter_tracking), .jumped(),
+    .missed(filter_missed), .missed_late(filter_missed_late), .error(filter_error),
     .saturated(filter_saturated), .at_floor, .at_ceiling
   );
 
@@ -147,8 +172,11 @@ module oliphase_logic (
     .gain_set, .kp_set, .ki_set,
     .count_start, .count_done, .count,
     .sample_error, .sample_saturated,
-    .filter_code, .filter_tracking, .filter_jumped,
-    .filter_at_floor(at_floor), .filter_at_ceiling(at_ceiling), .filter_enable, .filter_preset, .kp, .ki, .gain,
+    .filter_code, .filter_missed, .filter_missed_late,
+    .filter_at_floor(at_floor), .filter_at_ceiling(at_ceiling), .filter_enable, .filter_preset,
+    .kp, .ki, .gain, .reciprocal, .filter_owns_unit,
+    .unit_start(sequence_start), .unit_divide(sequence_divide), .unit_a(sequence_a),
+    .unit_b(sequence_b), .unit_done, .unit_result,
     .monitor_run, .lock_seen, .saturation_loss, .floor_loss, .ceiling_loss,
     .trim_run, .trim_done, .correlation,
     .dac_code, .band(band_next), .settle(settle_next), .ring_rst(ring_rst_next),
@@ -174,23 +202,7 @@ module oliphase_logic (
       clock_check <= clock_check_next;
     end
 
-  // Second divided period after a restart
-  // The PFD has no reset, so a divided edge just ahead of a reference edge would pair every later
-  // edge a period late. The divider counts 8 ring cycles to its first edge at any N and reads N a
-  // ring cycle after each edge, so we divide the second period by N - 7 (N of 15 and 16) or 2N - 7.
-  // Its edge then lands one ring cycle after a reference edge, and the count hands N back there.
-  logic [1:0] restart_edges;
-  logic [4:0] restart_modulus;
-
-  always_ff @(posedge div_clk or posedge div_rst)
-    if (div_rst)
-      restart_edges <= '0;
-    else if (restart_edges != 2'd2)
-      restart_edges <= restart_edges + 2'd1;
-
-  assign restart_modulus = (divider >= 5'd15) ? divider - 5'd7 : (divider << 1) - 5'd7;
-
   // The clock check divides by 8, so that 32 edges in 64 cycles pass any running ring at any N.
-  assign div_n = clock_check ? 5'd8
-               : (!div_rst && restart_edges != 2'd2) ? restart_modulus : divider;
+  // The divider loads N once a period in its own quiet window, so N may change at any time.
+  assign div_n = clock_check ? 5'd8 : divider;
 endmodule

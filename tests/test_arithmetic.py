@@ -4,12 +4,13 @@ import random
 
 import pytest
 
-from rtl_bench import BUILD, FILTER, ROOT, build_verilator, run_bench
+from rtl_bench import BUILD, FILTER_ALONE, ROOT, build_verilator, run_bench
 
 FRACTION = 18
 UNIT = 1 << (FRACTION + 1)          # the recursion runs in units of 2^-19 LSB
 CEILING = 1023 << (FRACTION + 1)
 ACQUIRE_CYCLES = 40
+MAX_JUMP = 1023 << FRACTION
 
 
 def half_step_error(count, lead, sat):
@@ -44,20 +45,14 @@ class Quantizer:
         return clamp(whole, 0, 1023)
 
 
-def reciprocal_base(index):
-    return (2 ** 29 // (256 + index) + 1) // 2
+def reciprocal(gain):
+    """2^27 / g rounded down, as the sequencer's divide forms it; all ones for g = 0."""
+    return (1 << 18) - 1 if gain == 0 else min((1 << 27) // gain, (1 << 18) - 1)
 
 
 def jump_size(quarters, gain):
-    """|quarters| / 4 / g in units of 2^-18 LSB, with 2^35 / gain interpolated as the RTL does it."""
-    if gain == 0:
-        return 1023 << FRACTION
-    msb = gain.bit_length() - 1
-    normalised = gain << (15 - msb)
-    index, fraction = (normalised >> 7) & 0xFF, normalised & 0x7F
-    slope = reciprocal_base(index) - reciprocal_base(index + 1)
-    reciprocal = reciprocal_base(index) - ((slope * fraction + 64) >> 7)
-    return min(1023 << FRACTION, ((abs(quarters) * reciprocal) << 11) >> msb)
+    """|quarters| / 4 / g in units of 2^-18 LSB, from the reciprocal, saturated at the rail."""
+    return min(1023 << FRACTION, (abs(quarters) * reciprocal(gain)) << 4)
 
 
 def ramp_from(history):
@@ -85,10 +80,14 @@ def filter_reference(words, kp, ki, gain, preset, jump_enable, order=0):
     """Codes and integrator words after each sample.
 
     y[n] = Kp e[n] + i[n], i[n] = clamp(i[n-1] + KI (e[n] + e[n-1])), with Kp = kp / 2^10,
-    KI = ki / 2^18 and e in half steps. The first sample only primes e[n-1]. With the jump enabled
-    the code is held while the ramp is read from the samples before the current one (ramp_from),
-    one more sample passes while the jump is computed, and the next sample moves the integrator by
-    ramp / g instead of the KI term. A ramp of ten steps a cycle or more ends acquisition unjumped.
+    KI = ki / 2^18 and e in half steps. The code is the floor of the unclamped sum plus the
+    offset, clamped to the DAC's range. The first sample only primes e[n-1]. With the jump enabled
+    the code is held while the ramp is read from the samples before the current one (ramp_from).
+    The loop then tracks while the multiply takes one cycle for each bit of |ramp| and one more,
+    and the next sample moves the integrator by ramp / g in place of the KI term of the last sample.
+    Acquisition ends unjumped at once when the ramp is too fast, the edge left the window after a
+    single sample or crossed it between two, or the first sample was saturated (no restart placed
+    the edge), and after ACQUIRE_CYCLES samples without a ramp.
     """
     integral = preset * UNIT
     code = preset
@@ -96,36 +95,49 @@ def filter_reference(words, kp, ki, gain, preset, jump_enable, order=0):
     error_last = 0
     history = []
     wait = 0
+    multiply = 0
     ramp = 0
     results = []
     quantizer = Quantizer(order)
+
+    def track(prior, error):
+        total = integral + prior + ki * error
+        return clamp(total, 0, CEILING), quantizer.code(total + kp * error * 256)
+
     for count, lead, sat in words:
         error = half_step_error(count, lead, sat)
-        track = False
-        moved = state in ("jump", "track")
+        moved = False
         if state == "idle":
             integral, code = preset * UNIT, preset
             state = "acquire" if jump_enable else "track"
         elif state == "acquire":
             found = ramp_from(history)
-            fast = found is not None and abs(found) >= 48
-            if found is not None and not fast:
-                state, ramp = "divide", found
-            elif fast or wait == ACQUIRE_CYCLES - 1:
-                state, track = "track", True
+            padded = history + [(0, False)] * (3 - len(history))
+            (newest, newest_clear), (older, older_clear), (_, oldest_clear) = padded[:3]
+            left_alone = not newest_clear and older_clear and not oldest_clear
+            crossed = (not newest_clear and newest < 0 and not older_clear and older > 0
+                       and wait != 0)
+            outside = wait == 0 and not newest_clear
+            if (found is not None and abs(found) >= 48) or (
+                    found is None and (left_alone or crossed or outside
+                                       or wait == ACQUIRE_CYCLES - 1)):
+                state = "track"
+                integral, code = track(ki * error_last, error)
+                moved = True
+            elif found is not None:
+                state, ramp, multiply = "wait", found, abs(found).bit_length() + 1
             wait += 1
-        elif state == "divide":
-            state = "jump"
-        elif state == "jump":
-            jump = 2 * jump_size(ramp, gain) * (1 if ramp >= 0 else -1)
-            integral = clamp(integral + jump, 0, CEILING)
-            code = quantizer.code(integral + kp * error * 256)
-            state = "track"
+        elif state == "wait":
+            multiply -= 1
+            if multiply == 0:
+                jump = 2 * jump_size(ramp, gain) * (1 if ramp >= 0 else -1)
+                integral, code = track(jump, error)
+                state = "track"
+            else:
+                integral, code = track(ki * error_last, error)
+            moved = True
         else:
-            track = True
-        if track:
-            integral = clamp(integral + ki * (error + error_last), 0, CEILING)
-            code = quantizer.code(integral + kp * error * 256)
+            integral, code = track(ki * error_last, error)
             moved = True
         if not moved:
             quantizer.hold()
@@ -183,7 +195,7 @@ def cases():
 
 @pytest.fixture(scope="module")
 def bench():
-    return build_verilator("arithmetic_tb", [ROOT / "tests" / "rtl" / "arithmetic_tb.sv", *FILTER])
+    return build_verilator("arithmetic_tb", [ROOT / "tests" / "rtl" / "arithmetic_tb.sv", *FILTER_ALONE])
 
 
 def test_reference_known_values():
@@ -193,13 +205,18 @@ def test_reference_known_values():
     assert [code for code, _ in results] == [512, 519, 515]
     # i = 512 + 0.5 (3.5 + 3.5) = 515.5, y = 519; i = 515.5 + 0.5 (3.5 - 1.5) = 516.5, y = 515
     assert [integral for _, integral in results] == [512 << 18, 1031 << 17, 1033 << 17]
-    # The jump is ramp / g to 1e-5 over the whole gain range, or to the integrator's last bit
+    # The jump is ramp / g to within one count of the reciprocal, 2^-14 LSB a quarter step, over
+    # the whole gain range, or saturated at the rail
     for gain in (655, 2621, 5243, 10486, 32768, 49152, 65535):
         for quarters in (1, 3, 9, 39):
             exact = quarters / 4 * 2 ** 15 / gain
+            size = jump_size(quarters, gain) / 2 ** 18
             if exact < 1023:
-                error = abs(jump_size(quarters, gain) / 2 ** 18 - exact)
-                assert error < max(1e-5 * exact, 2 ** -18)
+                assert 0 <= exact - size <= quarters * 2 ** -14
+            else:
+                assert size == 1023
+    # g = 0 reads as the smallest g that the reciprocal's 18 bits hold
+    assert jump_size(5, 0) == 5 * ((1 << 18) - 1) << 4
 
 
 def test_ramp_spans():

@@ -19,6 +19,7 @@ module arithmetic_tb;
   logic [9:0]  code;
   logic        tracking;
   logic        jumped;
+  logic        missed;
   logic [1:0]  order;
   logic signed [3:0] dither = '0;
   logic signed [6:0] error;
@@ -26,7 +27,7 @@ module arithmetic_tb;
   logic        at_floor;
   logic        at_ceiling;
 
-  loop_filter dut (.*);
+  filter_alone dut (.*);
 
   always #(PERIOD / 2) clk = ~clk;
 
@@ -68,11 +69,11 @@ module arithmetic_tb;
       {tdc_sat, tdc_lead, tdc_q} = words[sample];
       @(posedge clk);
       #500;
-      if ({code, dut.integrator} !== expected[sample]) begin
+      if ({code, dut.filter.integrator} !== expected[sample]) begin
         failures++;
         if (failures <= 20)
           $display("FAIL sample %0d: code %0d integrator %h, expected code %0d integrator %h",
-                   sample, code, dut.integrator, expected[sample][37:28], expected[sample][27:0]);
+                   sample, code, dut.filter.integrator, expected[sample][37:28], expected[sample][27:0]);
       end
       #500;
     end

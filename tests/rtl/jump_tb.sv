@@ -24,6 +24,7 @@ module jump_tb;
   logic [9:0]  code;
   logic        tracking;
   logic        jumped;
+  logic        missed;
   logic [1:0]  order = 2'd1;
   logic signed [3:0] dither = '0;
   logic signed [6:0] error;
@@ -31,7 +32,7 @@ module jump_tb;
   logic        at_floor;
   logic        at_ceiling;
 
-  loop_filter dut (.*);
+  filter_alone dut (.*);
 
   always #(PERIOD / 2) clk = ~clk;
 
@@ -83,7 +84,7 @@ module jump_tb;
       #1;
       if (jumped && !jump_seen) begin
         jump_seen = 1'b1;
-        ratio = (target - real'(dut.integrator) / 262144.0) / real'(offset);
+        ratio = (target - real'(dut.filter.integrator) / 262144.0) / real'(offset);
       end
       if (phase <= LOCK_PHASE && phase >= -LOCK_PHASE) begin
         in_window++;

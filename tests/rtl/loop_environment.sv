@@ -56,6 +56,7 @@ module loop_environment (
   real phase;
   real next_edge_phase;
   bit  divider_running;
+  bit  loaded;
   bit  ring_running;
 
   // PFD: 0 idle, 1 reference first, 2 divided first
@@ -98,6 +99,7 @@ module loop_environment (
     real fall_time;
     bit  fall_pending;
     int  n;
+    int  modulus;
 
     ref_clk = 1'b0;
     div_clk = 1'b0;
@@ -128,14 +130,17 @@ module loop_environment (
       if (div_rst) begin
         divider_running = 1'b0;
       end else if (!divider_running) begin
-        // as in the 2/3 chain, the first divided edge comes 8 ring edges after the release at any N
+        // as in the preset 2/3 chain, the first divided edge comes N + 1 ring edges after release
         divider_running = 1'b1;
-        next_edge_phase = $floor(phase) + 8.0;
+        next_edge_phase = $floor(phase) + real'(n) + 1.0;
+        modulus = n;
+        loaded = 1'b0;
       end
 
       // Rest of the cycle: divided edges, the falling edge, the end of the TDC window
       begin
         real now;
+        real load;
         real end_time;
         real window_end;
         bit  falling_done;
@@ -147,8 +152,11 @@ module loop_environment (
           real divided;
           divided = (divider_running && f > 0.0)
                   ? now + (next_edge_phase - phase) / f * 1.0e12 + divider_delay : 1.0e30;
+          load = (divider_running && !loaded && f > 0.0)
+               ? now + (next_edge_phase - 3.0 - phase) / f * 1.0e12 : 1.0e30;
           next = end_time;
           if (divided < next) next = divided;
+          if (load < next) next = load;
           if (fall_pending && fall_time < next) next = fall_time;
           if (!falling_done && cycle_start + PERIOD / 2.0 < next) next = cycle_start + PERIOD / 2.0;
           window_end = pfd_start + 16.0 * tdc_step;
@@ -159,17 +167,17 @@ module loop_environment (
           if (next > now) #(next - now);
           // verilator lint_on ZERODLY
           now = next;
-          if (divided <= now) begin
+          if (!loaded && load <= now) begin
+            // the program register takes N three ring edges ahead of the divided edge
+            loaded = 1'b1;
+            modulus = int'(div_n);
+          end else if (divided <= now) begin
             div_clk = 1'b1;
             fall_pending = 1'b1;
-            fall_time = now + 0.5 * real'(n) / f * 1.0e12;
+            fall_time = now + 0.5 * real'(modulus) / f * 1.0e12;
             divided_edge(now);
-            // the divider takes its modulus for the next period a little after its edge
-            #1;
-            now = now + 1.0;
-            phase = phase + 1.0e-12 * f;
-            n = int'(div_n);
-            next_edge_phase = next_edge_phase + real'(n);
+            next_edge_phase = next_edge_phase + real'(modulus);
+            loaded = 1'b0;
           end else if (fall_pending && now >= fall_time) begin
             div_clk = 1'b0;
             fall_pending = 1'b0;

@@ -18,6 +18,7 @@ module reset_tb;
   logic [9:0]  code;
   logic        tracking;
   logic        jumped;
+  logic        missed;
   logic [1:0]  order = 2'd1;
   logic signed [3:0] dither = '0;
   logic signed [6:0] error;
@@ -25,7 +26,7 @@ module reset_tb;
   logic        at_floor;
   logic        at_ceiling;
 
-  loop_filter dut (.*);
+  filter_alone dut (.*);
 
   always #(PERIOD / 2) clk = ~clk;
 

@@ -22,12 +22,13 @@ module sigma_delta_tb;
   logic [9:0]  code;
   logic        tracking;
   logic        jumped;
+  logic        missed;
   logic signed [6:0] error;
   logic        saturated;
   logic        at_floor;
   logic        at_ceiling;
 
-  loop_filter dut (.*);
+  filter_alone dut (.*);
 
   always #(PERIOD / 2) clk = ~clk;
 
@@ -52,7 +53,7 @@ module sigma_delta_tb;
     for (int index = 0; index < LENGTH; index++) begin
       @(posedge clk);
       #1;
-      errors[index] = real'(code) - real'(dut.integrator) / 262144.0;
+      errors[index] = real'(code) - real'(dut.filter.integrator) / 262144.0;
       mean_error += errors[index] / real'(LENGTH);
     end
 
@@ -89,7 +90,7 @@ module sigma_delta_tb;
     foreach (names[index]) begin
       run(2'(index), 97, 18'd1000, 18'd0, mean_error, low_share);
       $display("%-13s held input  y fraction %0.4f  mean code - y %9.6f", names[index],
-               real'(dut.integrator % 262144) / 262144.0, mean_error);
+               real'(dut.filter.integrator % 262144) / 262144.0, mean_error);
       if (index > 0 && (mean_error > 3.0 / LENGTH || mean_error < -3.0 / LENGTH)) begin
         $display("FAIL %s: mean error %0.6f on a held input", names[index], mean_error);
         failures++;
