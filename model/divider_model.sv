@@ -1,7 +1,8 @@
-// Divider: N ring cycles a divided period, restarted by rst. Every divided edge leaves
-// divider_delay after its ring edge. As in the 2/3 chain, the first divided edge after release
-// comes FIRST_COUNT + divider_first ring edges later whatever N is, and each later period takes the
-// N present at the first ring edge after the divided edge that starts it.
+// Divider: a 2/3 chain restarted by rst. Every divided edge leaves divider_delay after its ring
+// edge. The chain is preset at release so that the first divided edge comes on ring edge
+// N + 1 + divider_first after release, N being n at release. A program register takes n at the
+// ring edge three edges ahead of each divided edge (the rise of m2), and the period that this
+// divided edge starts divides by it.
 module divider_model
   import model_pkg::*;
   import model_setup::*;
@@ -19,28 +20,27 @@ module divider_model
   output logic       rising,
   output real        next_event
 );
-  localparam real FIRST_COUNT = 8.0;
+  localparam real LOAD_LEAD = 3.0;
 
   logic counting;
-  logic reading;
-  real  read_at;
+  logic loaded;
+  real  modulus;
   real  target;
+  real  load_at;
   real  fall_at;
   real  rise_at;
   real  updated;
   logic held;
 
-  // Ring edge at target, extrapolated at the present frequency, and the ring edge that reads N
+  // Ring edge at target, extrapolated at the present frequency, and the ring edge that loads n
   always_comb begin
     rise_at = NEVER;
-    read_at = NEVER;
+    load_at = NEVER;
     if (counting && silent_divider == 0 && ring_running && ring_frequency > 0.0) begin
-      if (reading)
-        read_at = ring_updated + (target + 1.0 - ring_phase) / ring_frequency;
-      else
-        rise_at = ring_updated + (target - ring_phase) / ring_frequency + divider_delay;
+      rise_at = ring_updated + (target - ring_phase) / ring_frequency + divider_delay;
+      if (!loaded) load_at = ring_updated + (target - LOAD_LEAD - ring_phase) / ring_frequency;
     end
-    next_event = earliest(earliest(fb ? fall_at : NEVER, rise_at), read_at);
+    next_event = earliest(earliest(fb ? fall_at : NEVER, rise_at), load_at);
     if (!held && !counting) next_event = updated;
   end
 
@@ -49,7 +49,8 @@ module divider_model
   always_ff @(posedge tick) begin
     if (restart) begin
       counting <= 1'b0;
-      reading  <= 1'b0;
+      loaded   <= 1'b0;
+      modulus  <= 0.0;
       fb       <= 1'b0;
       target   <= 0.0;
       fall_at  <= NEVER;
@@ -59,7 +60,7 @@ module divider_model
       updated  <= now;
       held     <= 1'b1;
       counting <= 1'b0;
-      reading  <= 1'b0;
+      loaded   <= 1'b0;
       fb       <= 1'b0;
     end else begin
       updated <= now;
@@ -67,14 +68,16 @@ module divider_model
       if (!counting) begin
         counting <= 1'b1;
         target   <= $floor(ring_phase + ring_frequency * (now - ring_updated))
-                    + FIRST_COUNT + real'(divider_first);
+                    + real'(n) + 1.0 + real'(divider_first);
       end else if (rising) begin
+        // A load point that the same tick passed over takes n here
         fb      <= 1'b1;
         fall_at <= now + divider_high;
-        reading <= 1'b1;
-      end else if (reading && read_at <= now) begin
-        reading <= 1'b0;
-        target  <= target + real'(n);
+        target  <= target + (loaded ? modulus : real'(n));
+        loaded  <= 1'b0;
+      end else if (!loaded && load_at <= now) begin
+        modulus <= real'(n);
+        loaded  <= 1'b1;
       end
       if (fb && now >= fall_at) fb <= 1'b0;
     end

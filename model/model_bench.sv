@@ -8,7 +8,7 @@ module model_bench
 (
   input logic tick
 );
-  localparam int FIELDS = 44;
+  localparam int FIELDS = 46;
   localparam int LOCK_CYCLES = 64;
   localparam real LOCK_STEPS = 3.0;
   localparam int REPORTED = 3;
@@ -21,7 +21,8 @@ module model_bench
                  F_STEP_SPEED = 15, F_STEP_PHASE = 16, F_TONES = 17, F_TONE = 18,
                  F_ORDER = 30, F_BAND = 31, F_CODE = 32, F_KP = 33, F_KI = 34, F_GAIN_WORD = 35,
                  F_JUMP = 36, F_WRITE_N = 37, F_CONTROL = 38, F_TONES_FROM = 39,
-                 F_RECORD_FROM = 40, F_STEP_STATE = 41, F_MARK = 43;
+                 F_RECORD_FROM = 40, F_STEP_STATE = 41, F_RAMP_CYCLE = 42,
+                 F_RAMP_LENGTH = 43, F_RAMP_CHANGE = 44, F_MARK = 45;
   localparam int MARK = 777;
   localparam int MODE_COLD = 0, MODE_PRESET = 1;
 
@@ -42,6 +43,9 @@ module model_bench
   int   record;
   int   edges_from;
   int   step_cycle;
+  real  base_speed;
+  int   ramp_cycle;
+  int   ramp_length;
   int   gain_cycle;
   int   tones;
   real  tone_frequency [4];
@@ -109,7 +113,8 @@ module model_bench
     divide     = int'(field[F_N]);
     cycles     = int'(field[F_CYCLES]);
     draw       = int'(field[F_DRAW]);
-    speed      = field[F_SPEED];
+    base_speed = field[F_SPEED];
+    speed      = base_speed;
     gain_factor = field[F_GAIN];
     gain_cycle = int'(field[F_GAIN_CYCLE]);
     noise_on   = int'(field[F_NOISE]);
@@ -118,6 +123,10 @@ module model_bench
     record     = int'(field[F_RECORD]);
     edges_from = int'(field[F_EDGES_FROM]);
     step_cycle = int'(field[F_STEP_CYCLE]);
+    ramp_cycle = int'(field[F_RAMP_CYCLE]);
+    ramp_length = int'(field[F_RAMP_LENGTH]);
+    if (ramp_cycle >= 0 && ramp_length < 1)
+      $fatal(1, "model: case %0d ramps over %0d cycles", case_id, ramp_length);
     tones      = int'(field[F_TONES]);
     for (int index = 0; index < 4; index++) begin
       tone_frequency[index] = field[F_TONE + 3 * index];
@@ -146,6 +155,14 @@ module model_bench
     if ($value$plusargs("edges=%s", path)) ring_edge_file = $fopen(path, "w");
   end
 
+  // Share of the speed ramp in effect over cycle AT, which grows by equal steps from ramp_cycle on
+  // and is whole from ramp_cycle + ramp_length - 1
+  function automatic real ramp_share(int at);
+    if (ramp_cycle < 0 || at < ramp_cycle) return 0.0;
+    if (at - ramp_cycle + 1 >= ramp_length) return 1.0;
+    return real'(at - ramp_cycle + 1) / real'(ramp_length);
+  endfunction
+
   // Reference with its phase modulation and phase step
   function automatic real reference_time(int cycle, real origin);
     real time_at;
@@ -167,8 +184,19 @@ module model_bench
   real   rise_at;
   real   fall_at;
   int    cycle;
-  logic  ref_clk;
+  logic  ref_clk = 1'b0;
   logic  ref_rising;
+
+  // Power-up
+  // An asynchronous reset acts only at its edge in this simulator, and the logic's flops start at
+  // zero with their reset already low. The first case would then leave them unreset until its
+  // first reference edge, while every later case resets them at its restart. Two reference edges
+  // with the logic's reset released, ahead of the first case, make every restart reset it alike.
+  localparam int WAKE_TICKS = 4;
+  int   wake_ticks = 0;
+  logic waking;
+
+  assign waking = wake_ticks < WAKE_TICKS;
 
   // Logic outputs on their way to the blocks: code, band, n, settle, ring_rst, div_rst
   logic [21:0] outputs;
@@ -293,9 +321,9 @@ module model_bench
   logic [3:0]  reading;
 
   oliphase_logic logic_top (
-    .ref_clk, .rst_n, .div_clk(fb), .tdc_q, .tdc_lead, .tdc_sat, .reg_addr, .reg_wdata,
-    .reg_write, .reg_rdata, .dac_code(code), .band, .div_n, .settle, .ring_rst, .div_rst,
-    .locked, .cal_fail
+    .ref_clk, .rst_n(rst_n || waking), .div_clk(fb), .tdc_q, .tdc_lead, .tdc_sat, .reg_addr,
+    .reg_wdata, .reg_write, .reg_rdata, .dac_code(code), .band, .div_n, .settle, .ring_rst,
+    .div_rst, .locked, .cal_fail
   );
 
   function automatic logic [15:0] control_word();
@@ -499,7 +527,10 @@ module model_bench
   endtask
 
   always_ff @(posedge tick) begin
-    if (loading) begin
+    if (waking) begin
+      wake_ticks <= wake_ticks + 1;
+      ref_clk    <= wake_ticks % 2 == 0;
+    end else if (loading) begin
       if (!read_case()) begin
         $fclose(summary_file);
         if (trajectory_file != 0) $fclose(trajectory_file);
@@ -573,12 +604,15 @@ module model_bench
         error_next    = MISSING;
         cycle        <= cycle + 1;
         // A speed step at a given cycle, or at the first cycle that the logic reports a given state
-        if (step_cycle >= 0 && cycle + 1 == step_cycle) speed = speed * field[F_STEP_SPEED];
+        if (step_cycle >= 0 && cycle + 1 == step_cycle)
+          base_speed = base_speed * field[F_STEP_SPEED];
         if (step_cycle < 0 && field[F_STEP_STATE] >= 0.0 && !stepped
             && int'(state) == int'(field[F_STEP_STATE])) begin
-          speed = speed * field[F_STEP_SPEED];
+          base_speed = base_speed * field[F_STEP_SPEED];
           stepped = 1'b1;
         end
+        // and a linear ramp on top
+        speed = base_speed * (1.0 + field[F_RAMP_CHANGE] * ramp_share(cycle + 1));
         if (cycle == cycles) begin
           finish_case();
           loading <= 1'b1;

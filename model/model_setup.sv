@@ -24,7 +24,7 @@ package model_setup;
 
   // Divider
   real divider_delay;
-  int  divider_first;         // ring edges to the first divided edge after release, less 8
+  int  divider_first;         // ring edges to the first divided edge after release, less N + 1
   real divider_high;
 
   // Bias: DAC current relative to its final value with settle held, every bias_interval

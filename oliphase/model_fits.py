@@ -264,30 +264,37 @@ def fit_divider(corner, folder, band, code, expected):
     vectors = ["v(ph0)", "v(fb)", "v(ring_rst)", "v(div_rst)"]
     table = run_table(deck.transient(stop, vectors), folder, "divider_fit", vectors, stop)
     vdd = corner.vdd
+    return divider_counts(rising(table, "ph0", vdd), rising(table, "fb", vdd),
+                          falling(table, "fb", vdd), falling(table, "ring_rst", vdd),
+                          falling(table, "div_rst", vdd), DIVIDER_N)
 
-    ring = rising(table, "ph0", vdd)
-    release = falling(table, "ring_rst", vdd)
-    divider_release = falling(table, "div_rst", vdd)
-    fb = rising(table, "fb", vdd)
-    fb_fall = falling(table, "fb", vdd)
-    if len(release) == 0 or len(divider_release) == 0:
+
+def divider_counts(ring, fb, fb_fall, ring_releases, divider_releases, n):
+    """The divider fit from its edge times (s): RING rising at ph0, FB rising and falling, and the
+    falls of ring_rst and div_rst, with N held. divider_first is the count of ring edges from the
+    divider's release to the one that makes its first divided edge, less N + 1."""
+    ring, fb, fb_fall = (np.asarray(x, dtype=float) for x in (ring, fb, fb_fall))
+    if len(ring_releases) == 0 or len(divider_releases) == 0:
         raise BenchError("the reset inputs never fell")
-    ring = ring[ring > release[0]]
-    fb = fb[fb > divider_release[0]]
+    release, divider_release = ring_releases[0], divider_releases[0]
+    ring = ring[ring > release]
+    fb = fb[fb > divider_release]
     if len(ring) < 8 or len(fb) < 2:
         raise BenchError(f"{len(ring)} ring edges and {len(fb)} divided edges after release")
-    ring_start = ring[0] - release[0]
+    ring_start = ring[0] - release
 
-    before_first = ring[(ring > divider_release[0]) & (ring < fb[0])]
+    before_first = ring[(ring > divider_release) & (ring < fb[0])]
     between = ring[(ring >= fb[0]) & (ring < fb[1])]
-    if len(between) != DIVIDER_N:
-        raise BenchError(f"{len(between)} ring edges in the divided period, {DIVIDER_N} expected")
+    if len(before_first) == 0:
+        raise BenchError("no ring edge between the divider's release and its first edge")
+    if len(between) != n:
+        raise BenchError(f"{len(between)} ring edges in the divided period, {n} expected")
     delay = fb[0] - before_first[-1]
     delays = [t - ring[ring < t][-1] for t in fb[:2]]
     highs = [f - r for r in fb for f in fb_fall[fb_fall > r][:1]]
     if not highs:
         raise BenchError("the divided clock never fell")
-    return {"ring_start": float(ring_start), "divider_first": int(len(before_first) - DIVIDER_N),
+    return {"ring_start": float(ring_start), "divider_first": int(len(before_first) - (n + 1)),
             "divider_delay": float(np.mean(delays)), "divider_high": float(np.mean(highs)),
             "first_delay": float(delay), "ring_frequency": float(frequency(ring[-6:]))}
 

@@ -154,6 +154,38 @@ def settled_from(errors, counts, n, step, window=64, limit_steps=3.0, start=0):
     return first
 
 
+# Case order
+
+def trajectory_difference(first, later):
+    """Reference cycles in which two recorded trajectories of one case differ in any field but the
+    case id. A cycle without a divided edge (NaN error) matches only another such cycle. A missing
+    record, a field that one record lacks, records of different cycles or a value that is not a
+    number fail."""
+    if first is None or later is None:
+        raise MeasureError("a trajectory of the repeated case is missing")
+    fields = set(first) - {"id"}
+    if "cycle" not in fields or fields != set(later) - {"id"}:
+        raise MeasureError("the two trajectories do not hold the same fields")
+    columns = []
+    for name in sorted(fields):
+        try:
+            pair = [np.asarray(record[name], dtype=float) for record in (first, later)]
+        except (TypeError, ValueError) as error:
+            raise MeasureError(f"the trajectory field {name} does not hold numbers") from error
+        if any(column.ndim != 1 for column in pair) or len(pair[0]) != len(pair[1]):
+            raise MeasureError(f"the trajectories' {name} records differ in length")
+        columns.append(pair)
+    cycles = columns[sorted(fields).index("cycle")]
+    if len(cycles[0]) == 0:
+        raise MeasureError("the trajectories are empty")
+    if not np.array_equal(cycles[0], cycles[1]) or np.any(np.diff(cycles[0]) != 1):
+        raise MeasureError("the trajectories do not hold the same consecutive cycles")
+    differs = np.zeros(len(cycles[0]), dtype=bool)
+    for one, other in columns:
+        differs |= ~((one == other) | (np.isnan(one) & np.isnan(other)))
+    return int(np.count_nonzero(differs))
+
+
 # Spurs of the locked ring
 
 def spur_lines(edge_times, least_offset=REFERENCE_FREQUENCY / 1000):

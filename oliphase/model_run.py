@@ -47,7 +47,7 @@ class Parameters:
     ring_start: float                   # s from reset release to the first edge
     code_delay: float                   # s from a logic edge to the DAC current
     divider_delay: float                # s from ring edge to divided edge
-    divider_first: int                  # ring edges to the first divided edge, less 8
+    divider_first: int                  # ring edges to the first divided edge, less N + 1
     divider_high: float                 # s
     bias_interval: float                # s between bias_levels
     bias_levels: list                   # DAC current over its final value with settle held
@@ -161,12 +161,16 @@ CASE_FIELDS = [
     "tone0_hz", "tone0_s", "tone0_rad", "tone1_hz", "tone1_s", "tone1_rad",
     "tone2_hz", "tone2_s", "tone2_rad", "tone3_hz", "tone3_s", "tone3_rad",
     "order", "band", "code", "kp", "ki", "gain", "jump", "write_n", "control", "tones_from",
-    "record_from", "step_state", "spare", "mark",
+    "record_from", "step_state", "ramp_cycle", "ramp_length", "ramp_change", "mark",
 ]
+# A speed ramp moves the ring's speed from its case value by the relative ramp_change (0.067 ends
+# 6.7% faster) in ramp_length equal steps, one a reference cycle, the first in cycle ramp_cycle as
+# counted for step_cycle. A ramp_cycle of -1 leaves it off.
 DEFAULTS = {name: 0 for name in CASE_FIELDS}
 # second order is the logic's reset value, and the loop bench's filter default
 DEFAULTS.update(n=16, cycles=2000, speed=1.0, gain_factor=1.0, gain_cycle=-1, step_cycle=-1,
-                step_speed=1.0, step_state=-1, edges_from=0, order=2, mode=MODE_COLD, mark=MARK)
+                step_speed=1.0, step_state=-1, ramp_cycle=-1, ramp_length=1, edges_from=0, order=2,
+                mode=MODE_COLD, mark=MARK)
 
 
 def case(**fields):
@@ -175,6 +179,8 @@ def case(**fields):
         raise ModelError(f"unknown case fields {sorted(unknown)}")
     values = dict(DEFAULTS)
     values.update(fields)
+    if values["ramp_cycle"] >= 0 and values["ramp_length"] < 1:
+        raise ModelError(f"a speed ramp over {values['ramp_length']} cycles")
     return values
 
 

@@ -356,12 +356,16 @@ def run_model(parameters, device, band, code, folder, stages, edges=None):
     draws = model_run.worst_draws(parameters.dac_currents)
     step = parameters.tdc_step
 
-    # Cold start at every N and starting phase
+    # Cold start at every N and starting phase. The first case runs again after all the others,
+    # and the two copies must record the same trajectory.
     cases = cold_cases(0, draws)
-    results = model_run.run(parameters, cases, folder / "cold", trajectory=True)
+    repeat = dict(cases[0], id=len(cases))
+    results = model_run.run(parameters, cases + [repeat], folder / "cold", trajectory=True)
+    figure("case_order_difference", model_measure.trajectory_difference(
+        results.trajectories.get(cases[0]["id"]), results.trajectories.get(repeat["id"])))
     times = {c["id"]: lock_time(results.summaries[c["id"]], held(results, c, step)) for c in cases}
     worst = max(times, key=times.get)
-    failures = sum(int(s["failures"]) for s in results.summaries.values())
+    failures = sum(int(results.summaries[c["id"]]["failures"]) for c in cases)
     note(f"cold start: worst case N = {cases[worst]['n']}, phase {cases[worst]['start'] * 1e12:.0f} ps, "
          f"{times[worst] * 1e6:.3f} us")
     figure("cold_lock_max_us", max(times.values()) * 1e6)

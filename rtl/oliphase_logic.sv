@@ -174,23 +174,6 @@ module oliphase_logic (
       clock_check <= clock_check_next;
     end
 
-  // Second divided period after a restart
-  // The PFD has no reset, so a divided edge just ahead of a reference edge would pair every later
-  // edge a period late. The divider counts 8 ring cycles to its first edge at any N and reads N a
-  // ring cycle after each edge, so we divide the second period by N - 7 (N of 15 and 16) or 2N - 7.
-  // Its edge then lands one ring cycle after a reference edge, and the count hands N back there.
-  logic [1:0] restart_edges;
-  logic [4:0] restart_modulus;
-
-  always_ff @(posedge div_clk or posedge div_rst)
-    if (div_rst)
-      restart_edges <= '0;
-    else if (restart_edges != 2'd2)
-      restart_edges <= restart_edges + 2'd1;
-
-  assign restart_modulus = (divider >= 5'd15) ? divider - 5'd7 : (divider << 1) - 5'd7;
-
   // The clock check divides by 8, so that 32 edges in 64 cycles pass any running ring at any N.
-  assign div_n = clock_check ? 5'd8
-               : (!div_rst && restart_edges != 2'd2) ? restart_modulus : divider;
+  assign div_n = clock_check ? 5'd8 : divider;
 endmodule

@@ -199,3 +199,62 @@ def test_noise_sizes_scale_with_jitter_and_loop():
     assert model_noise.ring_cycle_sigma(1e-12, 5e9, 2 * g, kp, ki) > one
     with pytest.raises(model_noise.NoiseSizeError):
         model_noise.ring_cycle_sigma(1e-12, 5e9, g, float("nan"), ki)
+
+
+def trajectory(cycles=40, first_cycle=100):
+    """A recorded trajectory as the model runner returns it, a missing divided edge included."""
+    cycle = np.arange(first_cycle, first_cycle + cycles, dtype=float)
+    error = np.where(cycle == first_cycle + 5, np.nan, 1e-12 * np.sin(cycle))
+    return {"id": np.full(cycles, 3.0), "cycle": cycle, "time": cycle * T_REF, "error": error,
+            "code": 500 + cycle % 7, "count": np.full(cycles, 16.0)}
+
+
+def test_identical_trajectories_do_not_differ():
+    assert mm.trajectory_difference(trajectory(), trajectory()) == 0
+
+
+def test_trajectories_of_other_ids_compare_their_rows():
+    later = trajectory()
+    later["id"] = np.full(40, 9.0)
+    assert mm.trajectory_difference(trajectory(), later) == 0
+
+
+@pytest.mark.parametrize("name, row, value", [("code", 12, 501.0), ("error", 20, 0.5e-12),
+                                              ("error", 5, 0.0), ("count", 39, 15.0)])
+def test_one_differing_cycle_counts_one_in_both_orders(name, row, value):
+    later = trajectory()
+    later[name] = later[name].copy()
+    later[name][row] = value
+    assert mm.trajectory_difference(trajectory(), later) == 1
+    assert mm.trajectory_difference(later, trajectory()) == 1
+
+
+def test_several_fields_of_one_cycle_count_once_and_two_cycles_twice():
+    later = trajectory()
+    later["code"] = later["code"] + np.where(np.arange(40) == 3, 1.0, 0.0)
+    later["count"] = later["count"] + np.where(np.isin(np.arange(40), (3, 30)), 1.0, 0.0)
+    assert mm.trajectory_difference(trajectory(), later) == 2
+
+
+def test_missing_or_garbled_trajectories_fail():
+    with pytest.raises(mm.MeasureError):
+        mm.trajectory_difference(trajectory(), None)
+    with pytest.raises(mm.MeasureError):
+        mm.trajectory_difference(None, trajectory())
+    shorter = {name: values[:-1] for name, values in trajectory().items()}
+    with pytest.raises(mm.MeasureError):
+        mm.trajectory_difference(trajectory(), shorter)
+    lacking = trajectory()
+    del lacking["code"]
+    with pytest.raises(mm.MeasureError):
+        mm.trajectory_difference(trajectory(), lacking)
+    shifted = trajectory(first_cycle=101)
+    with pytest.raises(mm.MeasureError):
+        mm.trajectory_difference(trajectory(), shifted)
+    words = trajectory()
+    words["code"] = ["500"] * 39 + ["five"]
+    with pytest.raises(mm.MeasureError):
+        mm.trajectory_difference(trajectory(), words)
+    empty = trajectory(cycles=0)
+    with pytest.raises(mm.MeasureError):
+        mm.trajectory_difference(empty, empty)

@@ -106,7 +106,7 @@ def test_cases_refuse_unknown_fields_and_repeated_ids(tmp_path):
         mr.case(id=1, colour=3)
     with pytest.raises(mr.ModelError):
         mr.write_cases([mr.case(id=1), mr.case(id=1)], tmp_path / "cases.txt")
-    assert len(mr.CASE_FIELDS) == 44 and mr.CASE_FIELDS[-1] == "mark"
+    assert len(mr.CASE_FIELDS) == 46 and mr.CASE_FIELDS[-1] == "mark"
 
 
 def test_lock_in_of_a_large_tone_follows_the_linear_loop(tmp_path):
@@ -152,3 +152,23 @@ def test_parameters_refuse_a_large_bias_drift():
     text = json.loads(straight_ring().to_json())
     with pytest.raises(mr.ModelError):
         mr.Parameters.from_json(json.dumps(dict(text, bias_drift=0.5)))
+
+
+def test_speed_ramp_moves_the_ring_by_equal_steps(tmp_path):
+    # 0.2% faster over 10 cycles from cycle 5 gives the divided period 0.64 ps shorter a cycle
+    start, length, change = 5, 10, 0.002
+    values = mr.case(id=1, mode=mr.MODE_PRESET, n=N, cycles=24, band=3, code=CODE, kp=1, ki=1,
+                     gain=3000, order=0, record=mr.RECORD_TRAJECTORY, ramp_cycle=start,
+                     ramp_length=length, ramp_change=change)
+    results = mr.run(straight_ring(0.0), [values], tmp_path, binary=mr.FILTER_BINARY,
+                     trajectory=True)
+    error = results.trajectories[1]["error"]
+    rows = np.arange(1, len(error))
+    share = np.clip((rows - start + 1) / length, 0, 1)
+    expected = mr.T_REF / (1 + change * share) - mr.T_REF
+    assert np.diff(error) == pytest.approx(expected, abs=0.05e-12)
+
+
+def test_speed_ramp_needs_a_length():
+    with pytest.raises(mr.ModelError):
+        mr.case(id=1, ramp_cycle=100, ramp_length=0, ramp_change=0.05)
