@@ -190,14 +190,9 @@ def jumps(checks, corner, parameters):
         if jumping:
             what += f", g x {gain}"
             trajectory = results.trajectories[values["id"]]
-            acquiring = np.flatnonzero(trajectory["state"] == ACQUIRE)
-            kp = 0.084 / (summary["gain_reg"] / 2 ** 15)
             try:
-                if len(acquiring) == 0:
-                    raise model_checks.CheckError("no acquisition")
                 target = model_checks.code_after_lock(trajectory, int(summary["locked_from"]))
-                before, after = model_checks.jump_residual(trajectory, int(acquiring[0]), kp,
-                                                           parameters, target)
+                before, after = model_checks.jump_residual(trajectory, target)
             except model_checks.CheckError as error:
                 checks.expect(False, f"{what}: {error}")
                 continue

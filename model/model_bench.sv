@@ -277,6 +277,8 @@ module model_bench
   logic [3:0] cause;
   logic [7:0] state;
   logic [15:0] readback [16];
+  logic [27:0] integrator_word;
+  logic        jump_done;
 
 `ifdef FILTER_ONLY
   // The loop filter alone, as the loop bench runs it: reset until the first reference edge
@@ -305,6 +307,8 @@ module model_bench
   assign cal_fail = 1'b0;
   assign cause = '0;
   assign state = {6'd0, jumped, tracking};
+  assign integrator_word = filter.filter.integrator;
+  assign jump_done = jumped;
   always_comb for (int index = 0; index < 16; index++) readback[index] = '0;
 `else
   // The logic top, reset for two cycles and then set up through its registers. Writes and reads
@@ -319,6 +323,9 @@ module model_bench
   logic        reg_write;
   logic [15:0] reg_rdata;
   logic [3:0]  reading;
+
+  assign integrator_word = logic_top.filter.integrator;
+  assign jump_done = logic_top.filter.jumped;
 
   oliphase_logic logic_top (
     .ref_clk, .rst_n(rst_n || waking), .div_clk(fb), .tdc_q, .tdc_lead, .tdc_sat, .reg_addr,
@@ -511,9 +518,10 @@ module model_bench
     end
 
     if (trajectory_file != 0 && (record & 1) != 0 && cycle - 1 >= int'(field[F_RECORD_FROM]))
-      $fwrite(trajectory_file, "%0d %0d %.15e %.15e %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d\n",
+      $fwrite(trajectory_file, "%0d %0d %.15e %.15e %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %.9f %0d\n",
               case_id, cycle - 1, last_rise, error, int'(held[21:12]), int'(held[11:8]), locked,
-              cal_fail, int'(cause), int'(state), ring_count, $countones(tdc_q), tdc_lead, tdc_sat);
+              cal_fail, int'(cause), int'(state), ring_count, $countones(tdc_q), tdc_lead, tdc_sat,
+              real'(integrator_word) / 262144.0, jump_done);
   endtask
 
   task automatic finish_case();

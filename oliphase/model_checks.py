@@ -75,23 +75,17 @@ def decoded(error, parameters):
     return np.where(shifted > 0, 1.0, -1.0) * (count + 0.5)
 
 
-def jump_residual(trajectory, start, kp, parameters, target):
-    """Code held at the start of acquisition less TARGET, and the integrator after the computed
-    jump less TARGET, both in LSB.
-
-    Acquisition holds its preset from cycle START until the ramp is read, and the jump is the first
-    cycle after that whose code moves. Its code is Kp e + integrator, with e the word of the cycle
-    before, so the integrator is what is left after Kp e."""
-    codes = np.asarray(trajectory["code"], dtype=float)
-    errors = np.asarray(trajectory["error"], dtype=float)
-    if not 0 < start < len(codes) - 1:
-        raise CheckError("acquisition never started")
-    preset = codes[start]
-    moved = np.flatnonzero(codes[start:] != preset)
-    if len(moved) == 0:
-        raise CheckError("the code never left its preset, so no jump was made")
-    index = start + int(moved[0])
-    if not math.isfinite(errors[index - 1]):
-        raise CheckError("the cycle before the jump has no divided edge")
-    integrator = codes[index] - kp * decoded(errors[index - 1], parameters)
-    return float(preset - target), float(integrator - target)
+def jump_residual(trajectory, target):
+    """The loop filter's integrator just before and just after its computed jump, less TARGET, in
+    LSB. The jump is the first cycle whose jump flag is set."""
+    integrator = np.asarray(trajectory["integrator"], dtype=float)
+    jumped = np.asarray(trajectory["jumped"], dtype=float)
+    if len(integrator) != len(jumped) or not np.all(np.isfinite(integrator)):
+        raise CheckError("the trajectory's integrator record is missing or garbled")
+    after = np.flatnonzero(jumped > 0.5)
+    if len(after) == 0:
+        raise CheckError("the filter never made its jump")
+    index = int(after[0])
+    if index == 0:
+        raise CheckError("the record starts after the jump")
+    return float(integrator[index - 1] - target), float(integrator[index] - target)

@@ -238,7 +238,7 @@ def read_summaries(path, expected):
 
 
 TRAJECTORY_FIELDS = ["id", "cycle", "time", "error", "code", "band", "locked", "cal_fail", "cause",
-                     "state", "count", "taps", "lead", "sat"]
+                     "state", "count", "taps", "lead", "sat", "integrator", "jumped"]
 
 
 def read_trajectories(path):

@@ -72,28 +72,31 @@ def test_decode_follows_sign_and_offset():
 
 
 def test_jump_residual_of_a_known_trajectory():
-    parameters = straight()
-    codes = np.array([700.0] * 5 + [580.0] * 20)
-    codes[6] = 585.0
-    errors = np.full(25, 0.2 * STEP)
-    errors[4] = 4.2 * STEP
-    trajectory = {"code": codes, "error": errors}
-    before, after = mc.jump_residual(trajectory, 2, 2.0, parameters, 600.0)
-    # the jump cycle's code 580 less Kp e = 2 x 4.5, against 600
-    assert before == pytest.approx(100.0)
-    assert after == pytest.approx(580 - 9 - 600)
+    integrator = np.array([700.0] * 5 + [697.5, 581.0, 580.5] + [580.0] * 10)
+    jumped = np.zeros(len(integrator))
+    jumped[6:] = 1
+    before, after = mc.jump_residual({"integrator": integrator, "jumped": jumped}, 600.0)
+    # the integrator in the cycle before the flag, and in the flag's first cycle
+    assert before == pytest.approx(97.5)
+    assert after == pytest.approx(-19.0)
+    # the flag's first cycle picks the jump, not a later one
+    jumped[9] = 0
+    assert mc.jump_residual({"integrator": integrator, "jumped": jumped}, 600.0)[1] == pytest.approx(-19.0)
 
 
-def test_jump_residual_fails_without_a_jump_or_an_edge():
-    parameters = straight()
-    flat = {"code": np.full(20, 700.0), "error": np.zeros(20)}
+def test_jump_residual_fails_without_a_jump_or_a_record():
+    flat = {"integrator": np.full(20, 700.0), "jumped": np.zeros(20)}
     with pytest.raises(mc.CheckError):
-        mc.jump_residual(flat, 2, 1.0, parameters, 600.0)
-    codes = np.array([700.0] * 5 + [650.0] * 5)
-    errors = np.zeros(10)
-    errors[4] = np.nan
+        mc.jump_residual(flat, 600.0)
     with pytest.raises(mc.CheckError):
-        mc.jump_residual({"code": codes, "error": errors}, 2, 1.0, parameters, 600.0)
+        mc.jump_residual({"integrator": np.full(20, 700.0), "jumped": np.ones(20)}, 600.0)
+    garbled = {"integrator": np.array([700.0, np.nan, 580.0]), "jumped": np.array([0, 0, 1])}
+    with pytest.raises(mc.CheckError):
+        mc.jump_residual(garbled, 600.0)
+    with pytest.raises(mc.CheckError):
+        mc.jump_residual({"integrator": np.full(5, 700.0), "jumped": np.zeros(4)}, 600.0)
+    with pytest.raises(KeyError):
+        mc.jump_residual({"code": np.full(5, 700.0)}, 600.0)
 
 
 def summary(**values):
