@@ -5,7 +5,7 @@ CONFIG := signoff/oliphase.toml
 CORNER ?= tt
 BUILD := build
 COSIM := $(BUILD)/cosim/loop_cosim.so
-FILTER_RTL := rtl/tdc_decode.sv rtl/error_product.sv rtl/arithmetic_unit.sv rtl/loop_filter.sv \
+FILTER_RTL := rtl/tdc_decode.sv rtl/arithmetic_unit.sv rtl/loop_filter.sv \
   benches/filter_alone.sv
 RTL := $(FILTER_RTL) benches/loop_cosim.sv
 BENCHES := loop bias dac startup startup_latched divider tdc ring

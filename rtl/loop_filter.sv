@@ -72,42 +72,64 @@ module loop_filter (
   assign error = lead_error ? signed'({1'b0, count_error, 1'b1}) : -signed'({1'b0, count_error, 1'b1});
   assign saturated = word_sat;
 
+  logic signed [6:0] history [5];
+  logic [4:0]        unsaturated;
+  logic [5:0]        wait_count;
+
   // Products of the sample
   // Sums are in units of 2^-19 LSB, because KI times a single half-step error needs one bit below
-  // the integrator's 18. K e comes as two addends from the odd multiples of K, and a lagging sample
-  // inverts both, so every sum that takes them adds 2 to complete the negation.
-  function automatic logic [3:0][24:0] odd_multiples(input logic [22:0] coefficient);
-    logic [24:0] single;
-    single = 25'(coefficient);
-    return {(single << 3) - single, (single << 2) + single, (single << 1) + single, single};
+  // the integrator's 18. Each product is four radix-4 Booth partial products of an 8-bit factor in
+  // half steps: e plus twice the dither for Kp, so that the trim's dither meets the quantizer as
+  // the loop's own signal does, and e + e_last for KI, which needs no register of KI e_last. A
+  // negative partial product is inverted, and its +1 joins the sum's constant.
+  function automatic logic [3:0][2:0] booth_digits(input logic [7:0] factor);
+    logic [8:0] bits;
+    bits = {factor, 1'b0};
+    for (int digit = 0; digit < 4; digit++)
+      case (bits[2 * digit +: 3])
+        3'b001, 3'b010: booth_digits[digit] = 3'b001;
+        3'b011:         booth_digits[digit] = 3'b010;
+        3'b100:         booth_digits[digit] = 3'b110;
+        3'b101, 3'b110: booth_digits[digit] = 3'b101;
+        default:        booth_digits[digit] = 3'b000;
+      endcase
   endfunction
 
-  logic [3:0][24:0] kp_multiples;
-  logic [3:0][24:0] ki_multiples;
-  logic [31:0]      kp_high, kp_low, ki_high, ki_low;
+  // Digit {negative, twice, once} of the factor times the multiplicand, at 4^digit
+  function automatic logic [31:0] partial(input logic [2:0] digit, input logic [29:0] multiplicand,
+                                          input int position);
+    logic [31:0] magnitude;
+    magnitude = digit[1] ? 32'(multiplicand) << (2 * position + 1)
+              : digit[0] ? 32'(multiplicand) << (2 * position) : '0;
+    return digit[2] ? ~magnitude : magnitude;
+  endfunction
 
-  assign kp_multiples = odd_multiples({1'b0, kp, 8'd0});
-  assign ki_multiples = odd_multiples(23'(ki));
+  function automatic logic [2:0] negatives(input logic [3:0][2:0] digits);
+    return 3'(digits[0][2]) + 3'(digits[1][2]) + 3'(digits[2][2]) + 3'(digits[3][2]);
+  endfunction
 
-  error_product kp_product (.count(count_kp), .lead(lead_kp), .multiples(kp_multiples),
-                            .high(kp_high), .low(kp_low));
-  error_product ki_product (.count(count_ki), .lead(lead_ki), .multiples(ki_multiples),
-                            .high(ki_high), .low(ki_low));
+  logic signed [7:0] kp_factor;
+  logic signed [7:0] ki_factor;
+  logic [3:0][2:0]   kp_digits;
+  logic [3:0][2:0]   ki_digits;
+  logic [31:0]       kp_product;
+  logic [31:0]       ki_product;
+  logic              jump_now;
 
-  // Dither of the lock gain trim, +/-1 to 4 TDC steps through Kp, picked from the multiples
-  logic [31:0] dither_magnitude;
-  logic [31:0] dither_term;
+  // -(2 count + 1) is the complement of 2 count, so the sign costs no adder
+  assign kp_factor = (lead_kp ? {2'b00, count_kp, 1'b1} : {2'b11, ~count_kp, 1'b1})
+                     + {{3{dither[3]}}, dither, 1'b0};
+  assign ki_factor = (lead_ki ? {2'b00, count_ki, 1'b1} : {2'b11, ~count_ki, 1'b1})
+                     + (jump_now ? 8'd0 : 8'(history[0]));
+  assign kp_digits = booth_digits(kp_factor);
+  assign ki_digits = booth_digits(ki_factor);
 
-  always_comb
-    case (dither[3] ? 3'(-dither) : 3'(dither))
-      3'd1:    dither_magnitude = 32'(kp_multiples[0]) << 1;
-      3'd2:    dither_magnitude = 32'(kp_multiples[0]) << 2;
-      3'd3:    dither_magnitude = 32'(kp_multiples[1]) << 1;
-      3'd4:    dither_magnitude = 32'(kp_multiples[0]) << 3;
-      default: dither_magnitude = '0;
-    endcase
-
-  assign dither_term = dither[3] ? ~dither_magnitude : dither_magnitude;
+  assign kp_product = partial(kp_digits[0], 30'({kp, 8'd0}), 0) + partial(kp_digits[1], 30'({kp, 8'd0}), 1)
+                    + partial(kp_digits[2], 30'({kp, 8'd0}), 2) + partial(kp_digits[3], 30'({kp, 8'd0}), 3)
+                    + 32'(negatives(kp_digits));
+  assign ki_product = partial(ki_digits[0], 30'(ki), 0) + partial(ki_digits[1], 30'(ki), 1)
+                    + partial(ki_digits[2], 30'(ki), 2) + partial(ki_digits[3], 30'(ki), 3)
+                    + 32'(negatives(ki_digits));
 
   // Sigma-delta offset
   // With the floor as quantizer, a residual r = v - floor(v) fed back as +r gives the first-order
@@ -116,21 +138,18 @@ module loop_filter (
 
   logic [18:0]        residual_last;
   logic [18:0]        residual_before;
-  logic signed [31:0] shaping;
+  logic signed [20:0] shaping;
 
   always_comb
     case (order)
-      2'd0:    shaping = HALF;
-      2'd1:    shaping = 32'(residual_last);
-      default: shaping = (32'(residual_last) <<< 1) - 32'(residual_before);
+      2'd0:    shaping = 21'(HALF);
+      2'd1:    shaping = 21'(residual_last);
+      default: shaping = 21'({residual_last, 1'b0}) - 21'(residual_before);
     endcase
 
   // Jump in the cycle that the product arrives, in place of KI e of the last sample
   logic [27:0]  integrator;
   logic [9:0]   code_register;
-  logic [31:0]  prior;
-  logic [31:0]  ki_last_term;
-  logic         jump_now;
   logic         jump_down;
   logic [27:0]  jump_size;
   logic [31:0]  jump_term;
@@ -138,17 +157,14 @@ module loop_filter (
   assign jump_now = state == WAIT && multiply_done;
   // The product is |ramp| in quarter steps times 2^12 / g, a sixteenth of the jump
   assign jump_size = (product > 36'(INTEGRATOR_MAX >> 4)) ? INTEGRATOR_MAX : 28'(product << 4);
-  assign jump_term = jump_down ? ~(32'(jump_size) << 1) : 32'(jump_size) << 1;
-  assign prior = jump_now ? jump_term : ki_last_term;
+  assign jump_term = !jump_now ? '0 : jump_down ? ~(32'(jump_size) << 1) : 32'(jump_size) << 1;
 
   // Integrator and code
-  // The integrator sum is clamped to the DAC's range. The code adds the proportional term, the
-  // sigma-delta's offset and the dither to the same sum unclamped and is clamped itself, which
-  // differs from a sum of the clamped integrator only while the integrator sits at a rail.
+  // The integrator sum is clamped to the DAC's range. The code adds the proportional term and the
+  // sigma-delta's offset to the same sum unclamped and is clamped itself, which differs from a sum
+  // of the clamped integrator only while the integrator sits at a rail.
   localparam logic [31:0] CEILING = 32'(INTEGRATOR_MAX) << 1;
 
-  logic [31:0]        ki_negation;
-  logic [31:0]        kp_negation;
   logic signed [31:0] integral_sum;
   logic signed [31:0] code_sum;
   logic               integral_low;
@@ -158,11 +174,8 @@ module loop_filter (
   logic               code_clamped;
   logic [9:0]         code_next;
 
-  assign ki_negation = (lead_ki ? 32'd0 : 32'd2) + ((jump_now && jump_down) ? 32'd1 : 32'd0);
-  assign kp_negation = (lead_kp ? 32'd0 : 32'd2) + (dither[3] ? 32'd1 : 32'd0);
-
-  assign integral_sum = (32'(integrator) << 1) + prior + ki_high + ki_low + ki_negation;
-  assign code_sum = integral_sum + kp_high + kp_low + kp_negation + shaping + dither_term;
+  assign integral_sum = (32'(integrator) << 1) + ki_product + jump_term + 32'(jump_now && jump_down);
+  assign code_sum = integral_sum + kp_product + 32'(shaping);
 
   assign integral_low = integral_sum < 0;
   assign integral_high = integral_sum > signed'(CEILING);
@@ -179,9 +192,6 @@ module loop_filter (
   // in history, the shortest that moves the phase by eight steps or more, and over the longest one
   // that the window allowed when the phase leaves it. It is read from registers, a sample late, to
   // stay off the sample path.
-  logic signed [6:0] history [5];
-  logic [4:0]        unsaturated;
-  logic [5:0]        wait_count;
 
   function automatic logic signed [7:0] difference(input logic signed [6:0] newer,
                                                    input logic signed [6:0] older);
@@ -297,7 +307,6 @@ module loop_filter (
     history[0]   <= error;
     for (int index = 1; index < 5; index++) history[index] <= history[index - 1];
     unsaturated  <= enable ? {unsaturated[3:0], !word_sat} : 5'b0;
-    ki_last_term <= ki_high + ki_low + (lead_ki ? 32'd0 : 32'd2);
 
     if (!enable || state == IDLE) begin
       integrator    <= 28'(preset) << FRACTION;

@@ -181,7 +181,6 @@ module startup_sequencer (
   logic [8:0]         rejected_count;
   logic [8:0]         first_count;
   logic [5:0]         slope_count;
-  logic [9:0]         coarse_code;
 
   logic [7:0]         unit;
   logic signed [10:0] offset;
@@ -191,10 +190,8 @@ module startup_sequencer (
   logic               fast_known;
   logic signed [2:0]  low_scale;
   logic [3:0]         attempts;
-  logic [9:0]         code_high;
-  logic [9:0]         code_low;
   logic signed [14:0] ramp_high;
-  logic signed [14:0] ramp_low;
+  logic [9:0]         code_high;
 
   logic [16:0]        gain_measured;
   logic [13:0]        kp_ramp;
@@ -286,7 +283,6 @@ module startup_sequencer (
   logic finished;
   logic [14:0] ramp_high_magnitude;
   logic [14:0] span_to_slow;
-  logic signed [15:0] ramp_spread;
 
   assign ramp_high_magnitude = ramp_high[14] ? 15'(-ramp_high) : 15'(ramp_high);
 
@@ -306,7 +302,6 @@ module startup_sequencer (
   end
 
   assign span_to_slow = 15'(SIDE_RAMP << cycles_log) + 15'(span_high);
-  assign ramp_spread = 16'(ramp_low) - 16'(ramp_high);
 
   always_comb begin
     operating = 1'b1;
@@ -332,10 +327,11 @@ module startup_sequencer (
         unit_a = WIDE'({unit, 6'b0} >> (3'd3 - 3'(low_scale)));
         unit_b = 17'(span_to_slow);
       end
-      // g = (ramp_low - ramp_high) / (2 (c_high - c_low)) steps, as Q1.15 64 x the Q.8 difference
+      // g = (ramp_low - ramp_high) / (2 (c_high - c_low)) steps, as Q1.15 64 x the Q.8 difference.
+      // The slow side's ramp, which rises, still stands in the result, and the code is c_low.
       GAIN_DIVIDE: begin
-        unit_a = WIDE'(ramp_spread) << 6;
-        unit_b = 17'(code_high - code_low);
+        unit_a = (unit_result + WIDE'(ramp_high_magnitude)) << 6;
+        unit_b = 17'(code_high - code);
       end
       SCALE_RECIPROCAL: begin
         unit_a = RECIPROCAL_NUMERATOR;
@@ -420,13 +416,17 @@ module startup_sequencer (
       searched_offset = (offset > 11'sd16) ? offset >>> 1
                       : (offset < -11'sd480) ? -11'sd512 : offset - 11'sd32;
 
-  // Slow side of the gain trim
-  logic [20:0] low_step;
-  logic signed [11:0] code_low_next;
+  // Codes below the fast side: the slow side of the gain trim, and the lock code where the fast
+  // side's ramp reaches zero (2^-21 of the reciprocal times |ramp| in Q.8 half steps)
+  logic [WIDE-1:0]    below_step;
+  logic signed [11:0] below_high;
 
-  assign low_step = 21'(unit_result >> (4'd7 + 4'(cycles_log)));
-  assign code_low_next = (low_step > 21'(code_high)) ? 12'sd0
-                       : 12'(signed'({2'b0, code_high})) - 12'(low_step);
+  assign below_step = (state == SCALE_LOCK_CODE) ? unit_result >> 21
+                    : unit_result >> (4'd7 + 4'(cycles_log));
+  // The fast side's code c_high is the preset of the gain trim's search
+  assign code_high = filter_preset;
+  assign below_high = (below_step > WIDE'(code_high)) ? -12'sd1
+                    : 12'(signed'({2'b0, code_high})) - 12'(below_step);
 
   // The filter's preset: the anchor (a lock code) moved by the offset of the acquisition search.
   // Through the restart and the first divided period the ring runs 12 steps a cycle slow of the
@@ -466,7 +466,6 @@ module startup_sequencer (
       rejected_count <= '0;
       first_count    <= '0;
       slope_count    <= '0;
-      coarse_code    <= 10'd512;
       unit           <= '0;
       offset         <= '0;
       known_slow     <= '0;
@@ -475,10 +474,7 @@ module startup_sequencer (
       fast_known     <= 1'b0;
       low_scale      <= '0;
       attempts       <= '0;
-      code_high      <= 10'd512;
-      code_low       <= 10'd512;
       ramp_high      <= '0;
-      ramp_low       <= '0;
       span_high      <= '0;
       cycles_high    <= '0;
       gain_measured  <= '0;
@@ -704,7 +700,7 @@ module startup_sequencer (
 
           CODE_START:
             if (code_override && !forced_search) begin
-              coarse_code <= code_set;
+              anchor      <= code_set;
               code        <= code_set;
               slope_count <= 6'd3;
               state       <= GAIN_START;
@@ -729,7 +725,7 @@ module startup_sequencer (
             chosen = upper ? search_result + 5'd1 : search_result;
             chosen_count = upper ? rejected_count : kept_count;
             code        <= {chosen, 5'd16};
-            coarse_code <= {chosen, 5'd16};
+            anchor      <= {chosen, 5'd16};
             if (chosen == 5'd31 && chosen_count + 9'd2 < TARGET)
               move_band(1'b1);
             else if (chosen == 5'd0 && chosen_count > TARGET + 9'd2)
@@ -766,8 +762,7 @@ module startup_sequencer (
           GAIN_RESTART: begin
             // the first try takes its offset from the unit set just before
             if (timer == 8'(RESTART_CYCLES) && attempts == 0) offset <= offset_start;
-            code      <= clamp_code(12'(signed'({2'b0, coarse_code})) + 12'(offset));
-            code_high <= clamp_code(12'(signed'({2'b0, coarse_code})) + 12'(offset));
+            code      <= filter_preset;
             if (timer == 0) begin
               state       <= GAIN_RELEASE;
               timer       <= 8'(SKIP_SAMPLES);
@@ -819,8 +814,7 @@ module startup_sequencer (
           // Slow side: the edge starts just early of the window and must rise through it
           LOW_STEP:
             if (finished) begin
-              code        <= clamp_code(code_low_next);
-              code_low    <= clamp_code(code_low_next);
+              code        <= clamp_code(below_high);
               state       <= GAIN_LOW;
               meter_clear <= 1'b1;
               timer       <= 8'(SKIP_SAMPLES);
@@ -857,10 +851,7 @@ module startup_sequencer (
 
           RAMP_LOW:
             if (finished) begin
-              logic signed [14:0] ramp;
-              ramp = meter_span[7] ? -15'(unit_result) : 15'(unit_result);
-              ramp_low <= ramp;
-              if (16'(ramp) - 16'(ramp_high) < 16'(RAMP_SPREAD)) begin
+              if (unit_result + WIDE'(ramp_high_magnitude) < WIDE'(RAMP_SPREAD)) begin
                 // less than 4 steps a cycle between the sides: widen and measure again
                 if (attempts == 4'(ATTEMPTS - 1)) begin
                   fail(CAUSE_GAIN);
@@ -906,7 +897,6 @@ module startup_sequencer (
             if (finished) begin
               step_offset <= (unit_result >> 11 > WIDE'(512)) ? 10'd512 : 10'(unit_result >> 11);
               if (gain_override) begin
-                anchor <= coarse_code;
                 offset <= 11'((unit_result >> 11 > WIDE'(512)) ? 10'd512 : 10'(unit_result >> 11));
                 start_acquire();
               end else begin
@@ -917,17 +907,12 @@ module startup_sequencer (
           // The code where the fast side's ramp reaches zero, which must leave the headroom
           SCALE_LOCK_CODE:
             if (finished) begin
-              logic signed [11:0] lock_code;
-              logic [WIDE-1:0]        shift;
-              shift = unit_result >> 21;
-              lock_code = (shift > WIDE'(1023)) ? -12'sd1
-                        : 12'(signed'({2'b0, code_high})) - 12'(shift);
-              if (lock_code > 12'(signed'({2'b0, 10'd1023 - HEADROOM}))) begin
+              if (below_high > 12'(signed'({2'b0, 10'd1023 - HEADROOM}))) begin
                 move_band(1'b1);
-              end else if (lock_code < 12'(signed'({2'b0, HEADROOM}))) begin
+              end else if (below_high < 12'(signed'({2'b0, HEADROOM}))) begin
                 move_band(1'b0);
               end else begin
-                anchor <= 10'(lock_code);
+                anchor <= 10'(below_high);
                 offset <= 11'(step_offset);
                 start_acquire();
               end

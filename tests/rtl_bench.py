@@ -7,7 +7,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "tests"
 FILTER = [ROOT / "rtl" / f"{name}.sv"
-          for name in ("tdc_decode", "error_product", "arithmetic_unit", "loop_filter")]
+          for name in ("tdc_decode", "arithmetic_unit", "loop_filter")]
 FILTER_ALONE = [*FILTER, ROOT / "benches" / "filter_alone.sv"]
 LOGIC = sorted((ROOT / "rtl").glob("*.sv"))
 
