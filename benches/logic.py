@@ -43,6 +43,16 @@ CODE_OVERRIDE = 1 << 3
 GAIN_OVERRIDE = 1 << 4
 OPEN_LOOP = 1 << 5
 FAR_CODE = 1000
+# Edge of reach: band 0 at code 1023 this far above the target at N = 16, and band 15 at code 0
+# this far below it at N = 8 (negative: out of reach), for long enough that the bias relaxes after
+# settle falls (20 us at tt, 29 us at ss)
+REACH_MARGINS = (-0.01, 0.0, 0.004, 0.008, 0.015, 0.03)
+REACH_CYCLES = 10000
+# Temperature in lock at ss: the ring bench (schematic, release 0.4's CI run) puts band 0 at code
+# 1023 at 5.943 GHz at -40 C against 5.569 GHz at 125 C, the ss corner's own temperature.
+COOLING_SPEED = 5.943 / 5.569
+COOLING_FROM = 2500
+COOLING_CYCLES = 20000
 
 
 class Checks:
@@ -94,6 +104,10 @@ def cold_starts(checks, corner, parameters):
         if reach is True:
             checks.expect(locked_in_time(summary),
                           f"{what} locks within 6 us ({summary_text(summary)})")
+            checks.expect(model_checks.lock_time_held(summary["lock_time_reg"],
+                                                      summary["locked_from"]),
+                          f"{what}: LOCK_TIME {int(summary['lock_time_reg'])} holds at the lock in "
+                          f"cycle {int(summary['locked_from'])}")
         elif reach is False:
             checks.expect(failed_cleanly(summary, CAUSE_NO_BAND),
                           f"{what} is out of the ring's reach and ends in cal_fail with cause "
@@ -122,6 +136,51 @@ def reachable(parameters, n, speed, margin=0.01):
 def failed_cleanly(summary, cause):
     return (summary["cal_fail"] == 1 and summary["cause"] == cause and summary["locked"] == 0
             and summary["failures"] == 0)
+
+
+def losses(summary):
+    return (int(summary["status_reg"]) >> 10) & 7
+
+
+def edge_of_reach(checks, corner, parameters):
+    """Rings slowed until band 0's top sits at the target or a little either side of it, with
+    the bias relaxing in the model for 10,000 cycles. Either the loop locks and keeps lock, or it
+    reports that no band holds the target without ever claiming lock; never a lock that is lost
+    once the bias has moved."""
+    top = parameters.frequency(0, model_run.CODES - 1)
+    bottom = parameters.frequency(model_run.BANDS - 1, 0)
+    cases, edges = [], []
+    for n, edge, sign in ((16, top, 1), (8, bottom, -1)):
+        for margin in REACH_MARGINS:
+            speed = (1 + sign * margin) * n * REFERENCE_FREQUENCY / edge
+            cases.append(case(id=len(cases), n=n, cycles=REACH_CYCLES, speed=speed, noise=1,
+                              seed=n + len(cases)))
+            edges.append(("band 0's top above", margin) if sign > 0
+                         else ("band 15's floor below", margin))
+    results = model_run.run(parameters, cases, FOLDER / corner / "reach")
+    for values, (which, margin) in zip(cases, edges):
+        summary = results.summaries[values["id"]]
+        kept = (summary["locked"] == 1 and summary["held"] == 1 and losses(summary) == 0
+                and summary["failures"] == 0)
+        refused = failed_cleanly(summary, CAUSE_NO_BAND) and summary["locked_from"] < 0
+        checks.expect(kept or refused,
+                      f"{corner}: {which} N = {values['n']} by {margin * 100:+.1f}% over "
+                      f"{REACH_CYCLES} cycles keeps lock or reports no band without a lock "
+                      f"({summary_text(summary)}, losses {losses(summary)})")
+
+
+def cooling_in_lock(checks, parameters):
+    """N = 15 at ss, where only band 0 reaches the target, about 6% above its floor: the ring
+    speeds up as from 125 C to -40 C over 64 us in lock. The code runs to its floor and the band
+    moves once, and the loop must end locked."""
+    values = case(id=0, n=15, cycles=COOLING_FROM + COOLING_CYCLES + 2000, noise=1, seed=15,
+                  ramp_cycle=COOLING_FROM, ramp_length=COOLING_CYCLES,
+                  ramp_change=COOLING_SPEED - 1)
+    summary = model_run.run(parameters, [values], FOLDER / "ss" / "cooling").summaries[0]
+    checks.expect(summary["locked"] == 1 and summary["held"] == 1 and summary["failures"] == 0
+                  and losses(summary) <= 1,
+                  f"ss: N = 15 keeps lock while the ring cools from 125 C to -40 C "
+                  f"({summary_text(summary)}, losses {losses(summary)})")
 
 
 def worst_seed_gains(checks, corner, parameters):
@@ -272,10 +331,14 @@ def failures_reported(checks, parameters):
         summary = results.summaries[values["id"]]
         trajectory = results.trajectories.get(values["id"])
         never = trajectory is not None and not np.any(trajectory["locked"])
-        ok = summary["cal_fail"] == 1 and summary["cause"] == cause and never
+        failed = np.flatnonzero(trajectory["cal_fail"]) if trajectory is not None else []
+        held = len(failed) > 0 and model_checks.lock_time_held(
+            summary["lock_time_reg"], int(trajectory["cycle"][failed[0]]))
+        ok = summary["cal_fail"] == 1 and summary["cause"] == cause and never and held
         reported &= ok
-        checks.expect(ok, f"tt: {what} ends in cal_fail with cause {cause} and never locks "
-                          f"({summary_text(summary)})")
+        checks.expect(ok, f"tt: {what} ends in cal_fail with cause {cause}, never locks and holds "
+                          f"LOCK_TIME at the failure ({summary_text(summary)}, LOCK_TIME "
+                          f"{int(summary['lock_time_reg'])})")
     return int(reported)
 
 
@@ -292,12 +355,21 @@ def divider_refused(checks, parameters):
                       f"(status {int(summary['status_reg']):#06x}, div_n {int(summary['div_n'])})")
 
 
-def reset_unknowns():
+def reset_unknowns(checks):
+    """Unknown outputs of the Icarus reset test, whose logic must also lock when it is enabled
+    again after the reset in the middle of its calibration."""
     try:
-        from oliphase.logic_reset import unknown_outputs
+        from oliphase.logic_reset import ResetTestError, reset_test
     except ImportError as error:
         raise BenchError(f"the reset test of the logic top is missing: {error}") from error
-    return unknown_outputs()
+    try:
+        result = reset_test()
+    except ResetTestError as error:
+        raise BenchError(str(error)) from error
+    checks.expect(result.relock_cycle >= 0,
+                  f"reset test: enabled again after the reset, the logic locks "
+                  f"(in cycle {result.relock_cycle})")
+    return result.unknown
 
 
 def main():
@@ -309,14 +381,17 @@ def main():
         worst_seed_gains(checks, corner, parameters)
         jumps(checks, corner, parameters)
         clamp_moves_band(checks, corner, parameters)
+        edge_of_reach(checks, corner, parameters)
+    cooling_in_lock(checks, corners["ss"])
     overrides(checks, corners["tt"])
     reported = failures_reported(checks, corners["tt"])
     divider_refused(checks, corners["tt"])
+    unknown = reset_unknowns(checks)
     note(f"{checks.passed} checks passed, {len(checks.failed)} failed")
     figure("checks", checks.passed + len(checks.failed))
     figure("failures", len(checks.failed))
     figure("calibration_failure_reported", reported)
-    figure("reset_unknown_outputs", reset_unknowns())
+    figure("reset_unknown_outputs", unknown)
     figure("cpu_s", cpu_seconds())
 
 

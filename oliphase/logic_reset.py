@@ -1,13 +1,23 @@
-"""Icarus reset test of the logic top: how many outputs are unknown after reset."""
+"""Icarus reset test of the logic top: how many outputs are unknown after reset, and whether the
+logic locks again when it is enabled after a reset in the middle of a calibration."""
 
 import re
 import subprocess
 import tempfile
+from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "tests" / "rtl" / "logic_reset_tb.sv"
+ENVIRONMENT = ROOT / "tests" / "rtl" / "loop_environment.sv"
 COUNT = re.compile(r"^unknown outputs (\d+)$", re.MULTILINE)
+RELOCK = re.compile(r"^lock after the second reset (-?\d+)$", re.MULTILINE)
+
+
+@dataclass
+class ResetResult:
+    unknown: int            # outputs that were unknown at any check
+    relock_cycle: int       # cycles from the second enable to lock, -1 for no lock
 
 
 class ResetTestError(RuntimeError):
@@ -20,13 +30,18 @@ def logic_sources():
 
 
 def unknown_outputs(sources=None, bench=BENCH, folder=None, timeout=300):
-    """Build and run the reset bench in Icarus Verilog and return the number of unknown outputs.
+    """The number of unknown outputs of the reset test."""
+    return reset_test(sources, bench, folder, timeout).unknown
+
+
+def reset_test(sources=None, bench=BENCH, folder=None, timeout=300):
+    """Build and run the reset bench in Icarus Verilog around the behavioural loop.
 
     Raises ResetTestError when a tool is missing, the build or the run fails, or the bench prints
-    no count, so that a test that cannot run never reads as zero unknown outputs.
+    no count or no lock line, so that a test that cannot run never reads as zero unknown outputs.
     """
     sources = [Path(source) for source in (sources or logic_sources())]
-    files = sources + [Path(bench)]
+    files = sources + [ENVIRONMENT, Path(bench)]
     for path in files:
         if not path.is_file():
             raise ResetTestError(f"missing source {path}")
@@ -48,6 +63,7 @@ def unknown_outputs(sources=None, bench=BENCH, folder=None, timeout=300):
     if run.returncode != 0:
         raise ResetTestError(f"vvp exited with {run.returncode}:\n{output[-3000:]}")
     counts = COUNT.findall(output)
-    if len(counts) != 1:
-        raise ResetTestError(f"reset test printed no single count:\n{output[-3000:]}")
-    return int(counts[0])
+    relocks = RELOCK.findall(output)
+    if len(counts) != 1 or len(relocks) != 1:
+        raise ResetTestError(f"reset test printed no single count and lock line:\n{output[-3000:]}")
+    return ResetResult(unknown=int(counts[0]), relock_cycle=int(relocks[0]))

@@ -89,3 +89,14 @@ def jump_residual(trajectory, target):
     if index == 0:
         raise CheckError("the record starts after the jump")
     return float(integrator[index - 1] - target), float(integrator[index] - target)
+
+
+# LOCK_TIME counts from the start command, which the model's harness gives at most this many cycles
+# into a case.
+START_LATENCY = 16
+
+
+def lock_time_held(lock_time, cycle):
+    """True when the LOCK_TIME word stopped counting at CYCLE of the case (its first lock or
+    failure): it must read less than CYCLE, by no more than the start latency."""
+    return cycle >= 0 and 0 < cycle - lock_time <= START_LATENCY

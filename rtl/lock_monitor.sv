@@ -14,7 +14,9 @@ module lock_monitor (
   output logic              ceiling_loss
 );
   localparam int LOCK_SAMPLES = 64;
-  localparam int CLAMP_CYCLES = 16;
+  // The code at a rail for this many cycles is a loss. With the two cycles that the sequencer
+  // takes to act, lock is dropped within 16 cycles of the code reaching the rail.
+  localparam int CLAMP_CYCLES = 14;
 
   // Within 3.5 steps is |e| <= 7 in half steps
   logic       near;

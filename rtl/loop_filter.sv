@@ -333,6 +333,6 @@ module loop_filter (
   // The code follows preset while idle, so the DAC sees it from reset on.
   assign code = (state == IDLE) ? preset : code_register;
   assign tracking = state == TRACK || state == WAIT;
-  assign at_floor = integrator == '0;
-  assign at_ceiling = integrator == INTEGRATOR_MAX;
+  assign at_floor = code_register == '0;
+  assign at_ceiling = code_register == 10'd1023;
 endmodule

@@ -6,7 +6,7 @@ module ramp_meter (
   input  logic              sample,
   input  logic signed [6:0] error,
   input  logic              saturated,
-  output logic [5:0]        elapsed,
+  output logic [6:0]        elapsed,
   output logic [5:0]        samples,
   output logic signed [7:0] span,
   output logic [5:0]        cycles,
@@ -16,7 +16,7 @@ module ramp_meter (
   output logic              seen_late
 );
   logic signed [6:0] first_error;
-  logic [5:0]        first_cycle;
+  logic [6:0]        first_cycle;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -40,7 +40,7 @@ module ramp_meter (
       seen_early  <= 1'b0;
       seen_late   <= 1'b0;
     end else if (sample) begin
-      if (elapsed != '1) elapsed <= elapsed + 6'd1;
+      if (elapsed != '1) elapsed <= elapsed + 7'd1;
 
       if (saturated) begin
         if (error > 0) seen_late <= 1'b1;
@@ -60,7 +60,7 @@ module ramp_meter (
       end else if (samples != '1) begin
         samples <= samples + 6'd1;
         span    <= 8'(error) - 8'(first_error);
-        cycles  <= elapsed - first_cycle;
+        cycles  <= 6'(elapsed - first_cycle);
       end
     end
 endmodule

@@ -101,8 +101,11 @@ module startup_sequencer (
   localparam int MINIMUM_SPAN = 8;
   localparam int RUN_SPAN = 48;
   localparam int RUN_SAMPLES = 32;
+  // The slow side's code is placed by a multiply that starts when the fast run ends, while the
+  // edge keeps falling away by up to 150 steps. It may then take 75 samples to come back at 2 steps
+  // a cycle, where the first guess of g was high by half.
   localparam int HIGH_TIMEOUT = 60;
-  localparam int LOW_TIMEOUT = 40;
+  localparam int LOW_TIMEOUT = 100;
   localparam logic [14:0] RAMP_SPREAD = 15'd2048;    // 4 steps a cycle between the two sides
 
   // g limits 0.02 and 1.5 in Q1.15, 0.084 in Q4.10 times 2^15, and 2^27 for the reciprocal, which
@@ -212,7 +215,7 @@ module startup_sequencer (
   // Ramp meter
   logic              meter_clear;
   logic              meter_sample;
-  logic [5:0]        meter_elapsed;
+  logic [6:0]        meter_elapsed;
   logic [5:0]        meter_samples;
   logic signed [7:0] meter_span;
   logic [5:0]        meter_cycles;
@@ -267,7 +270,7 @@ module startup_sequencer (
     end else if (meter_samples != 0 && run_long) begin
       if (run_right) ok = 1'b1;
       else not_fast = 1'b1;
-    end else if (meter_elapsed >= 6'(rising_side ? LOW_TIMEOUT : HIGH_TIMEOUT)) begin
+    end else if (meter_elapsed >= 7'(rising_side ? LOW_TIMEOUT : HIGH_TIMEOUT)) begin
       if (meter_samples != 0 && run_right) ok = 1'b1;
       else if (meter_samples == 0 && seen_wrong) too_fast = 1'b1;
       else not_fast = 1'b1;
@@ -831,7 +834,10 @@ module startup_sequencer (
                 meter_sample <= 1'b0;
               end else if (not_fast || too_fast || again) begin
                 meter_sample <= 1'b0;
-                if (attempts == 4'(ATTEMPTS - 1)) begin
+                if (not_fast && code == 10'd0) begin
+                  // the slow side has run out of range: the band must move
+                  move_band(1'b0);
+                end else if (attempts == 4'(ATTEMPTS - 1)) begin
                   fail(CAUSE_GAIN);
                 end else begin
                   attempts <= attempts + 4'd1;

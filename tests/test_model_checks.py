@@ -132,3 +132,14 @@ def test_relock_time_from_the_step():
     assert modelbench.relock_time(summary(locked_from=at - 500, cycles=cycles)) == 0.0
     assert modelbench.relock_time(summary(locked=0, cycles=cycles)) == pytest.approx(
         (cycles - at + 1) * mr.T_REF)
+
+
+def test_lock_time_held_at_its_cycle():
+    assert mc.lock_time_held(1165, 1177)
+    # still counting at the end of a 2000-cycle case, or counting from the wrong end
+    assert not mc.lock_time_held(1988, 1177)
+    assert not mc.lock_time_held(1177, 1165)
+    assert not mc.lock_time_held(1177, 1177)
+    # a factor of 2 off, and no lock at all
+    assert not mc.lock_time_held(582, 1177)
+    assert not mc.lock_time_held(0, -1)

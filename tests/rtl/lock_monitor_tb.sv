@@ -84,18 +84,18 @@ module lock_monitor_tb;
     for (int index = 0; index < 16; index++) step(1, 1'b0, 1'b0, 1'b0);
     check(!saturation_loss, "saturated samples did not age out");
 
-    // 15 cycles at a clamp: no loss; 16: loss, each clamp on its own
+    // 13 cycles at a clamp: no loss; 14: loss, each clamp on its own
     restart();
-    for (int index = 0; index < 15; index++) step(1, 1'b0, 1'b0, 1'b1);
-    check(!ceiling_loss && !floor_loss, "clamp loss after 15 cycles");
+    for (int index = 0; index < 13; index++) step(1, 1'b0, 1'b0, 1'b1);
+    check(!ceiling_loss && !floor_loss, "clamp loss after 13 cycles");
     step(1, 1'b0, 1'b0, 1'b1);
-    check(ceiling_loss && !floor_loss, "no ceiling loss after 16 cycles");
+    check(ceiling_loss && !floor_loss, "no ceiling loss after 14 cycles");
     restart();
-    for (int index = 0; index < 15; index++) step(1, 1'b0, 1'b1, 1'b0);
+    for (int index = 0; index < 13; index++) step(1, 1'b0, 1'b1, 1'b0);
     step(1, 1'b0, 1'b0, 1'b0);
     check(!floor_loss, "floor loss through a break in the clamp");
-    for (int index = 0; index < 16; index++) step(1, 1'b0, 1'b1, 1'b0);
-    check(floor_loss && !ceiling_loss, "no floor loss after 16 cycles");
+    for (int index = 0; index < 14; index++) step(1, 1'b0, 1'b1, 1'b0);
+    check(floor_loss && !ceiling_loss, "no floor loss after 14 cycles");
 
     // Nothing counts while not running
     @(negedge clk);

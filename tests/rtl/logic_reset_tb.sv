@@ -1,16 +1,17 @@
-// Reset of oliphase_logic in a four-state simulator: every output known from reset on
-`timescale 1ps/1ps
+// Reset of oliphase_logic in a four-state simulator around the behavioural loop: every output known
+// from reset on, and a cold start after a reset in the middle of the band search that locks again
+`timescale 1ps/1fs
 
 module logic_reset_tb;
-  localparam int PERIOD = 3200;
   localparam int OUTPUTS = 9;
+  localparam int LOCK_LIMIT = 4000;
 
-  logic        ref_clk = 1'b0;
+  logic        ref_clk;
   logic        rst_n = 1'b1;
-  logic        div_clk = 1'b0;
-  logic [15:0] tdc_q = 16'h0007;
-  logic        tdc_lead = 1'b1;
-  logic        tdc_sat = 1'b0;
+  logic        div_clk;
+  logic [15:0] tdc_q;
+  logic        tdc_lead;
+  logic        tdc_sat;
   logic [3:0]  reg_addr = 4'h2;
   logic [15:0] reg_wdata = '0;
   logic        reg_write = 1'b0;
@@ -25,11 +26,7 @@ module logic_reset_tb;
   logic        cal_fail;
 
   oliphase_logic dut (.*);
-
-  always #(PERIOD / 2) ref_clk = ~ref_clk;
-
-  // A divided clock a little off the reference, running only while the divider is released
-  always #1590 div_clk = (div_rst === 1'b0) ? ~div_clk : 1'b0;
+  loop_environment environment (.*);
 
   bit [OUTPUTS-1:0] unknown = '0;
   int               checks = 0;
@@ -61,6 +58,7 @@ module logic_reset_tb;
 
   initial begin
     int count;
+    int lock_cycle;
 
     // Asynchronous assertion before any clock edge
     #100 rst_n = 1'b0;
@@ -94,9 +92,20 @@ module logic_reset_tb;
       check("after the second reset");
     end
 
+    // Enabled again, the loop must lock
+    write_register(4'h1, 16'd12);
+    write_register(4'h0, 16'h0781);
+    lock_cycle = -1;
+    for (int cycle = 0; cycle < LOCK_LIMIT && lock_cycle < 0; cycle++) begin
+      @(negedge ref_clk);
+      check("cold start after the second reset");
+      if (locked === 1'b1) lock_cycle = cycle;
+    end
+
     count = 0;
     for (int index = 0; index < OUTPUTS; index++) count += unknown[index];
     $display("logic reset: %0d checks", checks);
+    $display("lock after the second reset %0d", lock_cycle);
     $display("unknown outputs %0d", count);
     $finish;
   end
