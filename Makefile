@@ -65,6 +65,12 @@ model-cases: setup model
 	    tests/cases/model_$$corner.json || exit 1; \
 	done
 
+# TDC words of the model's locked loop at every corner for the filter's cycle-exact test against
+# release 0.4's filter (tests/cases/filter_words_*.json, generated)
+.PHONY: filter-words
+filter-words: setup model
+	$(PYTHON) benches/filter_words.py
+
 test: setup cosim model model-filter
 	$(PYTHON) -m pytest -q tests
 

@@ -3,7 +3,7 @@
 # Clocks
 create_clock -name ref_clk -period 3200 [get_ports ref_clk]
 
-# div_clk is the ring divided by at least 8 (the clock check and the smallest restart modulus).
+# div_clk is the ring divided by at least 8 (the clock check and the smallest N).
 # The fastest ring of the ring bench is 8.03 GHz (ff, -40 C, band 0 at code 1023), so 950 ps
 # covers every divided clock the logic can see, with 5% to spare.
 create_clock -name div_clk -period 950 [get_ports div_clk]
@@ -42,22 +42,11 @@ set_output_delay -clock ref_clk -min 0 $host_outputs
 
 # Analog controls
 # The DAC, bank, bias, ring and divider take their controls without a clock, so they have no
-# hold requirement. We want each new value there within a quarter period of the edge.
+# hold requirement. We want each new value there within a quarter period of the edge. The divider
+# loads div_n into its own program register once a divided period, whenever it changes.
 set analog_outputs [get_ports {dac_code[*] band[*] div_n[*] settle ring_rst div_rst}]
 set_output_delay -clock ref_clk -max 2400 $analog_outputs
 set_output_delay -clock ref_clk -min 0 $analog_outputs
-
-# Restart modulus
-# The divider reads N about one ring cycle after each divided edge. A change 120 ps after the edge
-# took effect at the next read and one 180 ps after it did not (divider cell at tt, 5 GHz), so
-# div_n must follow div_clk within 150 ps.
-set_output_delay -clock div_clk -max [expr {950 - 150}] -add_delay [get_ports {div_n[*]}]
-set_output_delay -clock div_clk -min 0 -add_delay [get_ports {div_n[*]}]
-
-# A ref_clk change of N is asynchronous to the divider, and a restart count has no meaning to
-# ref_clk, so div_n is timed only against the clock that launched it.
-set_false_path -from [get_clocks ref_clk] -through [get_ports {div_n[*]}] -to [get_clocks div_clk]
-set_false_path -from [get_clocks div_clk] -through [get_ports {div_n[*]}] -to [get_clocks ref_clk]
 
 # Crossings
 # The frequency counter's Gray count enters ref_clk through two flops. Its bits must land within
@@ -66,9 +55,9 @@ set_max_delay 950 -ignore_clock_latency -from [get_clocks div_clk] \
   -to [all_registers -clock ref_clk -data_pins]
 set_false_path -hold -from [get_clocks div_clk] -to [get_clocks ref_clk]
 
-# reset_n and div_rst clear the div_clk flops asynchronously. Both are released while div_rst
-# holds the divider, whose first edge comes 8 ring cycles later, so one divided period bounds
-# their recovery.
+# reset_n clears the div_clk flops asynchronously. It is released while div_rst holds the
+# divider, whose first edge comes N + 1 ring cycles later, so one divided period bounds its
+# recovery.
 set_max_delay 950 -ignore_clock_latency -from [get_clocks ref_clk] \
   -to [all_registers -clock div_clk -async_pins]
 set_false_path -hold -from [get_clocks ref_clk] -to [get_clocks div_clk]
