@@ -75,6 +75,10 @@ TDC_OUTPUTS = frozenset([f"q{k}" for k in range(16)] + ["lead", "sat"])
 SIGMA_DELTA_ORDER = 2
 
 PHASE_STEP_STEPS = 14       # both runs: divided edge late by this at the first reference edge
+# The settling run starts this far on the fast side of the fitted code, so that the divided edge
+# comes into the TDC window with a frequency error (about 2.3 steps a cycle at tt) and the filter's
+# computed jump has a ramp to cancel.
+SETTLE_OFFSET = 24
 # After its 14-step start the settling run's phase overshoots by one to two steps and creeps back
 # at the rate of the TDC's smallest word. At tt that took until cycle 62 in one run and about 95 in
 # another, and the hold window needs 32 cycles after it.
@@ -668,10 +672,12 @@ def main():
     figure("preset_code", preset)
     figure("divider_delay_ps", probed.divider_delay * 1e12)
 
-    # settling run: behavioural oscillator and divider, from the preset code with a phase error
+    # settling run: behavioural oscillator and divider, from the preset code moved to the fast side,
+    # with a phase error
     note("settling run: behavioural oscillator and divider fitted above, TDC on transistors")
     settle = folder / "settle"
-    write_settings(settle, words, band, preset, jump=True)
+    figure("settle_preset_code", preset + SETTLE_OFFSET)
+    write_settings(settle, words, band, preset + SETTLE_OFFSET, jump=True)
     ref, fb, ring, codes, tdc_words = settling_run(corner, settle, line, probed.divider_delay,
                                                    step, receiver_delay)
     stages.done("settling_run")

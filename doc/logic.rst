@@ -102,15 +102,13 @@ and ``div_rst`` high, ``locked`` and ``cal_fail`` low, and ``reg_rdata`` 0.
 flops through a multiplexer without a flop of its own, because one would add a cycle to the loop.
 The filter's code lands on the rising edge after the falling edge that captured the word it answers.
 
-``div_n`` is normally the ``DIVIDER`` register. Two exceptions matter to the model:
-
-* From the bias step to the end of the clock check it is 8, so that 32 divided edges in 64 cycles
-  pass any running ring at any N.
-* From the release of ``div_rst`` until the second rising edge of ``div_clk`` it is the restart
-  modulus, N - 7 for N of 15 and 16 and 2N - 7 below, counted by two flops clocked by ``div_clk``.
-  The divider must count 8 ring cycles to its first edge after release at any N, and take the
-  modulus of each later period one ring cycle after the edge that starts it, as the 2/3 chain does.
-  The reason is in the sequence below.
+``div_n`` is the ``DIVIDER`` register, except from the bias step to the end of the clock check,
+where it is 8, so that 32 divided edges in 64 cycles pass any running ring at any N. The divider
+loads ``div_n`` into a program register of its own once a divided period, three ring cycles ahead
+of each divided edge, and follows it while ``div_rst`` is high, so ``div_n`` may change at any time
+and takes effect at the next period. At the release of ``div_rst`` the divider's chain is preset so
+that its first edge comes on the (N + 1)-th ring edge, whatever N is. The model's divider does the
+same.
 
 Register map
 ------------
@@ -166,12 +164,14 @@ loop of ``tests/rtl/loop_environment.sv`` and are only a guide for the model.
      - 50 to 120
    * - 6
      - ``SCALE``
-     - Kp = 0.084 / g and KI = 0.0075 Kp by a sequential divider, and the preset for the jump
-     - 20
+     - Kp = 0.084 / g, KI = 0.0075 Kp, 1 / g and the lock code on the shared arithmetic unit. A
+       lock code within 32 LSB of a rail moves the band, and no band ends in ``FAIL`` with cause 2
+     - 100
    * - 7
      - ``ACQUIRE``
-     - Divider restarted at the preset, filter enabled, the jump fires, lock counted
-     - 90 to 140
+     - Divider restarted, filter enabled at the preset, the jump fires, lock counted. An edge that
+       goes by without a ramp steps the preset and restarts the divider
+     - 90 to 250
    * - 8
      - ``LOCKED``
      - Lock declared, loss of lock watched, lock gain trim in the background
@@ -185,7 +185,7 @@ loop of ``tests/rtl/loop_environment.sv`` and are only a guide for the model.
      - Open loop at ``CODE_SET`` and ``BAND_SET``
      -
 
-A cold start thus takes about 1000 to 1160 cycles (3.2 to 3.7 us) against the specification's 6 us.
+A cold start thus takes about 1150 to 1480 cycles (3.6 to 4.6 us) in ``tests/rtl/logic_tb.sv``, against the specification's 6 us.
 
 Gain trim
 ~~~~~~~~~
@@ -201,11 +201,14 @@ bounces the divided edge back through the window from a code on the slow side:
    more gives the ramp, from its first and last samples and the cycles between them. A run that
    rises, or no run within 60 samples, moves ``c_high`` up (doubling, then bisecting), and an edge
    that jumps the window moves it down. Each retry restarts the divider.
-3. As the edge leaves the window early, the code drops to ``c_low``, placed 4 steps a cycle slow
-   of lock by the first ramp and the guess. The edge comes back and must rise through the window.
-   If it does not come back within 40 samples, ``c_low`` moves further down.
-4. g = (ramp at ``c_low`` - ramp at ``c_high``) / (2 (``c_high`` - ``c_low``)) with the ramps in
-   half steps a cycle. The two ramps must differ by 4 steps a cycle or more, else the codes are
+3. As the edge leaves the window early, the code drops to ``c_low``, about 4 steps a cycle slow of
+   lock by the guess. The unit's multiply for it starts at once and uses |span| / 2^k for the
+   fast ramp, k = floor(log2 cycles), which reads high by at most 2 and only makes the slow ramp
+   steeper. The edge keeps falling away for the ten cycles of the multiply, comes back and must
+   rise through the window. If it does not come back within 100 samples, ``c_low`` moves further
+   down, and at code 0 the band moves one step slower.
+4. The exact ramps, (span << 8) / cycles from the unit, then give g = (ramp at ``c_low`` - ramp
+   at ``c_high``) / (2 (``c_high`` - ``c_low``)) with the ramps in half steps a cycle. The two ramps must differ by 4 steps a cycle or more, else the codes are
    spread and the trim repeats. g outside 0.02 to 1.5, or ten failed tries, ends in ``FAIL`` with
    cause 3.
 
@@ -220,48 +223,63 @@ The PFD has no reset. While the divider is held, the first reference edge sets i
 stays set. If a divided edge then came just before a reference edge, the PFD would pair it, and every
 edge after it, with the reference edge before it and read nearly a whole period late.
 
-The divider itself counts 8 ring cycles from its release to its first edge, whatever N is
-(``first_edge_clk`` of the divider bench), so that edge lands at 8/N of a period and only pairs with
-the stale reference edge. The second period is divided by the restart modulus, N - 7 for N of 15 and
-16 and 2N - 7 below, which ends it one ring cycle after the first or second reference edge from the
-release. For example, at N = 12 the divider counts 8, then 17, so the second edge comes 25 ring
-cycles after the release, one ring cycle after two reference periods. From that edge on the divided
-edges pair with their own reference edges, starting late by between the delays and one ring period
-more (about 70 TDC steps at most at N = 8 and 45 at N = 16, model at tt), and a ramp on the fast side
-falls through the whole window. A flop count on ``div_clk`` hands N back at the second edge, before
-the divider reads the modulus of the third period.
+The divider's first edge after release comes on the (N + 1)-th ring edge, one ring cycle after the
+reference edge that follows the release, so it pairs with the stale reference edge only, and from
+the next edge on the divided edges pair with their own reference edges, late by between the delays
+and one ring period more (about 70 TDC steps at most at N = 8 and 45 at N = 16, model at tt). A ring
+faster than N times the reference moves that first edge earlier, by 44 ps for 1.5% at N = 16. So
+through every restart of acquisition and its first divided period the code is 12 steps a cycle slow
+of the anchor, and only then does the fast preset take over.
 
 Jump and acquisition
 ~~~~~~~~~~~~~~~~~~~~
 
-The preset for the filter is ``c_high - (|ramp| - 6 steps) / g``, a ramp of 6 steps a cycle on the
-fast side. The divider is restarted at it, the edge falls through the window, and the filter reads
-the ramp and jumps its integrator by ramp / g. The filter reads ramps of up to 12 steps a cycle, so a
-ring that has moved by 20 LSB either way since the trim still crosses the window at 2 to 10 steps a
-cycle at twice the typical g. Its hold while it waits for a ramp is bounded to 40 samples, which a
-ramp of 2 steps a cycle from the latest start still meets. If it gives up without a jump, the
-sequencer searches again at once as for a relock, from the code reached.
+The anchor is the lock code, ``c_high - |ramp| / g`` from the fast run, and the preset for the
+filter is the anchor plus 6 steps a cycle fast (6 / g from the reciprocal). The divider is
+restarted, the edge falls through the window, and the filter reads the ramp from two or more
+unsaturated samples (over one, two or four intervals, as far as the window allows). The shared unit
+then multiplies the ramp by the reciprocal of g, which takes one cycle for each bit of the ramp and
+one more. The type-II loop already tracks in those cycles, and the integrator jumps by ramp / g in
+the cycle that the product arrives. The filter reads ramps of up to 12 steps a cycle.
 
-With the gain override the preset is ``CODE_SET`` + 6 steps / g, from ``KP_SET``.
+Acquisition gives up at once when it cannot read a ramp: the ramp is too fast, the edge left the
+window after a single sample or crossed it between two samples, or, for an edge that no restart
+placed (the loop bench's filter alone), the first sample is saturated. A placed edge that has not
+arrived after 40 samples gives up too. Its last side tells the sequencer which way to go: an edge
+still late asks for a faster ring. The sequencer then moves the preset by the same search as the
+gain trim (doubling or halving, bisection once both ends are known) and restarts the divider. At a
+preset of 1023 or 0 the band moves, and after ten tries the code search runs again once.
+
+With the gain override the anchor is ``CODE_SET`` and the preset 6 steps / g fast, with g from
+``GAIN_SET``.
+
+Band headroom
+~~~~~~~~~~~~~
+
+After settle falls, vbp relaxes for about 20 us and moves the ring by up to 0.8% (bias bench fits),
+about 30 LSB of a DAC whose span is 26 to 30% of frequency. A band is therefore kept only when its
+lock code lies 32 LSB or more inside both rails. Otherwise the band moves toward the rail, and a
+move back the way the calibration has already moved, or past band 0 or 15, ends in ``FAIL`` with
+cause 2 at once, before any lock. 32 LSB is far below half the smallest band overlap (6% of
+frequency between bands 0 and 1 at ss). Temperature in lock is left to the one-band move on a clamp,
+and the count of band moves starts again at every lock.
 
 Lock, loss and relock
 ~~~~~~~~~~~~~~~~~~~~~
 
 Lock is 64 samples in a row with the decoded error at most 3.5 steps and ``tdc_sat`` clear. Loss of
-lock is 8 saturated samples within 16, or the integrator at a clamp for 16 cycles while the filter
-tracks. A preset clamped to 0 or 1023 is held at the clamp while the filter waits for its ramp, and
-that is no loss. A loss counts in ``STATUS.losses``.
+lock is 8 saturated samples within 16, or the code at 0 or 1023 for 14 cycles while the filter
+tracks, so that lock drops within 16 cycles of the code reaching a rail. A preset at 0 or 1023 is
+held while the filter waits for its ramp, and that is no loss. A loss counts in ``STATUS.losses``.
 
-* A saturation loss with the integrator off its clamps starts a relock. The fast-side search of the
-  gain trim runs from the last locked code with g known, first at 12 steps a cycle fast, and the
-  jump follows as at a cold start. Ten failed tries recalibrate from the code search once. That
-  search runs even under ``code_override``, because the relock search only reaches 512 LSB from
-  ``CODE_SET`` (band 1 at tt put the lock code 570 LSB below a ``CODE_SET`` of 1000).
-* A loss at a clamp moves the band one step toward it (a code at 1023 asks for a faster ring, so
-  the band falls) and recalibrates from the code search. A search that runs the fast-side code to
-  1023 or 0 does the same. A band beyond 0 or 15, or a fourth move, ends in ``FAIL`` with cause 2.
+* A saturation loss with the code off its rails starts a relock from the last locked code: the
+  acquisition above, with the preset first 12 steps a cycle fast.
+* A loss at a rail moves the band one step toward it (a code at 1023 asks for a faster ring, so the
+  band falls) and recalibrates from the code search.
 * No lock within 2000 cycles of the end of the code search, or of a loss, ends in ``FAIL`` with
   cause 4.
+
+``LOCK_TIME`` counts from the start command and holds at the first lock or failure.
 
 Lock gain trim
 ~~~~~~~~~~~~~~
@@ -274,7 +292,8 @@ correlated with the dither value whose code ran the ring in the cycle just befor
 (TDC steps of phase for one LSB) gives 2 A Kp G half steps a sample, so over a window of 16384
 samples we get G without knowing the TDC's own gain. The ratio G / g goes into ``LOCK_GAIN``,
 limited to 0.5 to 4. The first window is taken as it is and later ones are averaged in by halves.
-Kp and KI are then set to 0.084 / (g ratio) and 0.0075 Kp. Outside lock the ramp gains apply.
+Kp and KI are then set to 0.084 / (g ratio) and 0.0075 Kp, with the products and quotients on the
+shared unit. Outside lock the ramp gains apply.
 
 The dither is a fixed share of a TDC step at any g, because Kp G is 0.084 once trimmed, so every
 sample gets a kick of about 0.17 steps. That amount matters. With 1 step the trim still read the
@@ -339,11 +358,65 @@ the locked ring without noise (bench model). Plain rounding should not be used w
 trim, because the quantizer's dead band then peaks the loop (2.6 dB at N = 8 on the scratch
 parameter set at tt).
 
+Arithmetic unit
+---------------
+
+Every product and quotient of the calibration goes through one shift-add unit
+(``rtl/arithmetic_unit.sv``), one at a time, and only the filter works every cycle: Kp e,
+KI (e + e_last), the integrator with its clamp and the sigma-delta. A multiply adds the
+multiplicand, shifted one place further each cycle, for every set bit of the multiplier and stops at
+its last set bit. A divide is restoring, 18 quotient bits and an overflow trial, so 19 cycles.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 44 30
+
+   * - Operation
+     - Operands
+     - Used for
+   * - Divide
+     - 230 / count slope
+     - first guess of 1 / (2 g)
+   * - Multiply
+     - unit x 2^(3 + scale) x ((8 << k) + \|span\|)
+     - slow-side code of the gain trim
+   * - Divide
+     - (\|span\| << 8) / cycles, twice
+     - fast and slow ramps
+   * - Divide
+     - 64 (ramp_low - ramp_high) / (c_high - c_low)
+     - g in Q1.15
+   * - Divide, multiply
+     - 2818572 / g, then 123 Kp / 64
+     - Kp in Q4.10, KI in Q0.18
+   * - Divide
+     - 2^27 / g
+     - the reciprocal, 2^12 / g
+   * - Multiply
+     - 3 x reciprocal / 2^11, \|ramp_high\| x reciprocal / 2^21
+     - 6 steps / g, and the lock code
+   * - Multiply
+     - \|ramp\| x reciprocal x 16
+     - the filter's jump, in quarter steps a cycle
+   * - Multiply, divide
+     - Kp g A, correlation x 2^10 / that, Kp << 12 / ratio, 123 Kp / 64
+     - the lock gain trim
+
+The filter owns the unit while the sequencer is in ``ACQUIRE``. Its products of the sample are four
+radix-4 Booth partial products of an 8-bit factor each: e plus twice the trim's dither for Kp, and
+e + e_last for KI, so that no register holds KI e_last. Its code is the floor of the integrator sum
+unclamped plus Kp e and the sigma-delta's offset, clamped itself. That differs from release 0.4's
+filter (clamped integrator plus Kp e) only while the integrator sits at a rail, and
+``tests/test_filter_0_4.py`` runs both on the model's locked TDC words at every corner, with the
+trim's dither, and finds them cycle-exact.
+
 Reset test
 ----------
 
-``tests/rtl/logic_reset_tb.sv`` resets the top in Icarus Verilog, before any clock edge and again in
-the middle of a cold start, and counts the outputs that are ever unknown from the first reset on.
-``oliphase.logic_reset.unknown_outputs()`` builds and runs it and returns that count. It raises
-``ResetTestError`` when the bench cannot be built or run or prints no count, so a broken test never
-reads as zero.
+``tests/rtl/logic_reset_tb.sv`` resets the top in Icarus Verilog around the behavioural loop of
+``tests/rtl/loop_environment.sv``, before any clock edge and again in the middle of a cold start,
+counts the outputs that are ever unknown from the first reset on, and enables the logic again after
+the second reset, when it must lock. ``oliphase.logic_reset.reset_test()`` builds and runs it and
+returns the count and the lock cycle. It raises ``ResetTestError`` when the bench cannot be built or
+run or prints no count or lock line, so a broken test never reads as zero. The logic bench counts a
+missing lock as a failed check.
