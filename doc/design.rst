@@ -414,14 +414,21 @@ Sequence.
 
 The PFD has no reset input. While the divider is held, the first reference edge leaves its flop
 set, and a restarted divider's edges would pair with that stale edge and read a period late. The
-logic divides the second period after a restart by N - 7 (N of 15 and 16) or 2N - 7, so that the
-second edge lands one ring cycle after a reference edge (notes "Logic: a restarted divider read a
-whole period late" and "Logic: a restarted divider put the divided edge up to two ring periods
-late").
+divider is therefore preset at release so that its first edge comes on the (N + 1)-th ring edge,
+one ring cycle after the next reference edge, and it loads N into a program register of its own
+once a period, so the logic never has to time ``div_n`` against the divided clock (section
+Divider). Through every restart of acquisition and its first divided period the code is 12 steps a
+cycle slow of the lock code, so that a ring that has drifted by up to 2% cannot bring that first
+edge ahead of its reference edge (note "Logic: a relock restart put the first divided edge ahead of
+its reference edge").
 
-``yosys`` with ``read_slang`` maps the whole top to 25647 generic cells, the loop filter to 7624.
-The longest path runs from the filter's ``jump_step`` register through the jump multiply to
-``jump_term``, a full-cycle path. The logic has not been through the OpenROAD flow yet.
+Every product and quotient of the calibration goes through one shared shift-add unit, one at a
+time, and only the filter works every cycle ("oliphase logic", section Arithmetic unit). The
+computed jump is the ramp times the reciprocal of g, a multiply of one cycle for each bit of the
+ramp while the loop already tracks, so it lands about eight cycles after the ramp is read, where
+release 0.4's parallel product took two. The edge is then well past the window and is pulled back
+on saturated words, which costs a cold start about 100 cycles: 4.29 us at worst at tt against 3.78
+(model, the fits of a model bench run at tt with the new divider's first edge, scratch run).
 
 Loop gains
 ----------
@@ -673,8 +680,8 @@ Fault                     Caught by                        Slip
                           (model bench, CI)
 ``divider_modulus_bit``   ``divider_count``, 16 at tt      cell 2 takes its modulus bit from n1 in
                           against 0 (divider)              place of n2, so N = 12 divides by 8
-``logic_restart_period``  ``logic_bench``, 279 failures    the divider's restart modulus dropped, so
-                          against 0 (logic bench)          the PFD pairs edges a period apart
+``logic_jump_sign``       ``logic_bench``, 340 failures    the computed jump's sign inverted, so it
+                          against 0 (logic bench)          doubles the frequency error it cancels
 ========================  ===============================  ===========================================
 
 Every wire load doubled

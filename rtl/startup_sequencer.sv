@@ -279,6 +279,11 @@ module startup_sequencer (
 
   assign search_faster = (state == ACQUIRE) ? filter_missed_late : not_fast;
 
+  // A quotient has 18 bits, all ones when it does not fit
+  logic [17:0] quotient;
+
+  assign quotient = unit_result[17:0];
+
   // Arithmetic
   // Each arithmetic state starts one operation on entry and leaves when it is done; the operands
   // are picked by state. A quotient or product is read from the unit's result.
@@ -333,7 +338,7 @@ module startup_sequencer (
       // g = (ramp_low - ramp_high) / (2 (c_high - c_low)) steps, as Q1.15 64 x the Q.8 difference.
       // The slow side's ramp, which rises, still stands in the result, and the code is c_low.
       GAIN_DIVIDE: begin
-        unit_a = (unit_result + WIDE'(ramp_high_magnitude)) << 6;
+        unit_a = WIDE'(19'(quotient) + 19'(ramp_high_magnitude)) << 6;
         unit_b = 17'(code_high - code);
       end
       SCALE_RECIPROCAL: begin
@@ -348,13 +353,13 @@ module startup_sequencer (
       // The quotient of Kp still stands in the result, and below the saturation of its word
       SCALE_KI: begin
         unit_divide = 1'b0;
-        unit_a = unit_result;
+        unit_a = WIDE'(quotient);
         unit_b = 17'd123;
       end
       // 6 steps / g = 3 x 2^-11 of the reciprocal, which still stands in the result
       SCALE_STEP: begin
         unit_divide = 1'b0;
-        unit_a = unit_result;
+        unit_a = WIDE'(quotient);
         unit_b = 17'd3;
       end
       // |ramp| / (2 g) with the ramp in Q.8 half steps is 2^-21 of the reciprocal's product
@@ -384,7 +389,7 @@ module startup_sequencer (
       end
       TRIM_KI: begin
         unit_divide = 1'b0;
-        unit_a = unit_result;
+        unit_a = WIDE'(quotient);
         unit_b = 17'd123;
       end
       default: operating = 1'b0;
@@ -421,14 +426,16 @@ module startup_sequencer (
 
   // Codes below the fast side: the slow side of the gain trim, and the lock code where the fast
   // side's ramp reaches zero (2^-21 of the reciprocal times |ramp| in Q.8 half steps)
-  logic [WIDE-1:0]    below_step;
+  logic [WIDE-1:0]    below_wide;
+  logic [10:0]        below_step;
   logic signed [11:0] below_high;
 
-  assign below_step = (state == SCALE_LOCK_CODE) ? unit_result >> 21
+  assign below_wide = (state == SCALE_LOCK_CODE) ? unit_result >> 21
                     : unit_result >> (4'd7 + 4'(cycles_log));
+  assign below_step = (below_wide[WIDE-1:10] != '0) ? 11'h7FF : 11'(below_wide);
   // The fast side's code c_high is the preset of the gain trim's search
   assign code_high = filter_preset;
-  assign below_high = (below_step > WIDE'(code_high)) ? -12'sd1
+  assign below_high = (below_step > 11'(code_high)) ? -12'sd1
                     : 12'(signed'({2'b0, code_high})) - 12'(below_step);
 
   // The filter's preset: the anchor (a lock code) moved by the offset of the acquisition search.
@@ -753,7 +760,7 @@ module startup_sequencer (
           // Gain: the first guess only places the codes
           GAIN_UNIT:
             if (finished) begin
-              unit       <= (unit_result > WIDE'(230)) ? 8'd230 : 8'(unit_result);
+              unit       <= (quotient > 18'd230) ? 8'd230 : 8'(quotient);
               state      <= GAIN_RESTART;
               attempts   <= '0;
               low_scale  <= '0;
@@ -810,7 +817,7 @@ module startup_sequencer (
           // The fast side's ramp falls
           RAMP_HIGH:
             if (finished) begin
-              ramp_high <= -15'(unit_result);
+              ramp_high <= -15'(quotient);
               state     <= RAMP_LOW;
             end
 
@@ -857,7 +864,7 @@ module startup_sequencer (
 
           RAMP_LOW:
             if (finished) begin
-              if (unit_result + WIDE'(ramp_high_magnitude) < WIDE'(RAMP_SPREAD)) begin
+              if (19'(quotient) + 19'(ramp_high_magnitude) < 19'(RAMP_SPREAD)) begin
                 // less than 4 steps a cycle between the sides: widen and measure again
                 if (attempts == 4'(ATTEMPTS - 1)) begin
                   fail(CAUSE_GAIN);
@@ -875,14 +882,14 @@ module startup_sequencer (
           // Kp = 0.084 / g and KI = 0.0075 Kp, then 1 / g, the lock code and the preset
           GAIN_DIVIDE:
             if (finished) begin
-              gain_measured <= (unit_result > WIDE'('h1FFFF)) ? 17'h1FFFF : 17'(unit_result);
-              if (unit_result < WIDE'(GAIN_MIN) || unit_result > WIDE'(GAIN_MAX)) fail(CAUSE_GAIN);
+              gain_measured <= quotient[17] ? 17'h1FFFF : quotient[16:0];
+              if (quotient < 18'(GAIN_MIN) || quotient > 18'(GAIN_MAX)) fail(CAUSE_GAIN);
               else state <= SCALE_KP;
             end
 
           SCALE_KP:
             if (finished) begin
-              kp_ramp <= (unit_result > WIDE'(16383)) ? 14'd16383 : 14'(unit_result);
+              kp_ramp <= (quotient > 18'd16383) ? 14'd16383 : 14'(quotient);
               state   <= SCALE_KI;
             end
 
@@ -895,15 +902,15 @@ module startup_sequencer (
           // A zero g gives all ones, which the filter's jump saturates
           SCALE_RECIPROCAL:
             if (finished) begin
-              reciprocal <= 18'(unit_result);
+              reciprocal <= quotient;
               state      <= SCALE_STEP;
             end
 
           SCALE_STEP:
             if (finished) begin
-              step_offset <= (unit_result >> 11 > WIDE'(512)) ? 10'd512 : 10'(unit_result >> 11);
+              step_offset <= (unit_result[35:11] > 25'd512) ? 10'd512 : 10'(unit_result[20:11]);
               if (gain_override) begin
-                offset <= 11'((unit_result >> 11 > WIDE'(512)) ? 10'd512 : 10'(unit_result >> 11));
+                offset <= 11'((unit_result[35:11] > 25'd512) ? 10'd512 : 10'(unit_result[20:11]));
                 start_acquire();
               end else begin
                 state <= SCALE_LOCK_CODE;
@@ -1008,8 +1015,8 @@ module startup_sequencer (
                 TRIM_RATIO:
                   if (finished) begin
                     logic [15:0] ratio;
-                    ratio = (unit_result < WIDE'(2048)) ? 16'd2048
-                          : (unit_result > WIDE'(16383)) ? 16'd16383 : 16'(unit_result);
+                    ratio = (quotient < 18'd2048) ? 16'd2048
+                          : (quotient > 18'd16383) ? 16'd16383 : 16'(quotient);
                     // the first window is taken as it is, later ones are averaged in
                     gain_ratio  <= ratio_known ? 16'((17'(gain_ratio) + 17'(ratio)) >> 1) : ratio;
                     ratio_known <= 1'b1;
@@ -1017,7 +1024,7 @@ module startup_sequencer (
                   end
                 TRIM_GAINS:
                   if (finished) begin
-                    kp_lock <= (unit_result > WIDE'(16383)) ? 14'd16383 : 14'(unit_result);
+                    kp_lock <= (quotient > 18'd16383) ? 14'd16383 : 14'(quotient);
                     state   <= TRIM_KI;
                   end
                 TRIM_KI:
