@@ -104,6 +104,13 @@ phases-sensitivity: setup
 clean:
 	rm -rf $(BUILD)
 
+# Ring edges at which the divider takes each modulus bit: one bit stepped at swept times after a
+# divided edge, at tt, outside CI. DIVIDER_REV=<commit> runs the divider of that commit, and
+# DIVIDER_READS_N="9 16" a few N only.
+.PHONY: divider-reads
+divider-reads: setup
+	$(PYTHON) benches/divider.py reads
+
 # Every block's shortest bench once at each crossing of the specification's ranges, outside CI;
 # writes doc/crossings.rst. CROSSINGS_ARGS=--report rewrites it from the last runs.
 .PHONY: crossings

@@ -271,28 +271,122 @@ ring. The tightest crossing is fast transistors with passives high, at 3.37 ps (
 Divider
 -------
 
-The divider is a chain of TSPC divide-by-2/3 cells. Cells 0 to 2 divide by 2, or by 3 once an output
-period when their n bit is set, and cell 3 is a plain divide-by-2 that n3 = 1 holds off. So
-N = 8 + 4 n2 + 2 n1 + n0 with n3 = 1, and N = 16 with n3 = 0 and the low bits clear. n4 is not used,
-since n3 is its complement over N = 8 to 16. The output buffer drives the TDC's fb input.
+The divider is a chain of TSPC divide-by-2/3 cells behind a 4-bit program register. Cells 0 to 2
+divide by 2, or by 3 once an output period when their register bit is set, and cell 3 is a plain
+divide-by-2 that p3 = 1 holds off. So N = 8 + 4 p2 + 2 p1 + p0 with p3 = 1, and N = 16 with p3 = 0
+and the low bits clear. n4 is not used, since n3 is its complement over N = 8 to 16. The output
+buffer drives the TDC's fb input, and the clock input is still an rvt inverter of 2 and 1 fins, so
+the copies on taps 1 to 7 match it.
 
-A clock gate lets ``en`` follow the released reset only while the clock is low, so a release never
-makes a clock edge of its own. Reset sets q3, and the first divided edge comes 8 clock cycles after
-release whatever N is. Each later period takes N about one ring cycle after the edge that starts it
-(scratch run of the divider cell at tt). The logic relies on both when it restarts the divider. In
-cell 0, n0 sits next to x and m0 next to vss, because the other order leaves a charged node that m0
-dumps onto x (note "Divider: charge sharing in the first stage lost a held 0").
+Each cell reads its bit at the clock edge that ends the high time of its m node. Counted in ring
+edges from a divided edge, the chain reads every bit at edges 1 to N - 7, and m2 rises exactly three
+edges before every divided edge. We checked the reads on transistors with the divider as it was
+before the register: ``make divider-reads DIVIDER_REV=46a4354`` steps one bit at a time, half a ring
+cycle after each ring edge that follows a divided edge, and sees which period takes the step
+(schematic, tt, 5 GHz). The last ring edge at which each bit was read:
 
-The divider bench runs N = 8, 12, 15 and 16 with the clock at 7.5 GHz and then 5 GHz, two whole
-divided periods at each rate, into the TDC's input. Bench divider, schematic:
+===  ==  ==  ==  =========
+N    n0  n1  n2  n3
+===  ==  ==  ==  =========
+8    1   1   1   1
+9    1   2   2   2
+10   1   1   3   3
+11   1   2   4   4
+12   1   1   1   5
+13   1   2   2   6
+14   1   1   3   7
+15   1   2   4   8
+16   1   1   1   2
+===  ==  ==  ==  =========
 
-=======  ============  ========  =====
-Corner   count errors  fb delay  cpu_s
-=======  ============  ========  =====
-tt       0             51.4 ps   53.1
-ss       0             70.1 ps   50.2
-ff       0             38.3 ps   59.0
-=======  ============  ========  =====
+Every read falls at edges 1 to N - 7, as a cycle model of the chain with ideal flops has it. The
+one difference is n3 at N = 16, which cell 3 reads at edge 1 but only after three cells of ripple,
+so a step half a cycle after edge 1 still reached that period. The model reads n3 again at edge 9
+of N = 16, which did not change the period for this step (16 to 8) in the model or on transistors.
+Before the register, N therefore had to hold from the first ring edge after a divided edge to edge
+N - 7, and the logic had to hand it back within about one ring cycle of the divided edge.
+
+The program register is four static master-slave flops on n0 to n3, and the chain reads only their
+outputs. Each master is open while ``ld`` is low and each slave while ``ld`` or ``rst`` is high, so
+the register follows ``div_n`` during a reset. ``ld`` is a buffered copy of m2, taken from its
+inverter so that m2 itself drives no more gates, and the register therefore loads four ring cycles
+after the last read of a period and four before the first read of the next. The logic may change
+``div_n`` at any time:
+
+=================  ================================================================
+``div_n`` changes  Divided periods
+=================  ================================================================
+before the load    the period that starts at the next divided edge takes the new N
+after the load     one more period of the old N, then the new N
+=================  ================================================================
+
+The load comes when ``ld`` rises, 100 to 180 ps (ff to ss, divider bench) after the source edge of
+the ring edge three before a divided edge.
+
+``make divider-reads DIVIDER_READS_N=12`` on this divider (schematic, tt, 5 GHz) shows the load.
+Any bit stepped half a ring cycle after edge 9 (N - 3) of a divided period still reached the next
+period, and one stepped half a cycle after edge 10 reached the period after it. Stepped around the
+load, n0 was loaded when it reached its pin 20 ps or more before ``ld`` rose, and not when it came
+10 ps before or later, so the register samples a little ahead of ``ld``'s mid-swing.
+
+A change whose bits reach the pins on both sides of the load can load a mix of old and new bits for
+one period. The logic's bits may land up to 250 ps apart at the slow corner, so a change made at a
+random time straddles a load with a chance of about 260 ps over the divided period, 16% at N = 8 and
+5 GHz and 4% at N = 16 and 2.5 GHz. For a change between 8 and N every mix lies between 8 and N, so
+it costs one divided period of a length between the two. The logic changes ``div_n`` on the fly
+only at the end of the clock check, where the band search settles for 8 reference cycles before it
+counts, so that period falls into the settling and no count sees it. A register write changes
+``div_n`` together with a restart, during which the register follows ``div_n``, so it meets no
+load at all.
+
+While ``rst`` is high, o0 to o2 take the register's bits, m0 to m2 are low and q3 takes p3. Cell 0's
+clock is gated low then, so o0 is driven to p0 directly. Cells 1 to 3 are clocked by ck1 = o0 |
+rst and so on, which holds them in their evaluate phase through the reset, and the preset pulls
+their first stages low and sets their second stages. No node floats or fights while the ring is
+stopped, and a release makes no clock edge in the chain. ``rst`` also clears the clock gate's enable
+at once. Three latches, open while clk is low, high and low, then pass the second rising clk edge
+after release to the chain, whether clk was high or low at release. From the preset state the
+chain launches its first divided edge at the (N + 1)-th rising clk edge after release, for every N,
+and divides by N from there on. ``div_n`` must not change during a restart. A release very close
+ahead of a rising clk edge counts from the next edge. A scratch sweep of the release over one
+7.5 GHz clock period (N = 8, schematic, divider bench deck) gave:
+
+======  ==============================  ============================
+Corner  First edge at the (N + 1)-th    First edge at the (N + 2)-th
+======  ==============================  ============================
+tt      release 23 ps or more ahead of  release 14 ps ahead
+        a rising clk edge at the pin
+ss      release 34 ps or more ahead     release 25 ps ahead
+ff      release 13 ps or more ahead     release 3 ps ahead
+======  ==============================  ============================
+
+The divider bench releases the divider at every N, each run at another phase of the clock with clk
+high in some and low in others, and needs the first divided edge at the (N + 1)-th rising clk edge.
+It then counts two periods at 7.5 GHz and two at 5 GHz. ``divider_count`` counts a first edge
+anywhere else and every period of the wrong length at the two rates. The bench then changes
+``div_n`` on the fly at 7.5 GHz, to 8, back to N and then to N + 1 (16 goes to 8, and 8 goes to 9,
+back and to 15), each value governing three divided periods. The bits come through the logic's
+output cells. They all switch on one edge of the logic's clock, but each with its own output delay,
+so that they land up to 250 ps apart, because a flop, a multiplexer and the port buffer of the logic
+took 248 ps at the slow library before wires. The 27 changes fall at nine phases of the time
+between two loads, among them changes whose nearest bit lands 40 ps after a load and 40 ps before
+one. A short first run measures ``ld``'s delay at the corner to place them. ``divider_onthefly``
+counts every period after the first change that does not have the N that the register loaded for
+it, as the ``ld`` and bit edges of the run itself show. Bench divider, schematic:
+
+======  ==========  ============  ===========  ===========  ========  =====
+Corner  First edge  Count errors  On the fly   Nearest bit  fb delay  cpu_s
+        at N = 16                 errors       to a load
+======  ==========  ============  ===========  ===========  ========  =====
+tt      17          0             0            38.1 ps      49.4 ps   640
+ss      17          0             0            38.1 ps      67.2 ps   527
+ff      17          0             0            38.3 ps      37.2 ps   629
+======  ==========  ============  ===========  ===========  ========  =====
+
+The bench took about 80 CPU seconds a corner before the register and now takes 490 to 640. The
+divider has 244 transistors where it had 113, and each run simulates nine more divided periods.
+Earlier runs of the same tt and ff decks took 488 and 487 s, so much of the spread is the load of
+the machine. No run needed a smaller step.
 
 TDC
 ---
