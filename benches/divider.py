@@ -1,8 +1,10 @@
 #!/usr/bin/env python3
-"""Divider restart, count at 7.5 and 5 GHz and N changed on the fly, every N (bench `divider`).
+"""Divider restart and count at 7.5 and 5 GHz (bench `divider`), and N changed on the fly (bench
+`divider_onthefly`), at every N.
 
-usage: python3 benches/divider.py          the bench, run by signoff
-       python3 benches/divider.py reads    read times of the modulus bits, run by make divider-reads
+usage: python3 benches/divider.py            bench divider, run by signoff
+       python3 benches/divider.py onthefly   bench divider_onthefly, run by signoff
+       python3 benches/divider.py reads      read times of the modulus bits (make divider-reads)
 """
 
 import os
@@ -44,28 +46,27 @@ BITS = 5
 # where the release would count from the next edge.
 RELEASES = tuple(25e-12 + k * 60e-12 / (len(DIVIDERS) - 1) for k in range(len(DIVIDERS)))
 
-# On the fly: three changes a run, each the value of three divided periods. The bits of a change
+# On the fly: one run at 7.5 GHz from N = 8, each new value held for HOLD divided periods. The
+# changes take every N from 8 to 16 to its neighbour above, and 8 to every N and back, the
+# pairs of the clock check and of a DIVIDER write ahead of its restart. The bits of a change
 # leave their sources within SPREAD of each other, since a flop, a multiplexer and the port buffer
 # of the logic took 248 ps at the slow library before wires.
-HOLD = 3
+LEAD = 1
+HOLD = 2
+CHANGES = (9, 10, 11, 12, 13, 14, 15, 16, 8, 10, 8, 11, 8, 12, 8, 13, 8, 14, 8, 15, 8, 16, 8, 9, 8)
 SPREAD = 250e-12
 # Nearest bit to the register's load instant in the changes placed just after and just before it
 MARGIN = 40e-12
 PHASES = 9
 
 
-def changes_for(n):
-    """The three new values of a run: to 8 and back, then to the neighbour. N = 8 goes to 9, back
-    to 8 and then to 15."""
-    if n == 8:
-        return (9, 8, 15)
-    return (8, n, n + 1 if n < 16 else 8)
-
-
-def moduli(n):
-    """N of every divided period after release, by the plan."""
-    values = [n] * (2 * PERIODS)
-    for value in changes_for(n):
+def moduli(n, changes):
+    """N of every divided period after release, by the plan: the count's periods at both rates, or
+    the lead and the changes on the fly."""
+    if not changes:
+        return [n] * (2 * PERIODS)
+    values = [n] * LEAD
+    for value in changes:
         values += [value] * HOLD
     return values
 
@@ -207,36 +208,39 @@ def timing(corner):
 
 # The bench
 
-def plan(n, run, load_delay, bit_delay):
-    """Clock source edges, release and bit steps of one run.
+def plan(n, run, load_delay=None, bit_delay=None, changes=()):
+    """Clock source edges, release and bit steps of one run, which changes N on the fly to each of
+    CHANGES in turn, given the delays of the load and of the bits.
 
     Returns the edges, the release, the steps as (time of each bit at its source, new N) and the
     planned launching edge of every divided edge.
     """
+    changing = bool(changes)
     release = 0.5 * FAST + RELEASES[run]
-    values = moduli(n)
+    values = moduli(n, changes)
     launch = [1 + n]
     for value in values:
         launch.append(launch[-1] + value)
-    # 7.5 GHz, 5 GHz from the third divided edge to the fifth, then 7.5 GHz again
+    # 7.5 GHz, and for the count 5 GHz from the third divided edge to the fifth
     spacing = np.full(launch[-1] + 2, FAST)
-    spacing[launch[PERIODS]:launch[2 * PERIODS]] = SLOW
+    if not changing:
+        spacing[launch[PERIODS]:launch[2 * PERIODS]] = SLOW
     edges = 0.5 * FAST + np.concatenate([[0.0], np.cumsum(spacing)])
 
     steps = []
     old = n
-    for index, value in enumerate(changes_for(n)):
+    for index, value in enumerate(changes):
         # the change governs periods from GOVERNS on, so it must land between the loads before
         # periods GOVERNS - 1 and GOVERNS, which come three clock edges before them
-        governs = 2 * PERIODS + HOLD * index
+        governs = LEAD + HOLD * index
         opens = edges[launch[governs - 1] - 3] + load_delay
         closes = edges[launch[governs] - 3] + load_delay
-        changing = [bit for bit in range(4) if ((old ^ value) >> bit) & 1]
+        moving = [bit for bit in range(4) if ((old ^ value) >> bit) & 1]
         offsets = np.array([SPREAD * ((bit + run + index) % 4) / 3 for bit in range(BITS)])
-        span = offsets[changing].max() - offsets[changing].min()
+        span = offsets[moving].max() - offsets[moving].min()
         phase = ((4 * run + 3 * index) % PHASES) / (PHASES - 1)
         first = opens + MARGIN + phase * (closes - opens - span - 2 * MARGIN)
-        times = first - offsets[changing].min() + offsets - bit_delay
+        times = first - offsets[moving].min() + offsets - bit_delay
         steps.append((tuple(times), value))
         old = value
     return edges, release, steps, launch
@@ -258,40 +262,40 @@ def measure_changes(time, table, half, n, steps):
     return changes
 
 
-def main():
-    corner = Corner.from_environment()
+def run_case(corner, folder, n, edges, release, steps, saves):
+    """One run's waveforms, clock and divided edges, release and launching edges."""
     half = corner.vdd / 2
-    load_delay, bit_delay = timing(corner)
-    note(f"ld rises {load_delay * 1e12:.1f} ps after the clock edge at the source, and a bit "
-         f"reaches its pin {bit_delay * 1e12:.1f} ps after its source edge")
+    stop = edges[-1] + FAST / 2
+    table, retries = simulate(folder, lambda largest: case_lines(
+        corner, clock_source(edges), release, bit_sources(n, steps), saves, stop, largest),
+        saves, stop)
+    time = table["time"]
+    fb = crossings(time, table["v(fb)"], half)
+    clock = crossings(time, table["v(clk)"], half)
+    if len(clock) < len(edges):
+        raise DividerError(f"N = {n}: {len(clock)} clock edges at the divider, "
+                           f"{len(edges)} driven")
+    released = crossings(time, table["v(xcase.rst)"], half, rising=False)
+    if len(released) == 0:
+        raise DividerError("reset is never released")
+    return table, fb, clock, released[0], launching_edges(fb, clock), retries
 
+
+def main():
+    """Restart at every N, with its first edge, and the count at 7.5 and 5 GHz."""
+    corner = Corner.from_environment()
     errors = {"7g5": 0, "5ghz": 0, "first": 0}
     delays = {}
-    onthefly = 0
-    margins = []
     repeated = 0
-    saves = ["v(clk)", "v(fb)", "v(xcase.rst)", "v(xcase.xdivider.ld)",
-             *[f"v(xcase.n{bit})" for bit in range(4)]]
+    saves = ["v(clk)", "v(fb)", "v(xcase.rst)"]
     for run, n in enumerate(DIVIDERS):
-        edges, release, steps, planned = plan(n, run, load_delay, bit_delay)
-        stop = edges[-1] + FAST / 2
-        table, retries = simulate(corner.folder / f"n{n}", lambda largest: case_lines(
-            corner, clock_source(edges), release, bit_sources(n, steps), saves, stop, largest),
-            saves, stop)
+        edges, release, steps, _ = plan(n, run)
+        _, fb, clock, released, launch, retries = run_case(corner, corner.folder / f"n{n}", n,
+                                                           edges, release, steps, saves)
         repeated += retries
-        time = table["time"]
-        fb = crossings(time, table["v(fb)"], half)
-        clock = crossings(time, table["v(clk)"], half)
-        if len(clock) < len(edges):
-            raise DividerError(f"N = {n}: {len(clock)} clock edges at the divider, "
-                               f"{len(edges)} driven")
-        released = crossings(time, table["v(xcase.rst)"], half, rising=False)
-        if len(released) == 0:
-            raise DividerError("reset is never released")
-        launch = launching_edges(fb, clock)
 
         # restart
-        first = first_edge_count(released[0], clock, fb) if len(fb) else 0
+        first = first_edge_count(released, clock, fb) if len(fb) else 0
         figure(f"first_edge_clk_n{n}", first)
         errors["first"] += int(first != n + 1)
         if n == 16:
@@ -304,17 +308,6 @@ def main():
             figure(f"count_errors_{name}_n{n}", wrong)
             errors[name] += wrong
             wrong_here += wrong
-
-        # on the fly
-        changes = measure_changes(time, table, half, n, steps)
-        loads = crossings(time, table["v(xcase.xdivider.ld)"], half)
-        last = len(planned) - 2
-        wrong = onthefly_errors(launch, fb, loads, changes, n, 2 * PERIODS, last)
-        figure(f"onthefly_errors_n{n}", wrong)
-        onthefly += wrong
-        wrong_here += wrong
-        if len(loads):
-            margins.append(load_margin(loads, changes))
 
         # A divider that drops edges has already counted them as wrong periods, and has no delay
         if len(fb) < 2 * PERIODS + 1:
@@ -331,10 +324,32 @@ def main():
         figure("fb_delay_spread_ps", (max(delays.values()) - min(delays.values())) * 1e12)
     figure("first_edge_errors", errors["first"])
     figure("count_errors", sum(errors.values()))
-    figure("onthefly_errors", onthefly)
-    if margins:
-        figure("onthefly_load_margin_ps", min(margins) * 1e12)
     figure("smaller_step_runs", repeated)
+    figure("cpu_s", cpu_seconds())
+
+
+def onthefly_main():
+    """N changed on the fly after a restart at every N, with the logic's own output timing."""
+    corner = Corner.from_environment()
+    half = corner.vdd / 2
+    load_delay, bit_delay = timing(corner)
+    note(f"ld rises {load_delay * 1e12:.1f} ps after the clock edge at the source, and a bit "
+         f"reaches its pin {bit_delay * 1e12:.1f} ps after its source edge")
+
+    saves = ["v(clk)", "v(fb)", "v(xcase.rst)", "v(xcase.xdivider.ld)",
+             *[f"v(xcase.n{bit})" for bit in range(4)]]
+    n = 8
+    edges, release, steps, planned = plan(n, 0, load_delay, bit_delay, CHANGES)
+    table, fb, _, _, launch, retries = run_case(corner, corner.folder / "changes", n, edges,
+                                                release, steps, saves)
+    time = table["time"]
+    changes = measure_changes(time, table, half, n, steps)
+    loads = crossings(time, table["v(xcase.xdivider.ld)"], half)
+    figure("onthefly_changes", len(changes))
+    figure("onthefly_errors", onthefly_errors(launch, fb, loads, changes, n, LEAD,
+                                              len(planned) - 2))
+    figure("onthefly_load_margin_ps", load_margin(loads, changes) * 1e12)
+    figure("smaller_step_runs", retries)
     figure("cpu_s", cpu_seconds())
 
 
@@ -531,8 +546,12 @@ def reads_main():
 
 if __name__ == "__main__":
     try:
-        if len(sys.argv) > 1 and sys.argv[1] == "reads":
+        if sys.argv[1:] == ["reads"]:
             reads_main()
+        elif sys.argv[1:] == ["onthefly"]:
+            onthefly_main()
+        elif sys.argv[1:]:
+            raise BenchError(f"unknown arguments {sys.argv[1:]}")
         else:
             main()
     except (BenchError, DividerError, spice.SimulationError) as error:

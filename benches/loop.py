@@ -57,11 +57,12 @@ EDGE = 20e-12
 # From its operating point the ring runs 0.2% fast in its first nanosecond and then slows with a
 # time constant of about 3 ns: at tt, band 1, code 402 it read 5.0002 GHz at 2 ns, 4.9978 GHz at
 # 7 ns and 4.9972 GHz from 9 ns on. A short probe reads the ring from 1.5 ns to 3.2 ns, only to
-# steer the code. The full probe releases the divider at 4.5 ns, reads the ring from 7 ns and runs
-# to the second divided edge, near 9.3 ns, because the first one after release came about 0.3 ps
-# late against the ring. Its node voltages are kept from the release on, for the transistor run.
+# steer the code. The full probe releases the divider at 3.1 ns, reads the ring from 7 ns and runs
+# to the second divided edge, 2N + 1 ring cycles after the release (near 9.7 ns), because the
+# first one comes one ring cycle after a whole period. Its node voltages are kept from the release
+# on, for the transistor run.
 SHORT_PROBE = (1.5e-9, 3.2e-9)
-PROBE_RELEASE = 4.5e-9
+PROBE_RELEASE = 3.1e-9
 RING_SETTLED = 7e-9
 PROBE_ATTEMPTS = 4          # short probes, and as many full ones at most
 PROBE_SPAN = 16             # least code distance between probes for a slope
@@ -368,7 +369,7 @@ def probe(corner, band, code, folder, snapshot=True):
         return Probe(frequency(ring), np.nan, np.nan, {})
 
     deck = ring_deck(corner, band, code, folder, PROBE_RELEASE)
-    stop = PROBE_RELEASE + (3 * N / 2 + 2) / F_TARGET + 0.3e-9
+    stop = PROBE_RELEASE + (2 * N + 3) / F_TARGET + 0.3e-9
     spice.run(deck.snapshot(stop, PROBE_RELEASE), folder, name, tolerate=GMIN_STEP)
     data = spice.read_raw(Path(folder) / "snapshot.raw")
     spice.check_end(data, stop)

@@ -360,33 +360,28 @@ ss      release 34 ps or more ahead     release 25 ps ahead
 ff      release 13 ps or more ahead     release 3 ps ahead
 ======  ==============================  ============================
 
-The divider bench releases the divider at every N, each run at another phase of the clock with clk
+Bench divider releases the divider at every N, each run at another phase of the clock with clk
 high in some and low in others, and needs the first divided edge at the (N + 1)-th rising clk edge.
 It then counts two periods at 7.5 GHz and two at 5 GHz. ``divider_count`` counts a first edge
-anywhere else and every period of the wrong length at the two rates. The bench then changes
-``div_n`` on the fly at 7.5 GHz, to 8, back to N and then to N + 1 (16 goes to 8, and 8 goes to 9,
-back and to 15), each value governing three divided periods. The bits come through the logic's
-output cells. They all switch on one edge of the logic's clock, but each with its own output delay,
-so that they land up to 250 ps apart, because a flop, a multiplexer and the port buffer of the logic
-took 248 ps at the slow library before wires. The 27 changes fall at nine phases of the time
-between two loads, among them changes whose nearest bit lands 40 ps after a load and 40 ps before
-one. A short first run measures ``ld``'s delay at the corner to place them. ``divider_onthefly``
-counts every period after the first change that does not have the N that the register loaded for
-it, as the ``ld`` and bit edges of the run itself show. Bench divider, schematic:
+anywhere else and every period of the wrong length at the two rates.
 
-======  ==========  ============  ===========  ===========  ========  =====
-Corner  First edge  Count errors  On the fly   Nearest bit  fb delay  cpu_s
-        at N = 16                 errors       to a load
-======  ==========  ============  ===========  ===========  ========  =====
-tt      17          0             0            38.1 ps      49.4 ps   640
-ss      17          0             0            38.1 ps      67.2 ps   527
-ff      17          0             0            38.3 ps      37.2 ps   629
-======  ==========  ============  ===========  ===========  ========  =====
+Bench divider_onthefly runs one divider from N = 8 at 7.5 GHz and changes ``div_n`` 25 times, each
+value governing two divided periods: from 8 up through every N to 16, then from 8 to every N and
+back. These are the pairs of the clock check, and of a ``DIVIDER`` write just ahead of its restart.
+The bits come through the logic's output cells. They all switch on one edge of the logic's clock,
+but each with its own output delay, so that they land up to 250 ps apart, because a flop, a
+multiplexer and the port buffer of the logic took 248 ps at the slow library before wires. The
+changes fall at nine phases of the time between two loads, among them changes whose nearest bit
+lands 40 ps after a load and 40 ps before one. A short first run measures ``ld``'s delay at the
+corner to place them. ``divider_onthefly`` counts every period after the first change that does not
+have the N that the register loaded for it, as the ``ld`` and bit edges of the run itself show.
+The count and the changes run as two benches so that the divider's fault, which reruns the count's
+bench at every corner, does not rerun the changes too.
 
-The bench took about 80 CPU seconds a corner before the register and now takes 490 to 640. The
-divider has 244 transistors where it had 113, and each run simulates nine more divided periods.
-Earlier runs of the same tt and ff decks took 488 and 487 s, so much of the spread is the load of
-the machine. No run needed a smaller step.
+The benches took about 80 CPU seconds a corner together before the register. The divider has 244
+transistors where it had 113, and the count now takes about 240 CPU seconds a corner and the changes
+about 240 (schematic, tt, one run each while other simulations shared the machine). No run needed a
+smaller step. The figures of every corner are in the results tables of the datasheet.
 
 TDC
 ---

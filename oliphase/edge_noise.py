@@ -21,7 +21,7 @@ LOOKBACK = 60e-12              # how far before a crossing its starting level is
 DIVIDER_N = model_fits.DIVIDER_N
 DIVIDER_RELEASE = 0.15e-9
 DIVIDER_STEP = 2e-12
-DIVIDER_PERIODS = 9.5          # ring periods after release by which the first divided edge is out
+DIVIDER_PERIODS = 10.5         # ring periods after release by which the first divided edge is out
 TDC_START = 1.0e-9             # the PFD and the sense amplifiers settle from zero within 1 ns
 TDC_AFTER = 0.2e-9
 TAP_OFFSET = 3                 # sense amplifier k reads taps a(k+3) and b(k+3)
@@ -433,7 +433,7 @@ def divider_edges(corner, folder, band, code):
     """The first divided edge after release, frozen at each stage of DIVIDER_CHAIN.
 
     The whole top runs but for the TDC, whose input flop stands in as the load on fb. The divider
-    releases just after the ring and counts eight clock edges to its first divided edge at every N."""
+    releases just after the ring and launches its first divided edge on the (N + 1)-th clock edge."""
     folder = Path(folder)
     cells = _cells(corner)
     lines = flatten(cells, "oliphase_analog", "xtop", model_fits.PORTS, keep={"xtap0", "xdiv"})

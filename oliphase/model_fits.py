@@ -209,7 +209,7 @@ PORTS = (["vdd", "0", "ref", "settle", "ring_rst", "div_rst"] + [f"d{k}" for k i
 
 RING_RELEASE = 0.1e-9
 DIVIDER_RELEASE = 1.0e-9
-DIVIDER_N = 8               # the shortest count, so that two divided periods fit a short run
+DIVIDER_N = 8               # the shortest count, so that the first period (N + 1) and one more fit a short run
 
 
 def rest_point(corner, folder, band, code):
@@ -250,7 +250,7 @@ def fit_divider(corner, folder, band, code, expected):
     folder = Path(folder)
     rest = rest_point(corner, folder, band, code)
     part = part_of_top(folder, "oliphase_fit", ("Xtdc ",))
-    stop = DIVIDER_RELEASE + (2 * DIVIDER_N + 2) / (0.9 * expected)
+    stop = DIVIDER_RELEASE + (2 * DIVIDER_N + 3) / (0.9 * expected)
     deck = Deck(corner, f"model fit: ring start and divider at band {band} code {code}")
     deck.add(f".include {part}")
     deck.add("Vref ref 0 0")
