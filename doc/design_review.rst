@@ -250,3 +250,138 @@ Review of the first loop
        just outside the window on the side from which the ramp crosses it.
      - Logic bench: the ring 30 LSB off at N = 8 and 16 with the starting phase swept over eight
        points, at every corner. Model relock with the starting phase swept: 0.98 us at most (tt).
+
+Review of releases 0.2 to 0.4
+-----------------------------
+
+Releases 0.2 to 0.4 were reviewed from a CI run on a clean clone, the netlists, the RTL, the flow,
+the loop bench's waveforms, and runs that the project had not made. The plan as changed was then
+read once more (findings 33 to 38). Release 0.5 takes the findings of the logic, the divider and
+acquisition. The others are open and stand in the plan for release 0.6, with the rows that cover
+them on the pending list where a row exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 23
+     - The lock gain trim's dither of plus or minus 2 TDC steps is the largest jitter term (2.35 ps
+       of 2.76 at tt), labelled DAC quantization.
+     - major
+     - Open: a dither within a quarter of a DAC LSB through the sigma-delta, with repeated trim
+       windows (release 0.6).
+     - Not yet run. The model bench's budget and the jitter rows stay as they are.
+   * - 24
+     - The binary DAC's major carry runs from -1.79 to +6.40 LSB over 16 seeds.
+     - major
+     - Open: 15 unary segments of 64 units decoded in the logic (release 0.6).
+     - Rows ``dac_carry_high`` and ``dac_carry_monotonic``, missed and on the pending list.
+   * - 25
+     - The searches run while vbp relaxes, so a ring at the edge of reach locks and loses lock at the
+       code ceiling thousands of cycles later.
+     - major
+     - A band is kept only when its lock code lies 32 LSB inside both rails (the bias's measured
+       relaxation of up to 0.8%); otherwise cause 2 at once, never lock. Lock drops on the code at a
+       rail for 14 cycles.
+     - Logic bench at every corner: band 0's top 1% short of the target to 3% above it at N = 16
+       and band 15's floor likewise at N = 8, 10,000 cycles each with the bias relaxing. Each keeps
+       lock or reports no band without a lock.
+   * - 26
+     - The model bench's first case differs from the same case placed later.
+     - major
+     - The harness gives the logic two reference edges with its reset released before the first
+       case, so every case starts from an edge-triggered reset (note "Model: the first case of a
+       run differs from later copies of it").
+     - Model bench: the first cold start runs again last, and ``case_order_difference`` (row
+       ``model_case_order``) counts the cycles in which the two differ.
+   * - 27
+     - The logic is 25,879 ASAP7 cells and 5.06 mW, once-per-calibration arithmetic built as
+       parallel operators.
+     - blocking
+     - One shared shift-add multiply and divide unit, the reciprocal of g as a register, one
+       clamped integrator sum, Booth products of e and e + e_last, and no per-step registers of the
+       searches.
+     - ``make flow-estimate`` (see the README). Logic, model and driver benches at every corner,
+       and the filter cycle-exact against release 0.4's in tracking (``tests/test_filter_0_4.py``).
+   * - 28
+     - The chain reads its modulus bits up to N - 7 ring cycles after the divided edge, so the
+       logic must hand N back within 150 ps of ``div_clk``.
+     - blocking
+     - A program register in the divider loads N three ring cycles before each divided edge, and
+       the logic's restart modulus and the SDC's 150 ps bound are gone.
+     - Bench divider_onthefly at every corner (row ``divider_onthefly``), and ``make
+       divider-reads`` for the read times.
+   * - 29
+     - A settling run whose ramp leads away from the window holds the preset for 40 cycles and then
+       slews.
+     - major
+     - Acquisition gives up at once when it cannot read a ramp, and the sequencer steps the preset
+       and restarts the divider. The loop bench's settling run starts 24 LSB fast of the fitted
+       code.
+     - Model relock after frequency steps of 1% and 2% both ways at every N and corner (row
+       ``model_stages_locked`` and ``relock_max_us``), and the loop bench's settling run at every
+       corner.
+   * - 30
+     - The phases run at about 47% duty, so falling edges come 5 to 7 ps early.
+     - moderate
+     - Open: the buffers' first stage trips at mid-swing (release 0.6).
+     - Not yet run.
+   * - 31
+     - The probe and the transistor run use a global shunt, and the TDC outputs carry no wire load.
+     - minor
+     - Open: ``.ic`` in place of the shunt, and cwire on those nets (release 0.6).
+     - Not yet run.
+   * - 32
+     - The margin analysis takes a ring node as 7.8 fF, the README called the logic routed,
+       ``LOCK_TIME`` kept counting after a failure, and the reset test never enabled the logic
+       again.
+     - minor
+     - ``LOCK_TIME`` holds at the first lock or failure, the reset test enables the logic again and
+       needs lock, and the README no longer calls the logic routed. The node capacitance is open
+       (release 0.6).
+     - Logic bench: ``LOCK_TIME`` against the lock cycle of every cold start and the failure cycle
+       of both failing calibrations, and the Icarus reset test's lock.
+   * - 33
+     - A trim that rescales once lands off target, and tones of 0.3 step read the gain low.
+     - blocking
+     - Open: repeated trim windows and smaller tones (release 0.6).
+     - Not yet run.
+   * - 34
+     - A headroom that includes temperature leaves N = 15 at ss without a band.
+     - blocking
+     - The allowance is the bias's relaxation alone (32 LSB). Temperature in lock is left to the
+       one-band move on a clamp.
+     - Logic bench: N = 15 at ss with the ring sped up 6.7% (125 C to -40 C, ring bench) over
+       20,000 cycles in lock keeps lock, moving to band 1. Model cold starts at every N and corner
+       (row ``cold_lock``).
+   * - 35
+     - A DAC full scale of 40% of the base would drop band 1's top at ss under the overlap row.
+     - blocking if followed
+     - The plan states 48%, which ``circuits/dac.sp`` already has.
+     - Rows ``band_overlap``, ``range_low`` and ``range_high`` at every corner, unchanged.
+   * - 36
+     - A program register that loads 7 ring cycles ahead leaves the restart's third period at the
+       restart modulus.
+     - major
+     - The divider is preset at release so that its first edge comes on the (N + 1)-th ring edge,
+       and ``div_n`` never changes during a restart.
+     - Bench divider at every N and corner (``divider_count`` counts a first edge elsewhere), and
+       the model's divider with the same first edge and read point.
+   * - 37
+     - An unwrapped ramp from the divided count cannot be read in two or three samples.
+     - major
+     - A missed acquisition steps the preset by the gain trim's search toward the side that brings
+       the edge in, and restarts the divider late of the window; the ramp then comes from two
+       unsaturated samples. Through the restart the code runs 12 steps a cycle slow of the anchor.
+     - Model relock after frequency steps of both signs up to 2% at every N and corner, and the
+       logic bench's jump cases at half, once and twice the ring's gain, both signs.
+   * - 38
+     - The unary decode ahead of the code register adds gates to the sample path.
+     - major
+     - Open with the unary DAC (release 0.6).
+     - Not yet run.
