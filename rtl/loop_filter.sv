@@ -237,15 +237,16 @@ module loop_filter (
   // Acquisition gives up
   // when the ramp is too fast, when the edge leaves the window after a single sample, when it
   // crosses the whole window between two samples, when an edge that no restart placed starts
-  // outside the window, and when a placed edge has not arrived in time. missed_late asks for a
-  // faster ring.
+  // outside the window, and when a placed edge has not arrived in time. The first word after
+  // enable may pair a stale edge, so an unplaced edge is judged outside on its first two samples.
+  // missed_late asks for a faster ring.
   logic newest_late, newest_early, crossed, left_alone, outside, timed_out, give_up, give_up_late;
 
   assign newest_late = !unsaturated[0] && history[0] > 0;
   assign newest_early = !unsaturated[0] && history[0] < 0;
   assign crossed = newest_early && !unsaturated[1] && history[1] > 0 && wait_count != 0;
   assign left_alone = unsaturated[1:0] == 2'b10 && !unsaturated[2];
-  assign outside = !placed && wait_count == 0 && !unsaturated[0];
+  assign outside = !placed && wait_count == 1 && unsaturated[1:0] == 2'b00;
   assign timed_out = wait_count == 6'(ARRIVE_CYCLES - 1);
 
   assign give_up = (ramp_found && ramp_fast) || (!ramp_found && (left_alone || crossed || outside

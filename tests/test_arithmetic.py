@@ -86,8 +86,8 @@ def filter_reference(words, kp, ki, gain, preset, jump_enable, order=0):
     The loop then tracks while the multiply takes one cycle for each bit of |ramp| and one more,
     and the next sample moves the integrator by ramp / g in place of the KI term of the last sample.
     Acquisition ends unjumped at once when the ramp is too fast, the edge left the window after a
-    single sample or crossed it between two, or the first sample was saturated (no restart placed
-    the edge), and after ACQUIRE_CYCLES samples without a ramp.
+    single sample or crossed it between two, or the first two samples were saturated (no restart
+    placed the edge), and after ACQUIRE_CYCLES samples without a ramp.
     """
     integral = preset * UNIT
     code = preset
@@ -117,7 +117,7 @@ def filter_reference(words, kp, ki, gain, preset, jump_enable, order=0):
             left_alone = not newest_clear and older_clear and not oldest_clear
             crossed = (not newest_clear and newest < 0 and not older_clear and older > 0
                        and wait != 0)
-            outside = wait == 0 and not newest_clear
+            outside = wait == 1 and not newest_clear and not older_clear
             if (found is not None and abs(found) >= 48) or (
                     found is None and (left_alone or crossed or outside
                                        or wait == ACQUIRE_CYCLES - 1)):
