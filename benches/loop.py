@@ -44,6 +44,11 @@ ABORTED = "Timestep too small"
 # eleven words as trtol=1 in 40% fewer iterations, and the default of 7 did not. ngspice lowers
 # trtol to 1 wherever XSPICE devices are present, so the settling run keeps 1.
 TRUNCATION = (100e-12, ".option trtol=3 chgtol=1e-16")
+# At ff the settling run stopped 31.9 ns in, with the time step at 1.25e-22 s and no cause given,
+# at the same time with a 3 ps print step, with gear integration and with the reference 10 fs
+# later; with the largest step at 50 ps it ran through. An aborted settling run is repeated once
+# with that largest step.
+SETTLE_RETRY_LARGEST = 50e-12
 TOP = ROOT / "circuits/oliphase_analog.sp"
 COSIM = ROOT / "build/cosim/loop_cosim.so"
 LOGIC_DELAY = 10e-12
@@ -80,10 +85,14 @@ PHASE_STEP_STEPS = 14       # both runs: divided edge late by this at the first 
 # comes into the TDC window with a frequency error (about 2.3 steps a cycle at tt) and the filter's
 # computed jump has a ramp to cancel.
 SETTLE_OFFSET = 24
-# After its 14-step start the settling run's phase overshoots by one to two steps and creeps back
-# at the rate of the TDC's smallest word. At tt that took until cycle 62 in one run and about 95 in
-# another, and the hold window needs 32 cycles after it.
-SETTLE_CYCLES = 128
+# The filter's jump comes while the edge is still pulled in from up to 25 steps, and the integrator
+# takes 2 KI times the errors of that pull-in (about 0.1 LSB a step of phase). The proportional
+# path holds that as a phase offset of about 0.18 of the phase at the jump, which decays with the
+# integrator's time constant Kp / 2 KI = 67 cycles. In the settling run at tt (schematic) the
+# jump came at cycle 12 with the edge at -24.6 steps, the phase peaked at +4.06 steps at cycle 55
+# and stayed within 3 steps from cycle 85; the model of the same start from a stale first word
+# locks from cycle 93. With the 64-cycle lock window the run needs about 160 cycles.
+SETTLE_CYCLES = 176
 LOCK_WINDOW = 64
 HOLD_LEAST = 32
 CHECK_CYCLES = 10           # transistor run, at the locked code
@@ -244,10 +253,10 @@ class Deck:
                  "Xfb_stage2 vdd 0 fb_mid fb logic_driver")
 
     def transient(self, stop, vectors, start=None, table="wave.txt", truncation=False, events=(),
-                  raw=None, step=STEP):
+                  raw=None, step=STEP, largest=None):
         """A transient at the fixed step or, with TRUNCATION, at a step set by the truncation error.
         Each event node in EVENTS is listed into NODE.txt, and with RAW every vector goes into that
-        binary rawfile as well.
+        binary rawfile as well. LARGEST, with TRUNCATION, replaces its largest step.
 
         Without START every node but vdd starts from zero. With START the operating point is solved
         with those node voltages held, and they are let go at time zero. Starting them with uic
@@ -255,10 +264,12 @@ class Deck:
         from 0.41 V to 0.05 V in 20 fs, charge landed on the bank's floating plates, and the ring
         then ran 2% slow for as long as we looked."""
         start_lines = self.start(start)
-        largest = step
         if truncation:
-            largest, options = TRUNCATION
+            limit, options = TRUNCATION
+            largest = limit if largest is None else largest
             self.add(options)
+        else:
+            largest = step
         self.add(*start_lines, *([] if raw else [f".save {' '.join(vectors)}"]),
                  f".tran {step:g} {stop:.6g} 0 {largest:g}{'' if start is not None else ' uic'}",
                  ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12", "run",
@@ -555,9 +566,20 @@ def settling_run(corner, folder, line, divider_delay, step, receiver_delay):
 
     stop = first_ref + SETTLE_CYCLES * T_REF + 0.2e-9
     vectors = ["v(ref)", "v(fb)"] + CODE_VECTORS + WORD_VECTORS
-    table = run_table(deck(first_ref, True).transient(stop, vectors, truncation=True,
-                                                      events=["ring_d"]),
-                      folder, "settle", vectors, stop)
+    try:
+        table = run_table(deck(first_ref, True).transient(stop, vectors, truncation=True,
+                                                          events=["ring_d"]),
+                          folder, "settle", vectors, stop)
+    except spice.SimulationError:
+        log = Path(folder) / "settle.log"
+        if not (log.is_file() and ABORTED in log.read_text(errors="replace")):
+            raise
+        note(f"the settling run stopped on a time step too small, repeated with its largest step "
+             f"at {SETTLE_RETRY_LARGEST * 1e12:.0f} ps")
+        table = run_table(deck(first_ref, True).transient(stop, vectors, truncation=True,
+                                                          events=["ring_d"],
+                                                          largest=SETTLE_RETRY_LARGEST),
+                          folder, "settle_retry", vectors, stop)
     ref = rising(table, "ref", corner.vdd)
     ref = ref[ref > first_ref - T_REF / 4]
     fb = rising(table, "fb", corner.vdd)

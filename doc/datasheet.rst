@@ -182,11 +182,11 @@ devices are silent in transient.
 
 The logic has not finished the OpenROAD flow, so its three rows are open. An estimate after global
 routing (``make flow FLOW_TARGET=grt`` and ``make flow-estimate``, global-route parasitics, 5%
-derate) gives a setup slack of -0.169 ns at the slow corner and -0.038 ns at the fast one, a hold
-slack of +0.021 ns at the fast corner, 25879 cells on a 6546.8 um2 die, and 5.06 mW at 312.5 MHz
-(typical library, vectorless, every net toggling once in ten cycles). Beside the analog blocks'
-1.21 mW at 5 GHz (loop bench, tt), the logic is the larger part of the IP's power. "Logic flow on
-ASAP7" has the details and the two paths that miss.
+derate) gives a setup slack of -0.049 ns at the slow corner and +0.361 ns at the fast one, a hold
+slack of +0.020 ns at the fast corner, 10599 cells (9575 in synthesis) on a 2894.1 um2 die, and
+2.42 mW at 312.5 MHz (typical library, vectorless, every net toggling once in ten cycles). That is
+still more than the analog blocks draw at 5 GHz (loop bench, tt). "Logic flow on ASAP7" has the
+details and the path that misses.
 
 Plots
 -----

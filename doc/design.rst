@@ -700,8 +700,11 @@ nanosecond. The stages are:
    step, the offset and the TDC's idle state.
 4. Settling run. The filter runs in Verilator through ``d_cosim`` with the second-order sigma-delta
    and the jump, the TDC is on transistors, and the DAC, ring, bank and divider are an XSPICE
-   oscillator on the probe's line and a counter with the probe's delay. It starts from the preset
-   with the divided edge 14 TDC steps late and lasts 128 reference cycles.
+   oscillator on the probe's line and a counter with the probe's delay. It starts 24 LSB fast of
+   the preset with the divided edge 14 TDC steps late, so that the filter reads a ramp and jumps,
+   and lasts 176 reference cycles. The jump comes with the edge up to 25 steps away; the integrator
+   keeps about 0.18 of that as a phase offset that decays with Kp / 2 KI = 67 cycles, so lock can
+   start near cycle 90 and the 64-cycle window needs the rest.
 5. Transistor run. Every analog block is on transistors, from the full probe's node voltages at the
    settling run's locked code, with the divided edge 14 steps later than the settled mean, for ten
    reference cycles.

@@ -59,7 +59,7 @@ Constraints
      - 312.5 MHz reference
    * - ``div_clk``
      - 950 ps
-     - The ring divided by at least 8 (clock check, smallest restart modulus). The fastest ring of
+     - The ring divided by at least 8 (clock check, smallest N). The fastest ring of
        the ring bench is 8.03 GHz (ff, -40 C), so the logic can see 1.0 GHz, and 950 ps leaves 5%
 
 The two clocks are not grouped as asynchronous. The Gray count of the frequency counter enters
@@ -85,10 +85,6 @@ edge comes 8 ring cycles later. ``rst_n`` keeps a bound of one reference period.
    * - ``dac_code``, ``band``, ``div_n``, ``settle``, ``ring_rst``, ``div_rst`` out
      - max 2400, min 0
      - Analog blocks without a clock, each value due within a quarter period
-   * - ``div_n`` out, against ``div_clk``
-     - max 800 (150 after the edge)
-     - The divider reads N about one ring cycle after each divided edge. A change 120 ps after the
-       edge took effect, and one 180 ps after it did not (scratch run of the divider cell at tt)
 
 Inputs are driven by a BUFx2 (clocks by a BUFx4) and outputs carry 5 fF, one INVx1 driver and
 about 20 um of wire.
@@ -119,27 +115,31 @@ global router's parasitics in place of the routed SPEF. No row is judged on them
      - fast
      - typical
    * - Setup slack (ns)
-     - -0.169
-     - -0.038
-     - -0.084
+     - -0.049
+     - +0.361
+     - +0.256
    * - Hold slack (ns)
      - +0.036
-     - +0.021
+     - +0.020
      - +0.024
 
-The logic has 25879 cells in 2930.5 um2 on a 6546.8 um2 die, about 81 um square. The power
-estimate is 5.06 mW at the typical library (TT, 0.7 V, 25 C) and 312.5 MHz, vectorless, with
-every net but the clocks toggling once in ten cycles. That is about four times the analog blocks'
-1.21 mW at 5 GHz (loop bench, tt), and far above the 1.5 mW that the plan gave the logic.
+The logic maps to 9575 cells in synthesis and has 10599 after placement and repair, 1296.8 um2 of
+cells on a 2894.1 um2 die, about 54 um square. The power estimate is 2.42 mW at the typical library
+(TT, 0.7 V, 25 C) and 312.5 MHz, vectorless, with every net but the clocks toggling once in ten
+cycles. That is twice the analog blocks' 1.21 mW at 5 GHz (loop bench, tt, release 0.4) and over
+the 1.5 mW that the plan gave the logic. Release 0.4 had 25879 cells and 5.06 mW: every product
+and quotient of the sequencer and the filter's jump now go through one shift-add arithmetic unit,
+the reciprocal table is gone, and the divider keeps N in its own program register, so ``div_n``
+is an ordinary output with no bound against ``div_clk``. The aim of about 8,000 cells and 1 mW is
+not met; the rest is mostly the sequencer's registers and state decode and the filter's two
+Booth products.
 
-Setup fails in two places. ``div_n`` must follow ``div_clk`` within 150 ps, and the restart path
-through the modulus multiplexer takes more than that at every corner, which needs an RTL change
-(note "Flow: div_n does not follow div_clk in time for the divider"). At the slow corner the TDC
-sample path also misses its half period (note "Flow: the TDC sample path did not fit half a period
-on RVT cells").
+Setup fails at the slow corner only, by 49 ps, on the filter's half-period path from the
+falling-edge capture of the TDC word (``lead_kp``) through the Kp product and the code's sum and
+clamp into ``code_register``. The fast and typical corners meet it.
 
-In an earlier run of the flow (see Run time) the first iteration of the detailed router left 5377
-violations. That run was stopped halfway through the second iteration, 74 CPU minutes into
+In an earlier run of the flow on the release 0.4 logic (see Run time) the first iteration of the
+detailed router left 5377 violations. That run was stopped halfway through the second iteration, 74 CPU minutes into
 detailed routing, with 4074 violations left.
 
 doc/layout.png (``make layout-plot``) shows the placed logic with its clock tree and power grid
@@ -149,10 +149,11 @@ because no run has a final GDS.
 Run time
 --------
 
-``make flow FLOW_TARGET=grt`` with two threads used 14.6 CPU minutes (the flow's own logs) and 11
+``make flow FLOW_TARGET=grt`` with two threads used 12.9 CPU minutes (the flow's own logs) and 8
 minutes of wall time up to the end of global routing, of which clock tree synthesis with its repair
-took 6.5 CPU minutes and global routing with its repair 3.7. An earlier run of the flow, with the
-same logic and an earlier version of these settings, used 48 CPU minutes on the detailed router's first
+took 4.5 CPU minutes and global routing with its repair 4.2 (release 0.5 logic; release 0.4 took
+14.6 CPU minutes). An earlier run of the flow, with the
+release 0.4 logic and an earlier version of these settings, used 48 CPU minutes on the detailed router's first
 iteration alone and 24 minutes of wall time. The aim was 6 CPU minutes a run (note "Flow: one run
 of the stock flow is far over its CPU budget"). Bench ``flow`` and its fault are therefore not entered in
 ``signoff/oliphase.toml``, and the flow rows stand on the pending list. When the flow fits, the
@@ -174,13 +175,11 @@ entries are:
 The fault caps the detailed router at one iteration (``DETAILED_ROUTE_END_ITERATION = 1``), as a
 designer might to save CPU. It has not been run.
 
-The size of the logic is the cause, and it is a design problem rather than a flow one. The
-start-up sequencer alone maps to about 16,500 generic gates and the loop filter with its
-reciprocal table to about 7,800 (Yosys ``synth`` of each module on its own). Most of the
-sequencer's arithmetic (the preset products, the ramp scaling, the gain division) runs once per
-calibration, so one shared sequential datapath would take a fraction of the cells. The loop
-filter's path is in the loop bench's cosimulation too, so a change there moves the loop figures
-and must be rerun on transistors.
+In release 0.4 the size of the logic was the cause: the start-up sequencer alone mapped to about
+16,500 generic gates and the loop filter with its reciprocal table to about 7,800. Release 0.5
+moved every once-a-calibration product and quotient onto one shared sequential unit, which took
+the logic from 25879 to 10599 placed cells. Detailed routing of the smaller logic has not been run
+yet.
 
 What was not run
 ----------------

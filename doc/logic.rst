@@ -244,7 +244,8 @@ the cycle that the product arrives. The filter reads ramps of up to 12 steps a c
 
 Acquisition gives up at once when it cannot read a ramp: the ramp is too fast, the edge left the
 window after a single sample or crossed it between two samples, or, for an edge that no restart
-placed (the loop bench's filter alone), the first sample is saturated. A placed edge that has not
+placed (the loop bench's filter alone), its first two samples are saturated. The first word after
+enable can pair a stale edge, so one saturated sample is not enough. A placed edge that has not
 arrived after 40 samples gives up too. Its last side tells the sequencer which way to go: an edge
 still late asks for a faster ring. The sequencer then moves the preset by the same search as the
 gain trim (doubling or halving, bisection once both ends are known) and restarts the divider. At a

@@ -33,10 +33,12 @@ driver/ brings the IP up through the register bus.
 
 ## Results
 
-Release 0.4 calibrates itself on the real-number model at every corner and locks the whole loop on
-transistors at tt, ss and ff, at the estimated wire load and with every wire load doubled. Its C
-driver brings it up over DPI against the model, and its logic is routed on ASAP7 by the stock
-OpenROAD flow. Every figure below comes from the benches of signoff/oliphase.toml in
+Release 0.5 calibrates itself on the real-number model at every corner and locks the whole loop on
+transistors at tt, ss and ff. Its divider keeps N in its own program register and changes it on
+the fly, and its logic does every once-a-calibration product and quotient on one shared
+arithmetic unit, which took it from 25879 to 10599 placed cells. Its C driver brings it up over
+DPI against the model. Its logic goes through the stock OpenROAD flow on ASAP7 as far as global
+routing; detailed routing is open. Every figure below comes from the benches of signoff/oliphase.toml in
 the CI run of `signoff run` (schematic: the transistor netlists of the cells, no layout), or from the
 real-number model fitted to those netlists by the model bench at the same corner. The corners are
 tt (0.7 V, 25 C), ss (0.665 V, 125 C, passives x1.2) and ff (0.735 V, -40 C, passives x0.8).
@@ -58,7 +60,7 @@ tt (0.7 V, 25 C), ss (0.665 V, 125 C, passives x1.2) and ff (0.735 V, -40 C, pas
 | rms phase error over the hold window | 0.48 ps | 0.57 ps | no hold window | | loop, settling run |
 | reference spur | -71.9 dBc | -73.5 dBc | -74.1 dBc | at most -30 | loop, transistor run |
 | power at 5 GHz, analog blocks | 1.21 mW | 1.02 mW | 1.50 mW | at most 32 (tt) | loop, transistor run |
-| power of the logic at 312.5 MHz | 5.06 mW | | | | flow estimate after global routing, typical library, vectorless |
+| power of the logic at 312.5 MHz | 2.42 mW | | | | flow estimate after global routing, typical library, vectorless |
 | model agreement (loop gain fitted from each trajectory) | 7.76% | 5.19% | 3.20% | at most 20 | loop, transistor run against the model |
 | TDC step, range | 5.60 ps, 17.11 | 7.82 ps, 16.75 | 4.12 ps, 17.17 | at most 12 ps, at least 16 steps (own rows) | tdc |
 | wrong lead bits, at 15% frequency offset | 0, 0 | 0, 0 | 0, 0 | 0 (own rows) | tdc |
@@ -69,10 +71,13 @@ tt (0.7 V, 25 C), ss (0.665 V, 125 C, passives x1.2) and ff (0.735 V, -40 C, pas
 | wrong divided periods, N = 8 to 16 at 5 and 7.5 GHz | 0 | 0 | 0 | 0 (own row) | divider |
 
 The logic bench (RTL in Verilator around the model with the parameters of all three corners) ran
-457 checks with no failure: cold starts at every N and starting phase, ring speeds from 0.75 to 1.35
+785 checks with no failure: cold starts at every N and starting phase, ring speeds from 0.75 to 1.35
 times, the DAC steps of the worst mismatch seeds, the jump at half and twice the ring's gain, a band
-that ends short of the target, a silent divider and a refused N. Its Icarus reset test found no
-unknown output. The driver bench runs the C driver over DPI against the same model at the fits of
+that ends short of the target, a silent divider, a refused N, the edges of reach (N = 16 on band
+0's top and N = 8 on band 15's floor, from 1% short to 3% over, 10,000 cycles at every corner), a
+ring that cools in lock at ss over 20,000 cycles, and the lock time register held from the first
+lock. Its Icarus reset test found no unknown output, and after the reset the logic enabled again
+locks. The driver bench runs the C driver over DPI against the same model at the fits of
 all three corners: it powered up, relocked at every N from 8 to 16, refused N = 7 and 17 with the
 registers unchanged, and reported a silent divider, a ring too fast for every band and a bound too
 short for calibration, each with the IP put back as it was, with no failed check. With every wire
@@ -80,12 +85,13 @@ load doubled, band 0 still reaches 5.46 GHz at ss and 125 C
 (stretch row, ring). The stretch jitter of 4 ps is met at every corner (3.67 ps at ss), and missed
 at ss only with every wire load doubled (4.47 ps).
 
-The logic has not finished the stock OpenROAD flow. At 25879 cells it takes 14.6 CPU
-minutes to global routing and about 48 more for the detailed router's first iteration, far more than CI
-can give it, so the flow rows and the layout fault stand on the pending list. After global routing
-(`make flow FLOW_TARGET=grt`, `make flow-estimate`) setup misses by 0.169 ns at the slow
-corner on two paths that need RTL changes, and hold is met. doc/flow.rst has the figures and
-doc/layout.png the placed logic.
+The logic has not finished the stock OpenROAD flow. At 10599 placed cells (9575 in synthesis) it
+takes 12.9 CPU minutes to global routing; detailed routing has not been run on it, so the flow rows
+and the layout fault stand on the pending list. After global routing (`make flow FLOW_TARGET=grt`,
+`make flow-estimate`) setup misses by 0.049 ns at the slow corner on the filter's half-period path
+into the code register and is met at the fast corner, and hold is met. The logic's power estimate
+is 2.42 mW at 312.5 MHz (typical library, vectorless): the aim of about 8,000 cells and 1 mW is not
+met. doc/flow.rst has the figures and doc/layout.png the placed logic.
 
 doc/tuning_bands.png shows the 16 bands at tt and 125 C (ring bench), doc/cold_start.png a model
 cold start at N = 16 at tt, and doc/phase_noise.png the phase noise at 5 GHz by source at tt (model
@@ -99,8 +105,9 @@ the code across steps whose size the mismatch spreads.
 
 `make wire2` reruns the ring, phases, TDC, model and loop benches at every corner with cwire at
 0.3 fF in place of 0.15 fF, as a stand-in for layout, and writes doc/wire2.rst with every figure
-and row it read. Nominal figures below come from the CI run, doubled ones from `make wire2`, all on
-the schematic; the ring figures are the worse of its two temperature ends.
+and row it read. The table below is release 0.4's: nominal figures from its CI run, doubled ones
+from its `make wire2`, all on the schematic; the ring figures are the worse of its two temperature
+ends. `make wire2` has not been run with release 0.5's divider and logic.
 
 | Figure | tt nominal | tt doubled | ss nominal | ss doubled | ff nominal | ff doubled |
 |---|---|---|---|---|---|---|
