@@ -33,9 +33,12 @@ EDGE = 15e-12
 # The divider never idles, so the step is held by its largest value. Now and then a run stops
 # with "timestep too small" on a clock or driver node, at a step that its neighbours run through,
 # so such a run is repeated with the next smaller step, and the repeats are counted. The looser
-# reltol cuts the Newton iterations by a third and moves the delay by about 1 ps.
+# reltol cuts the Newton iterations by a third and moves the delay by about 1 ps. At tt a largest
+# step of 8 ps in place of 4 ps took the bench from 320 s to 144 s of CPU (one run repeated at
+# 4 ps) and the on-the-fly run from 197 s to 122 s; every count was the same, the delay moved by
+# 0.5 ps and the load margin by 0.4 ps.
 OPTIONS = ".option reltol=2e-3 rshunt=1e9"
-LARGEST_STEPS = (4e-12, 2e-12, 1e-12)
+LARGEST_STEPS = (8e-12, 4e-12, 2e-12, 1e-12)
 # The operating point passes a singular matrix on its way through gmin stepping, which then
 # completes, so that warning alone does not void the run.
 TOLERATED = r"^Warning: singular matrix"

@@ -49,6 +49,11 @@ TRUNCATION = (100e-12, ".option trtol=3 chgtol=1e-16")
 # later; with the largest step at 50 ps it ran through. An aborted settling run is repeated once
 # with that largest step.
 SETTLE_RETRY_LARGEST = 50e-12
+# The settling run's TDC spends nine tenths of its time points within 0.3 ns of the reference
+# edges. With reltol at 3e-3 the 176-cycle run at tt took 555 s of CPU against 805 s at the
+# default 1e-3; its words matched for the first 60 cycles, after which the two closed loops part
+# by one step now and then where the edge sits on a step's threshold.
+SETTLE_OPTIONS = ".option reltol=3e-3"
 TOP = ROOT / "circuits/oliphase_analog.sp"
 COSIM = ROOT / "build/cosim/loop_cosim.so"
 LOGIC_DELAY = 10e-12
@@ -550,6 +555,7 @@ def settling_run(corner, folder, line, divider_delay, step, receiver_delay):
         deck.behavioural_oscillator(line, divider_delay)
         if with_tdc:
             deck.tdc()
+            deck.add(SETTLE_OPTIONS)
         else:
             deck.add(*[f"R{x}_hold {x} 0 1k" for x in [f"q{k}" for k in range(16)] + ["lead", "sat"]])
         return deck
