@@ -36,7 +36,8 @@ EDGE = 15e-12
 # reltol cuts the Newton iterations by a third and moves the delay by about 1 ps. At tt a largest
 # step of 8 ps in place of 4 ps took the bench from 320 s to 144 s of CPU (one run repeated at
 # 4 ps) and the on-the-fly run from 197 s to 122 s; every count was the same, the delay moved by
-# 0.5 ps and the load margin by 0.4 ps.
+# 0.5 ps and the load margin by 0.4 ps. At ff every run at 8 ps stopped so and was repeated at 4 ps
+# in the CI run, which still took the on-the-fly run there from 569 s to 477 s.
 OPTIONS = ".option reltol=2e-3 rshunt=1e9"
 LARGEST_STEPS = (8e-12, 4e-12, 2e-12, 1e-12)
 # The operating point passes a singular matrix on its way through gmin stepping, which then

@@ -32,6 +32,7 @@ def read_settling(run):
     try:
         summary = json.loads(path.read_text())
         corner, step, settle = summary["corner"], float(summary["tdc_step_s"]), summary["settle"]
+        fitted = int(summary["preset_code"])
         edges = np.asarray(settle["ref_edges"], dtype=float)
         errors = np.asarray(settle["phase_error_s"], dtype=float)
         codes = np.asarray(settle["code"], dtype=float)
@@ -46,11 +47,11 @@ def read_settling(run):
                         f"{len(codes)} codes")
     if not (np.isfinite(edges).all() and np.isfinite(errors).all() and np.isfinite(codes).all()):
         raise PlotError(f"{path}: the settling record holds values that are not numbers")
-    return corner, step, edges, errors, codes, hold if hold < len(edges) else -1, locked
+    return corner, step, edges, errors, codes, hold if hold < len(edges) else -1, locked, fitted
 
 
 def draw(run, out):
-    corner, step, edges, errors, codes, hold, locked = read_settling(run)
+    corner, step, edges, errors, codes, hold, locked, fitted = read_settling(run)
     time = (edges - edges[0]) * 1e9
     error = errors / step
 
@@ -72,8 +73,11 @@ def draw(run, out):
     lower.grid(linewidth=0.3)
 
     outcome = "Lock" if locked else "No lock"
-    upper.set_title(f"{outcome} from a {error[0]:.0f}-step phase error, settling run of the loop "
-                    f"bench, corner {corner}\nbehavioural oscillator and divider, TDC on "
+    offset = int(codes[0]) - fitted
+    start = (f"code {abs(offset)} LSB {'fast' if offset > 0 else 'slow'} of the fitted one and a "
+             if offset else "")
+    upper.set_title(f"{outcome} from a {start}{error[0]:.0f}-step phase error\nsettling run of the "
+                    f"loop bench, corner {corner}, behavioural oscillator and divider,\nTDC on "
                     f"transistors, TDC step {step * 1e12:.2f} ps", fontsize=8)
     stamp(figure, "benches/plots.py", Path(run) / "loop_summary.json")
     figure.tight_layout(rect=(0, 0.03, 1, 1))

@@ -171,8 +171,10 @@ afterwards. Its rows are in the logic table below.
 Results
 -------
 
-The tables below are generated from the last ``signoff run`` of the whole project (every bench at
-tt, ss and ff) and from ``make wire2``. Figures come from the transistor schematic of the cells with
+The tables below are generated from a ``signoff run`` of the whole project (every bench at tt, ss
+and ff) and from ``make wire2``. They are still release 0.4's: ``make datasheet`` needs the
+``make wire2`` runs of the same release, which have not been made for release 0.5, and it refuses
+to write the tables without them. The README's results table gives release 0.5's CI run. Figures come from the transistor schematic of the cells with
 estimated wire loads and no layout, from the real-number model fitted to it, or from the routed
 logic, as the Run column says. Jitter is an estimate from the noise budget (ring phase noise from
 its impulse sensitivity and ``.noise``, with the DAC, bias, TDC and divider terms), because ngspice
@@ -246,7 +248,7 @@ started in lock. Cold start, calibration and relock come from the real-number mo
 logic RTL.
 
 A write of ``DIVIDER`` while the IP is enabled restarts calibration from the bias step. The phases
-run at changing frequencies until ``locked`` is asserted again, which took at most 4.17 us from a
+run at changing frequencies until ``locked`` is asserted again, which took at most 4.64 us from a
 cold start over every N and corner (model bench), so the lanes must not sample in between.
 
 The supply power in the results (loop bench) counts every analog block and the logic's output

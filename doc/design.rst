@@ -554,7 +554,8 @@ TDC and PFD         ``model_fits.fit_tdc``        flops blind to further edges u
                                                   comparators of one step and one more for ``sat``, timeout
 DAC, ring and bank  ring sweep, ``dac_steps``     frequency quadratic in the DAC current through codes 0,
                                                   512 and 1023 of each band, current from measured steps
-Divider             ``model_fits.fit_divider``    first edge 8 ring edges after release, fitted delay
+Divider             ``model_fits.fit_divider``    first edge N + 1 ring edges after release, N read
+                                                  three ring edges before each edge, fitted delay
 Bias                ``model_fits.fit_bias``       settling with ``settle`` held, the switch's step, drift
 Noise               device noise of the budget    white FM of the ring, white current error each cycle
 ==================  ============================  =========================================================
@@ -571,17 +572,17 @@ Figure                                tt                  ss                  ff
 ====================================  ==================  ==================  ==================
 TDC step                              5.54 ps             7.79 ps             4.06 ps
 ``bias_drift_pct``                    0.42                0.61                0.19
-``cold_lock_max_us``                  3.78 (N = 13)       4.17 (N = 16)       3.65 (N = 10)
-``relock_max_us``                     0.92                0.77                1.01
-trim g error, nominal and worst seed  -4.3, -5.6%         -4.6, 6.8%          5.2, -5.9%
-bandwidth                             5.38 to 5.97 MHz    5.48 to 5.63 MHz    5.46 to 6.11 MHz
-``peaking_max_db``                    1.14                1.15                1.25
-``LOCK_GAIN`` in the response cases   0.99 to 1.06        0.99 to 1.12        0.98 to 1.06
-g forced 0.7 times (MHz, dB)          5.04 to 5.38, 1.16  5.13 to 5.43, 1.11  5.44 to 5.61, 1.10
-g forced 1.4 times (MHz, dB)          5.52 to 5.89, 1.12  5.71 to 6.04, 1.16  5.58 to 5.82, 1.02
-``jitter_rms_ps``                     2.76                3.67                2.17
+``cold_lock_max_us``                  4.29                4.64                4.05
+``relock_max_us``                     1.07                0.84                0.87
+trim g error, nominal and worst seed  -5.9, 4.9%          -4.0, 6.8%          5.0, 5.9%
+bandwidth                             5.37 to 5.84 MHz    5.44 to 5.90 MHz    5.39 to 6.15 MHz
+``peaking_max_db``                    1.14                1.22                1.28
+``LOCK_GAIN`` in the response cases   0.97 to 1.05        0.99 to 1.07        0.95 to 1.04
+g forced 0.7 times (MHz, dB)          5.22 to 5.56, 1.28  4.97 to 5.43, 1.11  5.36 to 5.50, 1.06
+g forced 1.4 times (MHz, dB)          5.87 to 6.03, 1.02  5.73 to 6.07, 1.06  5.72 to 5.90, 1.19
+``jitter_rms_ps``                     2.77                3.72                2.17
 ``model_failures``                    0                   0                   0
-``cpu_s``                             370                 339                 417
+``cpu_s``                             398                 384                 495
 ====================================  ==================  ==================  ==================
 
 Cold start is the worst over N = 8 to 16 and 8 starting phases, plus the two worst DAC seeds.
@@ -593,7 +594,8 @@ stretch row was missed at ss (4.24 ps). The smaller step of the present line too
 DAC's quantization term at tt (2.70 to 2.35 ps), and the jitter fell by 0.2 to 0.6 ps at every
 corner. The worst cold start rose from 3.95 to
 4.17 us (ss), because the gain trim's retries land differently with the new step (note "Logic: cold
-lock at ff slowed with a smaller TDC step"). The assertions flag ``locked`` with or after ``cal_fail``, a band move
+lock at ff slowed with a smaller TDC step"), and with the shared arithmetic unit's slower jump of
+release 0.5 to 4.64 us (ss). The assertions flag ``locked`` with or after ``cal_fail``, a band move
 while locked, and ``locked`` held with the phase outside the TDC window or a slipped ring cycle.
 
 Noise budget
@@ -767,13 +769,14 @@ Each fault is a patch in ``tests/faults/`` with a ``[[fault]]`` entry in ``signo
 Fault                     Caught by                        Slip
 ========================  ===============================  ===========================================
 ``bias_filter_resistor``  ``cold_lock``, 6.40 us at every  Rf written 2k for 2meg, so the vbp pole
-                          corner against 3.78, 4.17 and    moves from 8 kHz to 8 MHz
-                          3.65 us
+                          corner against 4.29, 4.64 and    moves from 8 kHz to 8 MHz
+                          4.05 us
                           (model bench, CI)
-``divider_modulus_bit``   ``divider_count``, 16 at tt      cell 2 takes its modulus bit from n1 in
-                          against 0 (divider)              place of n2, so N = 12 divides by 8
-``logic_jump_sign``       ``logic_bench``, 340 failures    the computed jump's sign inverted, so it
-                          against 0 (logic bench)          doubles the frequency error it cancels
+``divider_modulus_bit``   ``divider_count``, 16 at every   cell 2 takes its modulus bit from n1 in
+                          corner against 0 (divider, CI)   place of n2, so N = 12 divides by 8
+``logic_jump_sign``       ``logic_bench``, 492 of 785      the computed jump's sign inverted, so it
+                          checks failed against 0 (logic   doubles the frequency error it cancels
+                          bench, CI)
 ========================  ===============================  ===========================================
 
 Every wire load doubled

@@ -40,7 +40,7 @@ First review
      - blocking
      - Neighbouring band counted too, a count search of the DAC code, the gain measured, then the
        jump.
-     - Row ``cold_lock`` (model, every N, starting phase swept): 4.17 us at most (ss, CI). The logic
+     - Row ``cold_lock`` (model, every N, starting phase swept): 4.64 us at most (ss, CI). The logic
        bench checks the jump's residual with the ring 2.5 TDC steps a cycle off at g x 0.5, 1 and 2.
    * - 3
      - A signed-count decode leaves a dead zone two steps wide, 7 ps rms of wander at a 12 ps step.
@@ -306,16 +306,19 @@ them on the pending list where a row exists.
      - One shared shift-add multiply and divide unit, the reciprocal of g as a register, one
        clamped integrator sum, Booth products of e and e + e_last, and no per-step registers of the
        searches.
-     - ``make flow-estimate`` (see the README). Logic, model and driver benches at every corner,
-       and the filter cycle-exact against release 0.4's in tracking (``tests/test_filter_0_4.py``).
+     - ``make flow-estimate`` (see the README): 9575 cells after synthesis, 10599 placed and 2.42
+       mW at 312.5 MHz after global routing (scratch run of this RTL), so the aim of 8,000 cells
+       and 1 mW is missed. Logic, model and driver benches at every corner (CI), and the filter
+       cycle-exact against release 0.4's in tracking (``tests/test_filter_0_4.py``).
    * - 28
      - The chain reads its modulus bits up to N - 7 ring cycles after the divided edge, so the
        logic must hand N back within 150 ps of ``div_clk``.
      - blocking
      - A program register in the divider loads N three ring cycles before each divided edge, and
        the logic's restart modulus and the SDC's 150 ps bound are gone.
-     - Bench divider_onthefly at every corner (row ``divider_onthefly``), and ``make
-       divider-reads`` for the read times.
+     - Bench divider_onthefly at every corner (row ``divider_onthefly``): no wrong period over 25
+       changes at 7.5 GHz, the nearest bit 40.8, 42.0 and 41.9 ps from the load at tt, ss and ff
+       (CI). ``make divider-reads`` for the read times.
    * - 29
      - A settling run whose ramp leads away from the window holds the preset for 40 cycles and then
        slews.
@@ -324,8 +327,9 @@ them on the pending list where a row exists.
        and restarts the divider. The loop bench's settling run starts 24 LSB fast of the fitted
        code.
      - Model relock after frequency steps of 1% and 2% both ways at every N and corner (row
-       ``model_stages_locked`` and ``relock_max_us``), and the loop bench's settling run at every
-       corner.
+       ``model_stages_locked`` and ``relock_max_us``: 1.07, 0.84 and 0.87 us at tt, ss and ff),
+       and the loop bench's settling run at every corner: the jump fires in cycle 11 or 12 and the
+       loop locks at 278, 73.6 and 320 ns (CI).
    * - 30
      - The phases run at about 47% duty, so falling edges come 5 to 7 ps early.
      - moderate
@@ -370,8 +374,9 @@ them on the pending list where a row exists.
      - major
      - The divider is preset at release so that its first edge comes on the (N + 1)-th ring edge,
        and ``div_n`` never changes during a restart.
-     - Bench divider at every N and corner (``divider_count`` counts a first edge elsewhere), and
-       the model's divider with the same first edge and read point.
+     - Bench divider at every N and corner (``divider_count`` counts a first edge elsewhere): the
+       first edge came on the (N + 1)-th clock edge at every N and corner, with no wrong period
+       (CI). The model's divider has the same first edge and read point.
    * - 37
      - An unwrapped ramp from the divided count cannot be read in two or three samples.
      - major

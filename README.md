@@ -50,25 +50,27 @@ tt (0.7 V, 25 C), ss (0.665 V, 125 C, passives x1.2) and ff (0.735 V, -40 C, pas
 | least band overlap | 57.5% | 32.1% | 98.3% | at least 20 | ring, at 125 C |
 | worst phase spacing error, 16 seeds | 2.51 ps | 2.26 ps | 2.81 ps | at most 4 | phases, 5 GHz, lane loads |
 | rms phase spacing error, 16 seeds | 0.94 ps | 0.90 ps | 0.96 ps | | phases |
-| bandwidth over N = 8 to 16 | 5.38 to 5.97 MHz | 5.48 to 5.63 MHz | 5.46 to 6.11 MHz | 4 to 8 | model, phase modulation in lock |
-| peaking | 1.14 dB | 1.15 dB | 1.25 dB | at most 2 | model |
-| cold-start lock, worst N and phase | 3.78 us | 4.17 us | 3.65 us | at most 6 | model |
-| relock after a frequency step | 0.92 us | 0.77 us | 1.01 us | | model |
-| integrated jitter, 100 kHz to 156.25 MHz | 2.76 ps | 3.67 ps | 2.17 ps | at most 5 (stretch 4) | model with the noise budget |
+| bandwidth over N = 8 to 16 | 5.37 to 5.84 MHz | 5.44 to 5.90 MHz | 5.39 to 6.15 MHz | 4 to 8 | model, phase modulation in lock |
+| peaking | 1.14 dB | 1.22 dB | 1.28 dB | at most 2 | model |
+| cold-start lock, worst N and phase | 4.29 us | 4.64 us | 4.05 us | at most 6 | model |
+| relock after a frequency step of 1% or 2%, either sign | 1.07 us | 0.84 us | 0.87 us | | model |
+| integrated jitter, 100 kHz to 156.25 MHz | 2.77 ps | 3.72 ps | 2.17 ps | at most 5 (stretch 4) | model with the noise budget |
 | lock (`lock_typical`, `lock_corners`) | 1 | 1 | 1 | 1 | loop |
-| lock time from a 14-step phase error | 92.8 ns | 73.6 ns | 198 ns | | loop, settling run |
-| rms phase error over the hold window | 0.48 ps | 0.57 ps | no hold window | | loop, settling run |
-| reference spur | -71.9 dBc | -73.5 dBc | -74.1 dBc | at most -30 | loop, transistor run |
-| power at 5 GHz, analog blocks | 1.21 mW | 1.02 mW | 1.50 mW | at most 32 (tt) | loop, transistor run |
+| lock time from a preset 24 LSB fast and a 14-step phase error | 278 ns | 73.6 ns | 320 ns | | loop, settling run |
+| rms phase error over the hold window | 0.44 ps | 1.07 ps | 0.66 ps | | loop, settling run |
+| reference spur | -72.6 dBc | -73.8 dBc | -76.1 dBc | at most -30 | loop, transistor run |
+| power at 5 GHz, analog blocks | 1.21 mW | 1.03 mW | 1.50 mW | at most 32 (tt) | loop, transistor run |
 | power of the logic at 312.5 MHz | 2.42 mW | | | | flow estimate after global routing, typical library, vectorless |
-| model agreement (loop gain fitted from each trajectory) | 7.76% | 5.19% | 3.20% | at most 20 | loop, transistor run against the model |
+| model agreement (loop gain fitted from each trajectory) | 1.86% | 7.31% | 3.77% | at most 20 | loop, transistor run against the model |
 | TDC step, range | 5.60 ps, 17.11 | 7.82 ps, 16.75 | 4.12 ps, 17.17 | at most 12 ps, at least 16 steps (own rows) | tdc |
 | wrong lead bits, at 15% frequency offset | 0, 0 | 0, 0 | 0, 0 | 0 (own rows) | tdc |
 | bias current drift, -40 to 125 C | 2.73% | 1.30% | 3.87% | at most 5 (own row) | bias |
 | vbp settling with settle high | 73.6 ns | 109 ns | 46.4 ns | at most 200 (own row) | bias |
 | DAC major carry step, 16 seeds | -1.62 to 6.06 LSB | -1.32 to 5.41 LSB | -1.79 to 6.40 LSB | 0 to 3 (own rows, missed) | dac |
 | ring start from zero supply, from the latched state | 2.40, 2.43 GHz | 1.75, 1.83 GHz | 3.36, 3.37 GHz | at least 1 (own rows) | startup, startup_latched |
-| wrong divided periods, N = 8 to 16 at 5 and 7.5 GHz | 0 | 0 | 0 | 0 (own row) | divider |
+| wrong divided periods at 5 and 7.5 GHz and first edges after a restart, N = 8 to 16 | 0 | 0 | 0 | 0 (own row) | divider |
+| wrong periods after 25 changes of N on the fly, every pair the logic uses | 0 | 0 | 0 | 0 (own row) | divider_onthefly, at 7.5 GHz |
+| nearest modulus bit to the program register's load | 40.8 ps | 42.0 ps | 41.9 ps | | divider_onthefly |
 
 The logic bench (RTL in Verilator around the model with the parameters of all three corners) ran
 785 checks with no failure: cold starts at every N and starting phase, ring speeds from 0.75 to 1.35
@@ -81,9 +83,9 @@ locks. The driver bench runs the C driver over DPI against the same model at the
 all three corners: it powered up, relocked at every N from 8 to 16, refused N = 7 and 17 with the
 registers unchanged, and reported a silent divider, a ring too fast for every band and a bound too
 short for calibration, each with the IP put back as it was, with no failed check. With every wire
-load doubled, band 0 still reaches 5.46 GHz at ss and 125 C
-(stretch row, ring). The stretch jitter of 4 ps is met at every corner (3.67 ps at ss), and missed
-at ss only with every wire load doubled (4.47 ps).
+load doubled, band 0 still reaches 5.46 GHz at ss and 125 C (stretch row, ring). The stretch jitter
+of 4 ps is met at every corner (3.72 ps at ss); with every wire load doubled it was missed at ss in
+release 0.4's `make wire2` (4.47 ps).
 
 The logic has not finished the stock OpenROAD flow. At 10599 placed cells (9575 in synthesis) it
 takes 12.9 CPU minutes to global routing; detailed routing has not been run on it, so the flow rows
@@ -95,8 +97,8 @@ met. doc/flow.rst has the figures and doc/layout.png the placed logic.
 
 doc/tuning_bands.png shows the 16 bands at tt and 125 C (ring bench), doc/cold_start.png a model
 cold start at N = 16 at tt, and doc/phase_noise.png the phase noise at 5 GHz by source at tt (model
-bench, estimate). At tt the budget gives 1.08 ps from the ring's devices, 0.84 ps from the DAC and
-bias, 2.35 ps from the DAC's quantization (its code steps measured with mismatch), 0.48 ps from the
+bench, estimate). At tt the budget gives 1.09 ps from the ring's devices, 0.85 ps from the DAC and
+bias, 2.34 ps from the DAC's quantization (its code steps measured with mismatch), 0.48 ps from the
 TDC's quantization and 0.08 ps from the TDC's and divider's devices.
 The reference is taken as noise-free. The DAC quantization leads, because the sigma-delta dithers
 the code across steps whose size the mismatch spreads.
@@ -144,61 +146,72 @@ simulated nanosecond), so the bench uses the specification's two-run form.
 
 The settling run has the ring, DAC, bank and divider as a behavioural oscillator and counter fitted
 at that corner, the TDC on transistors and the filter in Verilator, with the sigma-delta of second
-order. It starts at the locked code with the divided edge 14.1 TDC steps late (doc/lock_transient.png,
-tt). For eight cycles the filter holds the code and reads the phase ramp for its computed jump. The
-ring already runs at the target, so the ramp is flat and the jump is close to zero. The proportional
-path then lifts the code by 5 to 7 LSB, and the phase comes in within about 30 cycles. At tt it
-settles without passing zero, and the hold window opens at cycle 53 of 128. At ff it passes zero by
-about three steps (12 ps) and creeps back at the rate of the smallest word, and the run ends before
-the error stops drifting, so ff has no hold window and the bench prints no locked rms there. The
-settling run also keeps the TDC word of every cycle, and no word after the first read the wrong
-lead bit at any corner. The lock time counts from the first
-reference edge to the first cycle after which every cycle stays within 3 TDC steps with 16 ring
-cycles. The rms over the hold window (0.48 ps at tt) is a noiseless run's residue, the sigma-delta's
-code toggling between neighbouring codes; the jitter figure comes from the model with noise.
+order. It starts 24 LSB fast of the fitted code (428 against 404 at tt) with the divided edge 14.2
+TDC steps late (doc/lock_transient.png, tt), so the computed jump has a real frequency error to
+cancel on the transistor TDC. The filter reads the phase ramp from its first unsaturated samples,
+runs the proportional path while the shared unit forms the jump, and jumps the integrator in cycle
+12 at tt and ss and cycle 11 at ff (428 to 395 at tt, with the phase 24.6 steps early). The jump
+leaves a little of the frequency error, which the integrator works off with a time constant of
+Kp/2KI, about 67 cycles: the phase passes zero and peaks 4.0 steps late at tt (1.4 at ss, 4.3 at
+ff) before it creeps back. Lock, counted from the first reference edge to the first cycle after
+which every cycle stays within 3 TDC steps with 16 ring cycles, comes at 278 ns at tt, 73.6 ns at
+ss and 320 ns at ff, and the run lasts 176 cycles, so that the 64 cycles of the lock rule fit
+after the slowest corner's lock. The hold window opens once the error has stopped drifting (cycle
+142 at tt) and closes at the run's end; its rms (0.44 ps at tt) is a noiseless run's residue, the
+sigma-delta's code toggling between neighbouring codes, and the jitter figure comes from the
+model with noise. The settling run also keeps the TDC word of every cycle, and no word after the
+first read the wrong lead bit at any corner. It runs at a reltol of 3e-3, which took a third off
+its CPU; at tt its words matched a run at the default 1e-3 for the first 60 cycles, after which
+the two closed loops part by one step now and then.
 
 The transistor run has every analog block on transistors for ten reference cycles, from the probe's
 node voltages at the locked code, with the divided edge 14 steps late again and vdd through 1 ohm of
 grid (times res_scale) with 20 pF of decoupling (times cap_scale). The counts are right in every
-divided period, the code's first answer goes the right way (7 LSB up at tt), and the error falls
-from 14.1 to 6.9 steps in ten cycles at tt (13.6 to 6.8 at ss, 11.7 to 2.2 at ff). The spur is the
+divided period, the code's first answer goes the right way (8 LSB up at tt), and the error falls
+from 14.7 to 6.9 steps in ten cycles at tt (14.3 to 6.9 at ss, 14.0 to 3.2 at ff). The spur is the
 largest reference line in the period pattern of the ring over the last eight cycles, with the
 supply ripple it sees (0.39 mV at tt). Power counts every analog block and the logic's output cells
 from the supply current; the logic itself runs in Verilator, so its power is not in the figure.
 The model is run from the same start with the same words, and the loop gain fitted from each
-trajectory agrees within 3.2 to 7.8%; the model against itself at g + 5% reads 5.0%, which shows
+trajectory agrees within 1.9 to 7.3%; the model against itself at g + 5% reads 5.0%, which shows
 that the comparison can see such a change.
 
 ### CPU time of the CI run
 
 The CI run on a clean clone (8 cores, benches side by side, faults included, nothing else running)
-took 40 minutes and 147.8 CPU minutes in all (`times` at the end of `.ci/run`: 146.8 min user,
-1.0 min system). The benches printed these `cpu_s`; the rest is the build, the tests and signoff
-itself.
+took 44 minutes and 197.2 CPU minutes in all (`times` at the end of `.ci/run`: 196.1 min user,
+1.1 min system), inside the 200 allowed with little to spare. The benches printed these `cpu_s`;
+the rest is the build, the tests and signoff itself.
 
 | Bench | Runs | tt | ss | ff | CPU minutes |
 |---|---|---|---|---|---|
-| loop | 3 | 1282 s | 1190 s | 1588 s | 67.7 |
-| ring (both temperatures, and ss at doubled wire load, ff with passives x1.2) | 9 | 141 + 95 s | 133 + 100, 123 + 86 s | 150 + 119, 224 s | 19.5 |
-| model | 3 | 313 s | 297 s | 384 s | 16.6 |
-| tdc | 3 | 102 s | 81 s | 163 s | 5.8 |
-| phases | 3 | 103 s | 93 s | 115 s | 5.2 |
-| divider | 3 | 104 s | 82 s | 118 s | 5.1 |
-| startup, startup_latched | 6 | 36, 24 s | 29, 28 s | 53, 30 s | 3.4 |
-| bias, dac | 7 | 34, 8 s | 23, 6 s | 26, 6 + 17 s | 2.0 |
-| logic | 1 | 31 s | | | 0.5 |
-| driver (with its build) | 1 | 25 s | | | 0.4 |
-| fault bias_filter_resistor (model) | 3 | 252 s | 249 s | 285 s | 13.1 |
-| fault divider_modulus_bit (divider) | 3 | 83 s | 81 s | 76 s | 4.0 |
-| fault logic_restart_period (logic) | 1 | 27 s | | | 0.5 |
-| all benches | 49 | | | | 143.6 |
+| loop | 3 | 1317 s | 1246 s | 1638 s | 70.0 |
+| ring (125 C + -40 C, and ss at doubled wire load, ff with passives x1.2) | 9 | 162 + 215 s | 150 + 188, 187 + 181 s | 140 + 184, 252 s | 27.6 |
+| model | 3 | 398 s | 384 s | 495 s | 21.3 |
+| divider_onthefly | 3 | 221 s | 138 s | 477 s | 13.9 |
+| divider | 3 | 228 s | 178 s | 371 s | 12.9 |
+| phases | 3 | 129 s | 111 s | 173 s | 6.9 |
+| tdc | 3 | 102 s | 68 s | 135 s | 5.1 |
+| startup, startup_latched | 6 | 34, 28 s | 40, 34 s | 73, 25 s | 3.9 |
+| bias, dac | 7 | 25, 7 s | 34, 9 s | 32, 7 + 16 s | 2.2 |
+| logic | 1 | 27 s | | | 0.5 |
+| driver (with its build) | 1 | 27 s | | | 0.4 |
+| fault bias_filter_resistor (model) | 3 | 347 s | 338 s | 347 s | 17.2 |
+| fault divider_modulus_bit (divider) | 3 | 183 s | 162 s | 253 s | 10.0 |
+| fault logic_jump_sign (logic) | 1 | 36 s | | | 0.6 |
+| all benches | 49 | | | | 192.5 |
 
-The loop bench spends most of its time in its settling run and its transistor run. The earlier CI
-run of release 0.3 read 174.5 CPU minutes for the same benches less the driver, with three doubled-wire model runs
-of `make wire2` sharing the machine, which shows how much the `cpu_s` of a bench grows when the
-machine is shared. A 2-core machine would need about 75 minutes for the whole run, inside CI's 120
-but over the 30 aimed at, which stands on the pending list. The logic's OpenROAD flow is not in the
-run: it takes 14.6 CPU minutes to global routing alone and far longer to route (doc/flow.rst).
+The loop bench spends most of its time in its settling run (783, 684 and 950 s) and its transistor
+run (286, 263 and 404 s). Its settling run grew from 128 to 176 cycles in this release, and the
+divider gained its on-the-fly bench. The CI run before this one took 222.5 CPU minutes, with a
+flow run of the logic sharing the machine; since then the settling run runs at reltol 3e-3 and
+the divider benches at a largest step of 8 ps, each of which took about a third off its bench's
+CPU in a run of its own (see the benches' comments). At ff every divider run at
+8 ps stopped on a time step too small and was repeated at 4 ps, which is why ff costs most there.
+A 2-core machine would need about 100 minutes for the whole run, inside CI's 120 but far over the
+30 aimed at, which stands on the pending list. The logic's OpenROAD flow is not in the run: it
+takes 12.9 CPU minutes to global routing, and 50.6 CPU minutes with detailed routing on one
+thread (scratch run of this release's RTL, doc/flow.rst), more than the whole run has left.
 `make wire2` takes about 150 CPU minutes more, outside CI.
 
 ## Sign-off
