@@ -16,7 +16,9 @@ LEF = [FLOW_HOME / "platforms/asap7/lef/asap7_tech_1x_201209.lef",
 # A DEF before detailed routing has no signal wires, so we draw the cells' M1 and the grid
 UNROUTED = {"M1": 0x3060c0, "M5": 0xe08030, "M6": 0x30a050}
 SIZE = 900
-ROUTING = {f"M{index}" for index in range(2, 10)}
+# Routing layers of the final GDS in solid colours, since the kit's layer properties draw them pale
+ROUTING = {"M2": 0x4060d0, "M3": 0xd04040, "M4": 0x40a040, "M5": 0xe09020, "M6": 0x9050c0,
+           "M7": 0x806040, "M8": 0x40a0a0, "M9": 0x808080}
 
 
 def main():
@@ -58,6 +60,9 @@ def main():
     for layer in view.each_layer():
         words = layer.name.split()
         layer.visible = len(words) == 5 and words[3] in ROUTING and words[4] == "drawing"
+        if layer.visible:
+            layer.fill_color = layer.frame_color = ROUTING[words[3]]
+            layer.dither_pattern = 0
     view.save_image(str(arguments.png), SIZE, SIZE)
     print(f"{arguments.png}: {arguments.png.stat().st_size // 1024} kB")
 

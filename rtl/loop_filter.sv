@@ -49,24 +49,29 @@ module loop_filter (
   state_t state;
 
   // TDC word, decoded ahead of the falling-edge capture
-  // The word is valid from 1.0 ns after the rising edge until 0.6 ns after the falling edge. Each
-  // product takes its count from flops of its own, to keep the fanout off the sample path.
+  // The word is valid from 1.0 ns after the rising edge until 0.6 ns after the falling edge. The
+  // two products' factors are formed ahead of the capture too, from the decoded count and terms
+  // that rising-edge flops hold for the whole cycle (the dither, the last sample and the jump), so
+  // that the half period after the capture carries only the products and the sums. Each factor and
+  // the error have flops of their own, to keep the fanout off the sample path.
   logic [4:0] count_now;
 
   tdc_decode decode (.q(tdc_q), .lead(tdc_lead), .sat(tdc_sat), .count(count_now), .error());
 
-  logic [4:0] count_kp, count_ki, count_error;
-  logic       lead_kp, lead_ki, lead_error;
-  logic       word_sat;
+  logic [4:0]        count_error;
+  logic              lead_error;
+  logic              word_sat;
+  logic signed [7:0] kp_factor;
+  logic signed [7:0] ki_factor;
+  logic signed [7:0] kp_factor_now;
+  logic signed [7:0] ki_factor_now;
 
   always_ff @(negedge clk) begin
-    count_kp    <= count_now;
-    count_ki    <= count_now;
     count_error <= count_now;
-    lead_kp     <= tdc_lead;
-    lead_ki     <= tdc_lead;
     lead_error  <= tdc_lead;
     word_sat    <= tdc_sat;
+    kp_factor   <= kp_factor_now;
+    ki_factor   <= ki_factor_now;
   end
 
   assign error = lead_error ? signed'({1'b0, count_error, 1'b1}) : -signed'({1'b0, count_error, 1'b1});
@@ -108,8 +113,6 @@ module loop_filter (
     return 3'(digits[0][2]) + 3'(digits[1][2]) + 3'(digits[2][2]) + 3'(digits[3][2]);
   endfunction
 
-  logic signed [7:0] kp_factor;
-  logic signed [7:0] ki_factor;
   logic [3:0][2:0]   kp_digits;
   logic [3:0][2:0]   ki_digits;
   logic [31:0]       kp_product;
@@ -117,10 +120,11 @@ module loop_filter (
   logic              jump_now;
 
   // -(2 count + 1) is the complement of 2 count, so the sign costs no adder
-  assign kp_factor = (lead_kp ? {2'b00, count_kp, 1'b1} : {2'b11, ~count_kp, 1'b1})
-                     + {{3{dither[3]}}, dither, 1'b0};
-  assign ki_factor = (lead_ki ? {2'b00, count_ki, 1'b1} : {2'b11, ~count_ki, 1'b1})
-                     + (jump_now ? 8'd0 : 8'(history[0]));
+  logic [7:0] sample_now;
+
+  assign sample_now = tdc_lead ? {2'b00, count_now, 1'b1} : {2'b11, ~count_now, 1'b1};
+  assign kp_factor_now = sample_now + {{3{dither[3]}}, dither, 1'b0};
+  assign ki_factor_now = sample_now + (jump_now ? 8'd0 : 8'(history[0]));
   assign kp_digits = booth_digits(kp_factor);
   assign ki_digits = booth_digits(ki_factor);
 
