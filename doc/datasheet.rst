@@ -182,13 +182,13 @@ devices are silent in transient.
 
 .. include:: datasheet_results.rst
 
-The logic has not finished the OpenROAD flow, so its three rows are open. An estimate after global
-routing (``make flow FLOW_TARGET=grt`` and ``make flow-estimate``, global-route parasitics, 5%
-derate) gives a setup slack of -0.049 ns at the slow corner and +0.361 ns at the fast one, a hold
-slack of +0.020 ns at the fast corner, 10599 cells (9575 in synthesis) on a 2894.1 um2 die, and
-2.42 mW at 312.5 MHz (typical library, vectorless, every net toggling once in ten cycles). That is
-still more than the analog blocks draw at 5 GHz (loop bench, tt). "Logic flow on ASAP7" has the
-details and the path that misses.
+The logic's three flow rows are open, because bench ``flow`` is not entered: one run of the flow
+takes about 54 CPU minutes, more than CI has left. Scratch runs of ``flow/run.sh`` to the end route
+the logic with no violation; on the committed RTL, timed with the flow bench's own script at a 5%
+derate, setup slack is +0.059 ns at the slow corner and +0.322 ns at the fast one and hold slack
++0.034 and +0.020 ns, with 10553 cells on a 2890.9 um2 die and 2.33 mW at 312.5 MHz (typical
+library, vectorless, every net toggling once in ten cycles). That is still more than the analog
+blocks draw at 5 GHz (loop bench, tt). "Logic flow on ASAP7" has the details.
 
 Plots
 -----

@@ -306,9 +306,9 @@ them on the pending list where a row exists.
      - One shared shift-add multiply and divide unit, the reciprocal of g as a register, one
        clamped integrator sum, Booth products of e and e + e_last, and no per-step registers of the
        searches.
-     - ``make flow-estimate`` (see the README): 9575 cells after synthesis, 10599 placed and 2.42
-       mW at 312.5 MHz after global routing (scratch run of this RTL), so the aim of 8,000 cells
-       and 1 mW is missed. Logic, model and driver benches at every corner (CI), and the filter
+     - Flow runs (doc/flow.rst): 9561 cells after synthesis, 10553 placed and 2.33 mW at 312.5
+       MHz routed (scratch run of the committed RTL), so the aim of 8,000 cells and 1 mW is
+       missed. Logic, model and driver benches at every corner (CI), and the filter
        cycle-exact against release 0.4's in tracking (``tests/test_filter_0_4.py``).
    * - 28
      - The chain reads its modulus bits up to N - 7 ring cycles after the divided edge, so the

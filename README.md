@@ -36,9 +36,10 @@ driver/ brings the IP up through the register bus.
 Release 0.5 calibrates itself on the real-number model at every corner and locks the whole loop on
 transistors at tt, ss and ff. Its divider keeps N in its own program register and changes it on
 the fly, and its logic does every once-a-calibration product and quotient on one shared
-arithmetic unit, which took it from 25879 to 10599 placed cells. Its C driver brings it up over
-DPI against the model. Its logic goes through the stock OpenROAD flow on ASAP7 as far as global
-routing; detailed routing is open. Every figure below comes from the benches of signoff/oliphase.toml in
+arithmetic unit, which took it from 25879 to 10553 placed cells. Its C driver brings it up over
+DPI against the model. Scratch runs of the stock OpenROAD flow on ASAP7 route its logic with no
+violation and positive slack, but at about 50 CPU minutes a run the flow is not yet in CI, so its
+rows stand open. Every figure below comes from the benches of signoff/oliphase.toml in
 the CI run of `signoff run` (schematic: the transistor netlists of the cells, no layout), or from the
 real-number model fitted to those netlists by the model bench at the same corner. The corners are
 tt (0.7 V, 25 C), ss (0.665 V, 125 C, passives x1.2) and ff (0.735 V, -40 C, passives x0.8).
@@ -60,7 +61,7 @@ tt (0.7 V, 25 C), ss (0.665 V, 125 C, passives x1.2) and ff (0.735 V, -40 C, pas
 | rms phase error over the hold window | 0.44 ps | 1.07 ps | 0.66 ps | | loop, settling run |
 | reference spur | -72.6 dBc | -73.8 dBc | -76.1 dBc | at most -30 | loop, transistor run |
 | power at 5 GHz, analog blocks | 1.21 mW | 1.03 mW | 1.50 mW | at most 32 (tt) | loop, transistor run |
-| power of the logic at 312.5 MHz | 2.42 mW | | | | flow estimate after global routing, typical library, vectorless |
+| power of the logic at 312.5 MHz | 2.33 mW | | | | routed scratch run of the flow (doc/flow.rst), typical library, vectorless |
 | model agreement (loop gain fitted from each trajectory) | 1.86% | 7.31% | 3.77% | at most 20 | loop, transistor run against the model |
 | TDC step, range | 5.60 ps, 17.11 | 7.82 ps, 16.75 | 4.12 ps, 17.17 | at most 12 ps, at least 16 steps (own rows) | tdc |
 | wrong lead bits, at 15% frequency offset | 0, 0 | 0, 0 | 0, 0 | 0 (own rows) | tdc |
@@ -87,13 +88,14 @@ load doubled, band 0 still reaches 5.46 GHz at ss and 125 C (stretch row, ring).
 of 4 ps is met at every corner (3.72 ps at ss); with every wire load doubled it was missed at ss in
 release 0.4's `make wire2` (4.47 ps).
 
-The logic has not finished the stock OpenROAD flow. At 10599 placed cells (9575 in synthesis) it
-takes 12.9 CPU minutes to global routing; detailed routing has not been run on it, so the flow rows
-and the layout fault stand on the pending list. After global routing (`make flow FLOW_TARGET=grt`,
-`make flow-estimate`) setup misses by 0.049 ns at the slow corner on the filter's half-period path
-into the code register and is met at the fast corner, and hold is met. The logic's power estimate
-is 2.42 mW at 312.5 MHz (typical library, vectorless): the aim of about 8,000 cells and 1 mW is not
-met. doc/flow.rst has the figures and doc/layout.png the placed logic.
+The logic is not yet routed in CI. Scratch runs of `flow/run.sh` to the end on one thread (doc/flow.rst)
+route the committed RTL's 10553 placed cells (9561 in synthesis) with no violation, with setup slack
+of +0.059 ns at the slow corner and +0.322 ns at the fast one and hold slack of +0.034 and
++0.020 ns (5% derate, timed with the flow bench's own script), and a power estimate of 2.33 mW at
+312.5 MHz (typical library, vectorless). Such a run takes about 54 CPU minutes, 44 of them in the
+detailed router, and CI already uses 197.2 of its 200 without it, so bench `flow` and its layout
+fault are not entered and the three flow rows stand on the pending list. The aim of about 8,000
+cells and 1 mW is not met. doc/layout.png shows the routed logic of that run.
 
 doc/tuning_bands.png shows the 16 bands at tt and 125 C (ring bench), doc/cold_start.png a model
 cold start at N = 16 at tt, and doc/phase_noise.png the phase noise at 5 GHz by source at tt (model
@@ -210,8 +212,8 @@ CPU in a run of its own (see the benches' comments). At ff every divider run at
 8 ps stopped on a time step too small and was repeated at 4 ps, which is why ff costs most there.
 A 2-core machine would need about 100 minutes for the whole run, inside CI's 120 but far over the
 30 aimed at, which stands on the pending list. The logic's OpenROAD flow is not in the run: it
-takes 12.9 CPU minutes to global routing, and 50.6 CPU minutes with detailed routing on one
-thread (scratch run of this release's RTL, doc/flow.rst), more than the whole run has left.
+takes about 54 CPU minutes to the end on one thread, 44 of them in the detailed router (scratch
+runs of this release's RTL, doc/flow.rst), more than the whole run has left.
 `make wire2` takes about 150 CPU minutes more, outside CI.
 
 ## Sign-off

@@ -4,4 +4,6 @@ The flow bench was meant to take about 6 CPU minutes a run, because CI runs it t
 
 The size of the logic is the cause. The top maps to 25008 cells after synthesis and 25879 after repair, about ten times what a 6-minute ASAP7 run can route. Two settings already took out what was plain waste: a site of padding beside each cell cut pin access from 559 s on two threads to 56 s on one, and skipping the floorplan's setup repair saved 155 s.
 
-This is open. The flow cannot enter CI until the logic is much smaller or the CPU budget is changed, so bench `flow` and its fault are not entered in the sign-off configuration.
+Release 0.5 moved every once-a-calibration product and quotient onto one shared arithmetic unit, which took the logic to about 9,570 cells after synthesis and 10,550 to 10,600 after repair. Two scratch runs of `flow/run.sh` to the end on that logic, on one thread (NUM_CORES=1, at low priority beside other runs), finished with no routing violation and positive slack at both corners, and used 51.7 and 53.8 CPU minutes in all (user and system time). The detailed router took 41.8 and 43.8 of them, over four iterations of 8 to 16 CPU minutes each and a short last one. Of four settings tried to make the router cheaper, the best (less global routing capacity on M2 and M3) saved 12%; more padding, a sparser die and area-driven synthesis saved nothing. The CI run of the same release used 197.2 of its 200 CPU minutes without the flow, so bench `flow` and its fault still cannot enter CI.
+
+This is open. The flow needs to be about four times cheaper, or the other benches about 55 CPU minutes cheaper, before bench `flow` and its fault can be entered; doc/flow.rst records the settings tried.
