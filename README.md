@@ -183,7 +183,11 @@ that the comparison can see such a change.
 The CI run on a clean clone (8 cores, benches side by side, faults included, nothing else running)
 took 44 minutes and 197.2 CPU minutes in all (`times` at the end of `.ci/run`: 196.1 min user,
 1.1 min system), inside the 200 allowed with little to spare. The benches printed these `cpu_s`;
-the rest is the build, the tests and signoff itself.
+the rest is the build, the tests and signoff itself. A second run on a clean clone of the next
+commits, whose benches printed the same figures to the last digit, took 53 minutes and 226.5 CPU
+minutes, with every bench's `cpu_s` 10 to 40% higher (loop 4533 s, the bias fault 1459 s), on the
+same machine with nothing else of ours running. The 200 CPU minutes are therefore not held with
+any margin: the run needs to be about 30 CPU minutes cheaper before it can be counted on.
 
 | Bench | Runs | tt | ss | ff | CPU minutes |
 |---|---|---|---|---|---|
