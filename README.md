@@ -94,8 +94,10 @@ of +0.059 ns at the slow corner and +0.322 ns at the fast one and hold slack of 
 +0.020 ns (5% derate, timed with the flow bench's own script), and a power estimate of 2.33 mW at
 312.5 MHz (typical library, vectorless). Such a run takes about 54 CPU minutes, 44 of them in the
 detailed router, and CI already uses 197.2 of its 200 without it, so bench `flow` and its layout
-fault are not entered and the three flow rows stand on the pending list. The aim of about 8,000
-cells and 1 mW is not met. doc/layout.png shows the routed logic of that run.
+fault are not entered and the three flow rows stand on the pending list. `make flow
+FLOW_TARGET=grt` and `make flow-estimate` on the RTL before the filter's factors moved ahead of the
+capture gave 9575 cells after synthesis, 10599 placed and 2.42 mW after global routing. The aim of
+about 8,000 cells and 1 mW is not met. doc/layout.png shows the routed logic of the run above.
 
 doc/tuning_bands.png shows the 16 bands at tt and 125 C (ring bench), doc/cold_start.png a model
 cold start at N = 16 at tt, and doc/phase_noise.png the phase noise at 5 GHz by source at tt (model
