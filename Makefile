@@ -77,8 +77,10 @@ test: setup cosim model model-filter
 $(BENCHES): setup cosim
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
+# At most four benches side by side, as in CI (doc/failures/ci-cpu-spread.md)
+SIGNOFF_JOBS ?= $(shell n=$$(nproc); echo $$(( n < 4 ? n : 4 )))
 signoff: setup cosim
-	signoff run $(CONFIG)
+	signoff run -j $(SIGNOFF_JOBS) $(CONFIG)
 
 pending:
 	@cat signoff/pending
@@ -119,15 +121,16 @@ divider-reads: setup
 	$(PYTHON) benches/divider.py reads
 
 # Every block's shortest bench once at each crossing of the specification's ranges, outside CI;
-# writes doc/crossings.rst. CROSSINGS_ARGS=--report rewrites it from the last runs.
+# writes doc/crossings.rst. CROSSINGS_ARGS=--report rewrites it from the last runs. The ring bench
+# reads every band here, where CI reads only the outer ones off the process corners.
 .PHONY: crossings
 crossings: setup
-	$(PYTHON) benches/crossings.py $(CROSSINGS_ARGS)
+	OLIPHASE_RING_BANDS=all $(PYTHON) benches/crossings.py $(CROSSINGS_ARGS)
 
 # Ring, phases, TDC, model and loop at doubled wire load at every corner, outside CI (doc/wire2.rst)
 .PHONY: wire2 wire2-report
 wire2: setup cosim model model-filter
-	$(PYTHON) benches/wire2.py run
+	OLIPHASE_RING_BANDS=all $(PYTHON) benches/wire2.py run
 
 wire2-report:
 	$(PYTHON) benches/wire2.py report

@@ -37,9 +37,18 @@ EDGE = 15e-12
 # step of 8 ps in place of 4 ps took the bench from 320 s to 144 s of CPU (one run repeated at
 # 4 ps) and the on-the-fly run from 197 s to 122 s; every count was the same, the delay moved by
 # 0.5 ps and the load margin by 0.4 ps. At ff every run at 8 ps stopped so and was repeated at 4 ps
-# in the CI run, which still took the on-the-fly run there from 569 s to 477 s.
+# in the CI run, which still took the on-the-fly run there from 569 s to 477 s. All nine did so
+# again in the second CI run of release 0.5 (the deck of N = 12 stops 0.38 ns in, after 7.8 s of
+# CPU), so at ff the runs start at 4 ps.
 OPTIONS = ".option reltol=2e-3 rshunt=1e9"
 LARGEST_STEPS = (8e-12, 4e-12, 2e-12, 1e-12)
+FIRST_STEP = {"ff": 4e-12}
+
+
+def largest_steps(process):
+    """The largest steps to try in turn at PROCESS, the first one from FIRST_STEP where it has one."""
+    first = FIRST_STEP.get(process, LARGEST_STEPS[0])
+    return tuple(step for step in LARGEST_STEPS if step <= first)
 # The operating point passes a singular matrix on its way through gmin stepping, which then
 # completes, so that warning alone does not void the run.
 TOLERATED = r"^Warning: singular matrix"
@@ -151,12 +160,13 @@ def case_lines(corner, clock, release, bits, saves, stop, largest, netlist=None)
 
 def simulate(folder, build, saves, stop):
     """Waveforms of one deck, built by BUILD(largest step), and how many times the step shrank."""
-    for retries, largest in enumerate(LARGEST_STEPS):
+    steps = largest_steps(os.environ.get("SIGNOFF_PROCESS", ""))
+    for retries, largest in enumerate(steps):
         try:
             spice.run(build(largest), folder, "divider", tolerate=TOLERATED)
         except spice.SimulationError:
             log = (folder / "divider.log").read_text(errors="replace").lower()
-            if "timestep too small" in log and retries + 1 < len(LARGEST_STEPS):
+            if "timestep too small" in log and retries + 1 < len(steps):
                 continue
             raise
         table = spice.read_table(folder / "wave.txt", saves)

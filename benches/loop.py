@@ -49,6 +49,14 @@ TRUNCATION = (100e-12, ".option trtol=3 chgtol=1e-16")
 # later; with the largest step at 50 ps it ran through. An aborted settling run is repeated once
 # with that largest step.
 SETTLE_RETRY_LARGEST = 50e-12
+# At ff both runs stopped so at their first settings again in the second CI run of release 0.5 (the
+# settling run after 63 s of CPU, the transistor run after 20 s), so there they start with the
+# settings of their repeat.
+REPEAT_FIRST = ("ff",)
+
+
+def starts_at_repeat(corner):
+    return corner.params.get("process") in REPEAT_FIRST
 # The settling run's TDC spends nine tenths of its time points within 0.3 ns of the reference
 # edges. With reltol at 3e-3 the 176-cycle run at tt took 555 s of CPU against 805 s at the
 # default 1e-3; its words matched for the first 60 cycles, after which the two closed loops part
@@ -87,17 +95,16 @@ SIGMA_DELTA_ORDER = 2
 
 PHASE_STEP_STEPS = 14       # both runs: divided edge late by this at the first reference edge
 # The settling run starts this far on the fast side of the fitted code, so that the divided edge
-# comes into the TDC window with a frequency error (about 2.3 steps a cycle at tt) and the filter's
+# comes into the TDC window with a frequency error (about 3.7 steps a cycle at tt) and the filter's
 # computed jump has a ramp to cancel.
 SETTLE_OFFSET = 24
-# The filter's jump comes while the edge is still pulled in from up to 25 steps, and the integrator
-# takes 2 KI times the errors of that pull-in (about 0.1 LSB a step of phase). The proportional
-# path holds that as a phase offset of about 0.18 of the phase at the jump, which decays with the
-# integrator's time constant Kp / 2 KI = 67 cycles. In the settling run at tt (schematic) the
-# jump came at cycle 12 with the edge at -24.6 steps, the phase peaked at +4.06 steps at cycle 55
-# and stayed within 3 steps from cycle 85; the model of the same start from a stale first word
-# locks from cycle 93. With the 64-cycle lock window the run needs about 160 cycles.
-SETTLE_CYCLES = 176
+# The filter's jump comes while the edge is still pulled in from up to 25 steps. KI rests from the
+# ramp's reading until the phase is back within 2.5 steps, so the integrator does not wind up on
+# the pull-in. Before it did, the phase peaked 4 steps late and lock came only at cycle 87 at tt and
+# cycle 100 at ff. With the rest, in the settling runs at tt, ss and ff (schematic) lock came at
+# cycles 34, 25 and 46, and the hold window opened at cycles 135, 93 and 65 of 176. 144 cycles
+# leave the 64-cycle lock window and a 32-cycle hold window after the slowest lock.
+SETTLE_CYCLES = 144
 LOCK_WINDOW = 64
 HOLD_LEAST = 32
 CHECK_CYCLES = 10           # transistor run, at the locked code
@@ -572,20 +579,27 @@ def settling_run(corner, folder, line, divider_delay, step, receiver_delay):
 
     stop = first_ref + SETTLE_CYCLES * T_REF + 0.2e-9
     vectors = ["v(ref)", "v(fb)"] + CODE_VECTORS + WORD_VECTORS
-    try:
-        table = run_table(deck(first_ref, True).transient(stop, vectors, truncation=True,
-                                                          events=["ring_d"]),
-                          folder, "settle", vectors, stop)
-    except spice.SimulationError:
-        log = Path(folder) / "settle.log"
-        if not (log.is_file() and ABORTED in log.read_text(errors="replace")):
-            raise
-        note(f"the settling run stopped on a time step too small, repeated with its largest step "
-             f"at {SETTLE_RETRY_LARGEST * 1e12:.0f} ps")
-        table = run_table(deck(first_ref, True).transient(stop, vectors, truncation=True,
-                                                          events=["ring_d"],
-                                                          largest=SETTLE_RETRY_LARGEST),
-                          folder, "settle_retry", vectors, stop)
+
+    def attempt(name, largest=None):
+        extra = {} if largest is None else {"largest": largest}
+        return run_table(deck(first_ref, True).transient(stop, vectors, truncation=True,
+                                                         events=["ring_d"], **extra),
+                         folder, name, vectors, stop)
+
+    if starts_at_repeat(corner):
+        note(f"at {corner.params.get('process')} the settling run starts with its largest step at "
+             f"{SETTLE_RETRY_LARGEST * 1e12:.0f} ps")
+        table = attempt("settle_retry", SETTLE_RETRY_LARGEST)
+    else:
+        try:
+            table = attempt("settle")
+        except spice.SimulationError:
+            log = Path(folder) / "settle.log"
+            if not (log.is_file() and ABORTED in log.read_text(errors="replace")):
+                raise
+            note(f"the settling run stopped on a time step too small, repeated with its largest "
+                 f"step at {SETTLE_RETRY_LARGEST * 1e12:.0f} ps")
+            table = attempt("settle_retry", SETTLE_RETRY_LARGEST)
     ref = rising(table, "ref", corner.vdd)
     ref = ref[ref > first_ref - T_REF / 4]
     fb = rising(table, "fb", corner.vdd)
@@ -618,16 +632,21 @@ def transistor_run(corner, folder, band, probed, tdc_idle, first_error, receiver
     stop = first_ref - origin + CHECK_CYCLES * T_REF + 0.2e-9
     vectors = ["v(ref)", "v(fb)", "v(ph0)", "v(vdd)", "i(vsupply)"] + CODE_VECTORS
     spent = cpu_seconds()
-    try:
-        table = run_table(deck_at(STEP), folder, "check", vectors, stop)
-    except spice.SimulationError:
-        log = Path(folder) / "check.log"
-        if not (log.is_file() and ABORTED in log.read_text(errors="replace")):
-            raise
-        note(f"the transistor run stopped on a time step too small, repeated at "
+    if starts_at_repeat(corner):
+        note(f"at {corner.params.get('process')} the transistor run starts at "
              f"{RETRY_STEP * 1e12:.0f} ps")
-        spent = cpu_seconds()
         table = run_table(deck_at(RETRY_STEP), folder, "check_retry", vectors, stop)
+    else:
+        try:
+            table = run_table(deck_at(STEP), folder, "check", vectors, stop)
+        except spice.SimulationError:
+            log = Path(folder) / "check.log"
+            if not (log.is_file() and ABORTED in log.read_text(errors="replace")):
+                raise
+            note(f"the transistor run stopped on a time step too small, repeated at "
+                 f"{RETRY_STEP * 1e12:.0f} ps")
+            spent = cpu_seconds()
+            table = run_table(deck_at(RETRY_STEP), folder, "check_retry", vectors, stop)
     cpu_per_second = (cpu_seconds() - spent) / stop
     ref = rising(table, "ref", corner.vdd)
     return table, ref, cpu_per_second

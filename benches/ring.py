@@ -1,9 +1,17 @@
 #!/usr/bin/env python3
-"""Tuning range and band overlap of the ring on transistors at one corner (bench `ring`)."""
+"""Tuning range and band overlap of the ring on transistors at one corner (bench `ring`).
+
+At the three process corners the bench reads every band at codes 0, 512 and 1023. At a corner whose
+passives, wire or lane loads or supply differ from its process corner's (the crossings that CI
+judges on a single range row) it reads the two outer bands only, which give the range, unless
+OLIPHASE_RING_BANDS=all asks for every band, as make crossings and make wire2 do.
+"""
 
 import csv
 import math
+import os
 import sys
+import tomllib
 from pathlib import Path
 
 ROOT = Path.cwd()
@@ -16,6 +24,8 @@ from oliphase.spice import SimulationError  # noqa: E402
 BANDS = 16
 CODES = (0, 512, 1023)
 POINTS = [(band, code) for band in range(BANDS) for code in CODES]
+OUTER = [(band, code) for band in (BANDS - 1, 0) for code in CODES]
+LIMITS = ROOT / "signoff/oliphase.limits.toml"
 
 
 class TableError(ValueError):
@@ -65,6 +75,32 @@ def figures(table):
     }
 
 
+def off_corner(corner, limits=LIMITS):
+    """Whether CORNER's parameters or supply differ from those of the corner of its process in
+    LIMITS. The temperature is left out, since the range rows set it themselves."""
+    corners = tomllib.loads(Path(limits).read_text()).get("corner", [])
+    process = corner.params.get("process")
+    base = [entry for entry in corners if entry.get("process") == process]
+    if len(base) != 1:
+        raise TableError(f"{limits} has {len(base)} corners of process {process!r}, one needed")
+    for key, value in base[0].get("params", {}).items():
+        if key not in corner.params:
+            raise TableError(f"parameter {key} of corner {base[0]['name']} was not given")
+        if not math.isclose(float(corner.params[key]), float(value), rel_tol=1e-9):
+            return True
+    return not math.isclose(corner.vdd, float(base[0]["vdd"]), rel_tol=1e-9)
+
+
+def range_figures(table):
+    """Lowest and highest frequency from the outer bands at codes 0, 512 and 1023, nothing else."""
+    if sorted(table) != sorted(OUTER):
+        raise TableError(f"the outer bands at codes {CODES} are needed, {len(table)} points given")
+    for (band, code), value in table.items():
+        if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise TableError(f"band {band} code {code}: {value!r} is not a frequency")
+    return {"fmin_ghz": min(table.values()) / 1e9, "fmax_ghz": max(table.values()) / 1e9}
+
+
 def write_csv(path, readings, corner):
     cwire = float(corner.params.get("cwire", "nan")) * 1e15
     with open(path, "w", newline="") as out:
@@ -78,15 +114,24 @@ def write_csv(path, readings, corner):
 
 def main():
     corner = Corner.from_environment()
+    every_band = os.environ.get("OLIPHASE_RING_BANDS") == "all" or not off_corner(corner)
+    points = POINTS if every_band else OUTER
     sweep = RingSweep(corner, corner.folder / "ring")
-    readings = sweep.measure(POINTS)
-    write_csv(corner.folder / "ring.csv", readings, corner)
-    note(f"{sweep.runs} runs for {len(POINTS)} points, corner {corner.name}, {corner.temp:g} C")
+    readings = sweep.measure(points)
+    note(f"{sweep.runs} runs for {len(points)} points, corner {corner.name}, {corner.temp:g} C")
     for run, reason in sweep.repeats:
         note(f"run {run} repeated: {reason}")
 
-    for name, value in figures({p: r.frequency for p, r in readings.items()}).items():
-        figure(name, value)
+    table = {p: r.frequency for p, r in readings.items()}
+    if every_band:
+        write_csv(corner.folder / "ring.csv", readings, corner)
+        for name, value in figures(table).items():
+            figure(name, value)
+    else:
+        note("outside the process corners only bands 0 and 15 are read, for the range; "
+             "overlap and order are read at the process corners")
+        for name, value in range_figures(table).items():
+            figure(name, value)
     figure("top_v", readings[0, 1023].top_voltage)
     figure("cpu_s", cpu_seconds())
 

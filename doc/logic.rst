@@ -239,8 +239,12 @@ filter is the anchor plus 6 steps a cycle fast (6 / g from the reciprocal). The 
 restarted, the edge falls through the window, and the filter reads the ramp from two or more
 unsaturated samples (over one, two or four intervals, as far as the window allows). The shared unit
 then multiplies the ramp by the reciprocal of g, which takes one cycle for each bit of the ramp and
-one more. The type-II loop already tracks in those cycles, and the integrator jumps by ramp / g in
-the cycle that the product arrives. The filter reads ramps of up to 12 steps a cycle.
+one more. The proportional path already tracks in those cycles, and the integrator jumps by
+ramp / g in the cycle that the product arrives. KI rests from the cycle that reads the ramp until the
+proportional path has brought the phase within 2.5 steps (a TDC count of 2 or less), or for 24
+cycles after the jump at most, so that the samples of the wait and of the pull-in do not wind the
+integrator up; the loop would give such a windup back as a phase tail with the time constant
+Kp / 2 KI, about 67 cycles. The filter reads ramps of up to 12 steps a cycle.
 
 Acquisition gives up at once when it cannot read a ramp: the ramp is too fast, the edge left the
 window after a single sample or crossed it between two samples, or, for an edge that no restart

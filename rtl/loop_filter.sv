@@ -4,7 +4,8 @@
 // bilinear-mapped PI filter y = Kp e + i, i = i + KI (e + e_last). When enable rises the code is
 // held at preset until two or more unsaturated samples give the phase ramp. The shared arithmetic
 // unit then forms ramp / g from the reciprocal of g while the type-II loop already runs, and the
-// integrator is jumped by it in the cycle that the product arrives. An acquisition that cannot read
+// integrator is jumped by it in the cycle that the product arrives; KI rests from the ramp's reading
+// until the proportional path has pulled the edge back in. An acquisition that cannot read
 // a ramp gives up at once and says on which side the edge went, so that the sequencer can step the
 // code and restart the divider. The code is the floor of y plus an offset: one half for plain
 // rounding, or the fed-back residual of a first- or second-order sigma-delta.
@@ -80,6 +81,8 @@ module loop_filter (
   logic signed [6:0] history [5];
   logic [4:0]        unsaturated;
   logic [5:0]        wait_count;
+  logic              integral_held;
+  logic [4:0]        held_count;
 
   // Products of the sample
   // Sums are in units of 2^-19 LSB, because KI times a single half-step error needs one bit below
@@ -124,7 +127,7 @@ module loop_filter (
 
   assign sample_now = tdc_lead ? {2'b00, count_now, 1'b1} : {2'b11, ~count_now, 1'b1};
   assign kp_factor_now = sample_now + {{3{dither[3]}}, dither, 1'b0};
-  assign ki_factor_now = sample_now + (jump_now ? 8'd0 : 8'(history[0]));
+  assign ki_factor_now = integral_held ? 8'd0 : sample_now + (jump_now ? 8'd0 : 8'(history[0]));
   assign kp_digits = booth_digits(kp_factor);
   assign ki_digits = booth_digits(ki_factor);
 
@@ -256,6 +259,32 @@ module loop_filter (
   assign give_up = (ramp_found && ramp_fast) || (!ramp_found && (left_alone || crossed || outside
                                                                  || timed_out));
   assign give_up_late = ramp_found ? !ramp[7] : newest_late || (timed_out && !newest_early);
+
+  // Pull-in after the jump
+  // From the cycle that reads the ramp until the phase is back within PULLED_IN steps, KI takes no
+  // samples and the proportional path alone pulls the edge in. Otherwise the integrator would wind
+  // up by 2 KI times the errors of the wait and the pull-in (about 0.1 LSB a step of phase), which
+  // the loop gives back as a phase tail with the time constant Kp / 2 KI, about 67 cycles. A jump
+  // that leaves a frequency error holds the phase off by that error over Kp g, so the integrator
+  // takes samples again after HELD_CYCLES in any case.
+  localparam logic [4:0] PULLED_IN = 5'd2;
+  localparam int HELD_CYCLES = 24;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      integral_held <= 1'b0;
+      held_count    <= '0;
+    end else if (!enable) begin
+      integral_held <= 1'b0;
+      held_count    <= '0;
+    end else if (multiply_start) begin
+      integral_held <= 1'b1;
+      held_count    <= '0;
+    end else if (integral_held && state == TRACK) begin
+      held_count <= held_count + 5'd1;
+      if ((!word_sat && count_error <= PULLED_IN) || held_count == 5'(HELD_CYCLES - 1))
+        integral_held <= 1'b0;
+    end
 
   // Sequence
   logic code_moves;

@@ -10,6 +10,8 @@ FRACTION = 18
 UNIT = 1 << (FRACTION + 1)          # the recursion runs in units of 2^-19 LSB
 CEILING = 1023 << (FRACTION + 1)
 ACQUIRE_CYCLES = 40
+PULLED_IN = 2                       # KI rests after the ramp is read until a count this small
+HELD_CYCLES = 24                    # or this many tracking samples after the jump
 MAX_JUMP = 1023 << FRACTION
 
 
@@ -87,7 +89,9 @@ def filter_reference(words, kp, ki, gain, preset, jump_enable, order=0):
     and the next sample moves the integrator by ramp / g in place of the KI term of the last sample.
     Acquisition ends unjumped at once when the ramp is too fast, the edge left the window after a
     single sample or crossed it between two, or the first two samples were saturated (no restart
-    placed the edge), and after ACQUIRE_CYCLES samples without a ramp.
+    placed the edge), and after ACQUIRE_CYCLES samples without a ramp. KI takes no sample from the
+    wait on, through the jump, until a tracking sample after the jump is unsaturated with a count of
+    PULLED_IN or less, or HELD_CYCLES tracking samples have passed; it takes the next one again.
     """
     integral = preset * UNIT
     code = preset
@@ -99,9 +103,10 @@ def filter_reference(words, kp, ki, gain, preset, jump_enable, order=0):
     ramp = 0
     results = []
     quantizer = Quantizer(order)
+    held, held_count = False, 0
 
     def track(prior, error):
-        total = integral + prior + ki * error
+        total = integral + prior + (0 if held else ki * error)
         return clamp(total, 0, CEILING), quantizer.code(total + kp * error * 256)
 
     for count, lead, sat in words:
@@ -126,6 +131,7 @@ def filter_reference(words, kp, ki, gain, preset, jump_enable, order=0):
                 moved = True
             elif found is not None:
                 state, ramp, multiply = "wait", found, abs(found).bit_length() + 1
+                held, held_count = True, 0
             wait += 1
         elif state == "wait":
             multiply -= 1
@@ -134,11 +140,15 @@ def filter_reference(words, kp, ki, gain, preset, jump_enable, order=0):
                 integral, code = track(jump, error)
                 state = "track"
             else:
-                integral, code = track(ki * error_last, error)
+                integral, code = track(0 if held else ki * error_last, error)
             moved = True
         else:
-            integral, code = track(ki * error_last, error)
+            integral, code = track(0 if held else ki * error_last, error)
             moved = True
+            if held:
+                held_count += 1
+                if (not sat and count <= PULLED_IN) or held_count == HELD_CYCLES:
+                    held = False
         if not moved:
             quantizer.hold()
         error_last = error
@@ -159,6 +169,8 @@ def cases():
     generator = random.Random(20261220)
     ramp_up = [(2, True, False), (5, True, False)] + random_words(generator, 60, 0.05, range(0, 8))
     ramp_down = [(6, False, False), (10, False, False)] + random_words(generator, 60, 0.0)
+    # two steps a cycle late, read over two intervals, then the wait for the product
+    steady_ramp = [(count, True, False) for count in (1, 3, 5, 7, 9, 11, 13, 15)]
     return {
         "typical gains": (dict(kp=538, ki=1032, gain=5243, preset=512, jump_enable=0),
                           random_words(generator, 400, 0.1)),
@@ -190,6 +202,16 @@ def cases():
                                         + random_words(generator, 150, 0.2, lead_share=0.3)),
         "first order through a jump": (dict(kp=538, ki=1032, gain=5243, preset=512,
                                             jump_enable=1, order=1), ramp_up),
+        "pull-in longer than KI rests": (dict(kp=538, ki=1032, gain=5243, preset=512,
+                                              jump_enable=1),
+                                         steady_ramp
+                                         + random_words(generator, 34, 0.0, range(4, 16), 1.0)
+                                         + random_words(generator, 20, 0.0, range(0, 4))),
+        "KI back at a count of two": (dict(kp=538, ki=1032, gain=5243, preset=512, jump_enable=1),
+                                      steady_ramp + [(9, True, False), (3, True, False),
+                                                     (3, False, True), (3, False, False),
+                                                     (2, False, False)]
+                                      + random_words(generator, 20, 0.0, range(0, 4))),
     }
 
 

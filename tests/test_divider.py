@@ -161,3 +161,12 @@ def test_step_outcome_names_the_period_that_took_it():
         step_outcome([7, 16], 9, 10)
     with pytest.raises(DividerError):
         step_outcome([7, 16, 25], 9, 9)
+
+
+def test_largest_steps_start_smaller_only_where_asked():
+    from benches.divider import LARGEST_STEPS, largest_steps
+
+    assert largest_steps("tt") == LARGEST_STEPS
+    assert largest_steps("") == LARGEST_STEPS
+    assert largest_steps("ff") == (4e-12, 2e-12, 1e-12)
+    assert largest_steps("ff")[-1] == LARGEST_STEPS[-1]

@@ -97,3 +97,14 @@ def test_words_out_of_range_are_refused():
         model.ki_word(1.0)                  # Q0.18 stops below 1
     with pytest.raises(ValueError):
         model.ki_word(1e-7)                 # rounds to zero
+
+
+def test_only_ff_starts_with_the_repeat_settings():
+    from types import SimpleNamespace
+
+    from benches.loop import starts_at_repeat
+
+    assert starts_at_repeat(SimpleNamespace(params={"process": "ff"}))
+    assert not starts_at_repeat(SimpleNamespace(params={"process": "tt"}))
+    assert not starts_at_repeat(SimpleNamespace(params={"process": "ss"}))
+    assert not starts_at_repeat(SimpleNamespace(params={}))

@@ -130,3 +130,74 @@ def test_plot_refuses_a_garbled_table(tmp_path, damage):
     (tmp_path / "ring.csv").write_text("\n".join(lines) + "\n")
     with pytest.raises(PlotError):
         read_bands(tmp_path / "ring.csv")
+
+
+LIMITS_TEXT = """
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 0.70
+temp = 25
+params = { res_scale = 1.0, cap_scale = 1.0, cwire = 0.15e-15, clane = 15e-15 }
+
+[[corner]]
+name = "ff"
+process = "ff"
+vdd = 0.735
+temp = -40
+params = { res_scale = 0.8, cap_scale = 0.8, cwire = 0.15e-15, clane = 15e-15 }
+"""
+
+
+def ring_corner(process="ff", vdd=0.735, temp=125.0, **changed):
+    from types import SimpleNamespace
+
+    params = {"process": process, "res_scale": "0.8", "cap_scale": "0.8", "cwire": "1.5e-16",
+              "clane": "1.5e-14"} | changed
+    return SimpleNamespace(name=process, vdd=vdd, temp=temp, params=params)
+
+
+def test_off_corner_only_where_passives_wires_or_supply_move(tmp_path):
+    from benches.ring import off_corner
+
+    limits = tmp_path / "limits.toml"
+    limits.write_text(LIMITS_TEXT)
+    assert not off_corner(ring_corner(), limits)                       # temperature alone
+    assert not off_corner(ring_corner(temp=-40.0), limits)
+    assert off_corner(ring_corner(cwire="3e-16"), limits)               # doubled wires
+    assert off_corner(ring_corner(res_scale="1.2", cap_scale="1.2"), limits)
+    assert off_corner(ring_corner(vdd=0.665), limits)
+    tt = ring_corner("tt", 0.70, res_scale="1.0", cap_scale="1.0")
+    assert not off_corner(tt, limits)
+    assert off_corner(ring_corner("tt", 0.70, res_scale="0.8", cap_scale="1.0"), limits)
+
+
+def test_off_corner_fails_on_unknown_process_or_missing_parameter(tmp_path):
+    from benches.ring import off_corner
+
+    limits = tmp_path / "limits.toml"
+    limits.write_text(LIMITS_TEXT)
+    with pytest.raises(TableError):
+        off_corner(ring_corner("ss"), limits)
+    corner = ring_corner()
+    del corner.params["clane"]
+    with pytest.raises(TableError):
+        off_corner(corner, limits)
+
+
+def test_range_figures_from_the_outer_bands():
+    from benches.ring import OUTER, range_figures
+
+    values = {p: 3e9 for p in OUTER}
+    values[15, 0] = 1.9e9
+    values[0, 1023] = 5.6e9
+    assert range_figures(values) == {"fmin_ghz": 1.9, "fmax_ghz": 5.6}
+    # the extremes are taken wherever they sit, not from fixed points
+    values[15, 0], values[0, 1023] = 5.6e9, 1.9e9
+    assert range_figures(values) == {"fmin_ghz": 1.9, "fmax_ghz": 5.6}
+    with pytest.raises(TableError):
+        range_figures({p: v for p, v in values.items() if p != (0, 512)})
+    with pytest.raises(TableError):
+        range_figures(values | {(7, 512): 3e9})
+    with pytest.raises(TableError):
+        range_figures(values | {(15, 512): float("nan")})
