@@ -77,7 +77,7 @@ test: setup cosim model model-filter
 $(BENCHES): setup cosim
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
-# At most four benches side by side, as in CI (doc/failures/ci-cpu-spread.md)
+# At most four benches side by side, as in CI (note "CI: the same run costs 197 to 227 CPU minutes")
 SIGNOFF_JOBS ?= $(shell n=$$(nproc); echo $$(( n < 4 ? n : 4 )))
 signoff: setup cosim
 	signoff run -j $(SIGNOFF_JOBS) $(CONFIG)

@@ -248,7 +248,7 @@ started in lock. Cold start, calibration and relock come from the real-number mo
 logic RTL.
 
 A write of ``DIVIDER`` while the IP is enabled restarts calibration from the bias step. The phases
-run at changing frequencies until ``locked`` is asserted again, which took at most 4.64 us from a
+run at changing frequencies until ``locked`` is asserted again, which took at most 4.47 us from a
 cold start over every N and corner (model bench), so the lanes must not sample in between.
 
 The supply power in the results (loop bench) counts every analog block and the logic's output

@@ -517,7 +517,9 @@ computed jump is the ramp times the reciprocal of g, a multiply of one cycle for
 ramp while the loop already tracks, so it lands about eight cycles after the ramp is read, where
 release 0.4's parallel product took two. The edge is then well past the window and is pulled back
 on saturated words, which costs a cold start about 100 cycles: 4.29 us at worst at tt against 3.78
-(model, the fits of a model bench run at tt with the new divider's first edge, scratch run).
+(model, the fits of a model bench run at tt with the new divider's first edge, scratch run). Since
+KI rests through that pull-in (section Loop gains, and note "Loop filter: the integrator wound up
+while the jump waited and the phase was pulled in"), the CI run reads 4.19 us at tt.
 
 Loop gains
 ----------
@@ -572,17 +574,17 @@ Figure                                tt                  ss                  ff
 ====================================  ==================  ==================  ==================
 TDC step                              5.54 ps             7.79 ps             4.06 ps
 ``bias_drift_pct``                    0.42                0.61                0.19
-``cold_lock_max_us``                  4.29                4.64                4.05
-``relock_max_us``                     1.07                0.84                0.87
+``cold_lock_max_us``                  4.19                4.47                3.96
+``relock_max_us``                     1.17                0.78                0.85
 trim g error, nominal and worst seed  -5.9, 4.9%          -4.0, 6.8%          5.0, 5.9%
-bandwidth                             5.37 to 5.84 MHz    5.44 to 5.90 MHz    5.39 to 6.15 MHz
-``peaking_max_db``                    1.14                1.22                1.28
-``LOCK_GAIN`` in the response cases   0.97 to 1.05        0.99 to 1.07        0.95 to 1.04
-g forced 0.7 times (MHz, dB)          5.22 to 5.56, 1.28  4.97 to 5.43, 1.11  5.36 to 5.50, 1.06
-g forced 1.4 times (MHz, dB)          5.87 to 6.03, 1.02  5.73 to 6.07, 1.06  5.72 to 5.90, 1.19
-``jitter_rms_ps``                     2.77                3.72                2.17
+bandwidth                             5.49 to 5.86 MHz    5.50 to 5.80 MHz    5.45 to 5.96 MHz
+``peaking_max_db``                    1.16                1.20                1.15
+``LOCK_GAIN`` in the response cases   0.99 to 1.07        0.99 to 1.07        0.97 to 1.05
+g forced 0.7 times (MHz, dB)          5.40 to 5.64, 1.26  5.18 to 5.33, 1.13  5.44 to 5.90, 1.12
+g forced 1.4 times (MHz, dB)          5.63 to 5.86, 1.08  5.81 to 6.03, 1.09  5.67 to 6.05, 1.07
+``jitter_rms_ps``                     2.80                3.73                2.18
 ``model_failures``                    0                   0                   0
-``cpu_s``                             398                 384                 495
+``cpu_s``                             395                 381                 453
 ====================================  ==================  ==================  ==================
 
 Cold start is the worst over N = 8 to 16 and 8 starting phases, plus the two worst DAC seeds.
@@ -595,7 +597,8 @@ DAC's quantization term at tt (2.70 to 2.35 ps), and the jitter fell by 0.2 to 0
 corner. The worst cold start rose from 3.95 to
 4.17 us (ss), because the gain trim's retries land differently with the new step (note "Logic: cold
 lock at ff slowed with a smaller TDC step"), and with the shared arithmetic unit's slower jump of
-release 0.5 to 4.64 us (ss). The assertions flag ``locked`` with or after ``cal_fail``, a band move
+release 0.5 to 4.64 us (ss), and with KI resting through the pull-in after the jump back to
+4.47 us (ss). The assertions flag ``locked`` with or after ``cal_fail``, a band move
 while locked, and ``locked`` held with the phase outside the TDC window or a slipped ring cycle.
 
 Noise budget
@@ -704,9 +707,10 @@ nanosecond. The stages are:
    and the jump, the TDC is on transistors, and the DAC, ring, bank and divider are an XSPICE
    oscillator on the probe's line and a counter with the probe's delay. It starts 24 LSB fast of
    the preset with the divided edge 14 TDC steps late, so that the filter reads a ramp and jumps,
-   and lasts 176 reference cycles. The jump comes with the edge up to 25 steps away; the integrator
-   keeps about 0.18 of that as a phase offset that decays with Kp / 2 KI = 67 cycles, so lock can
-   start near cycle 90 and the 64-cycle window needs the rest.
+   and lasts 144 reference cycles. The jump comes with the edge up to 35 steps away (ff). KI rests
+   from the ramp's reading until the proportional path has brought the phase within 2.5 steps, so
+   the pull-in does not wind the integrator up, and lock comes by cycle 46 at every corner (CI),
+   which leaves the 64-cycle window and a 32-cycle hold window after it.
 5. Transistor run. Every analog block is on transistors, from the full probe's node voltages at the
    settling run's locked code, with the divided edge 14 steps later than the settled mean, for ten
    reference cycles.
@@ -769,12 +773,12 @@ Each fault is a patch in ``tests/faults/`` with a ``[[fault]]`` entry in ``signo
 Fault                     Caught by                        Slip
 ========================  ===============================  ===========================================
 ``bias_filter_resistor``  ``cold_lock``, 6.40 us at every  Rf written 2k for 2meg, so the vbp pole
-                          corner against 4.29, 4.64 and    moves from 8 kHz to 8 MHz
-                          4.05 us
+                          corner against 4.19, 4.47 and    moves from 8 kHz to 8 MHz
+                          3.96 us
                           (model bench, CI)
 ``divider_modulus_bit``   ``divider_count``, 16 at every   cell 2 takes its modulus bit from n1 in
                           corner against 0 (divider, CI)   place of n2, so N = 12 divides by 8
-``logic_jump_sign``       ``logic_bench``, 492 of 785      the computed jump's sign inverted, so it
+``logic_jump_sign``       ``logic_bench``, 503 of 785      the computed jump's sign inverted, so it
                           checks failed against 0 (logic   doubles the frequency error it cancels
                           bench, CI)
 ========================  ===============================  ===========================================

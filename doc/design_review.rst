@@ -40,7 +40,7 @@ First review
      - blocking
      - Neighbouring band counted too, a count search of the DAC code, the gain measured, then the
        jump.
-     - Row ``cold_lock`` (model, every N, starting phase swept): 4.64 us at most (ss, CI). The logic
+     - Row ``cold_lock`` (model, every N, starting phase swept): 4.47 us at most (ss, CI). The logic
        bench checks the jump's residual with the ring 2.5 TDC steps a cycle off at g x 0.5, 1 and 2.
    * - 3
      - A signed-count decode leaves a dead zone two steps wide, 7 ps rms of wander at a 12 ps step.
@@ -203,7 +203,7 @@ Review of the first loop
      - major
      - Doubled-wire rows left CI for a make target (``make wire2``), the loop bench fits the
        ring from a few sweep points and two short probes, and faults aim at short benches.
-     - The README's CPU table from the CI run: 174.5 CPU minutes in all and 52 minutes on 8 cores, of which the three loop runs take 81 and the bias fault's three model runs 19 (CI).
+     - The README's CPU table from the CI run of release 0.5: 176.6 CPU minutes in all and 56 minutes on 8 cores with at most four benches side by side, of which the three loop runs take 64 and the bias fault's three model runs 17 (CI).
    * - 17
      - Model agreement against the settling run would compare the model with itself in part.
      - major
@@ -327,9 +327,9 @@ them on the pending list where a row exists.
        and restarts the divider. The loop bench's settling run starts 24 LSB fast of the fitted
        code.
      - Model relock after frequency steps of 1% and 2% both ways at every N and corner (row
-       ``model_stages_locked`` and ``relock_max_us``: 1.07, 0.84 and 0.87 us at tt, ss and ff),
+       ``model_stages_locked`` and ``relock_max_us``: 1.17, 0.78 and 0.85 us at tt, ss and ff),
        and the loop bench's settling run at every corner: the jump fires in cycle 11 or 12 and the
-       loop locks at 278, 73.6 and 320 ns (CI).
+       loop locks at 108.8, 80.0 and 147.2 ns, with KI resting through the pull-in (CI).
    * - 30
      - The phases run at about 47% duty, so falling edges come 5 to 7 ps early.
      - moderate

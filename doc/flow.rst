@@ -172,8 +172,9 @@ of which the detailed router took 41.8: four iterations of 15.0, 15.2, 8.0 and 3
 left 2489, 326, 214 and 1 violations, and a fifth cleared the last. Up to the end of global routing
 the flow takes about 9 CPU minutes on one thread (12.9 on two threads), of which clock tree
 synthesis with its repair takes 4.5 and global routing with its repair 4.2. Run 2 used 53.8 CPU
-minutes, 43.8 (iterations of 14.5, 16.0, 9.0, 4.0 and 0.3 CPU minutes leaving 2513, 338, 255, 9 and 0 violations) of them in the detailed router. The CI run of release 0.5 used 197.2 of its 200
-CPU minutes without the flow, and bench ``flow`` with its fault would add two such runs, so neither
+minutes, 43.8 (iterations of 14.5, 16.0, 9.0, 4.0 and 0.3 CPU minutes leaving 2513, 338, 255, 9 and 0 violations) of them in the detailed router. The CI runs of release 0.5 used 197.2 and then,
+with at most four benches side by side, 176.6 of their 200 CPU minutes without the flow, and bench
+``flow`` with its fault would add a whole run and most of another, so neither
 is entered and the flow rows stand on the pending list (note "Flow: one run of the stock flow is
 far over its CPU budget"). When the flow fits, the entries are:
 

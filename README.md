@@ -51,18 +51,18 @@ tt (0.7 V, 25 C), ss (0.665 V, 125 C, passives x1.2) and ff (0.735 V, -40 C, pas
 | least band overlap | 57.5% | 32.1% | 98.3% | at least 20 | ring, at 125 C |
 | worst phase spacing error, 16 seeds | 2.51 ps | 2.26 ps | 2.81 ps | at most 4 | phases, 5 GHz, lane loads |
 | rms phase spacing error, 16 seeds | 0.94 ps | 0.90 ps | 0.96 ps | | phases |
-| bandwidth over N = 8 to 16 | 5.37 to 5.84 MHz | 5.44 to 5.90 MHz | 5.39 to 6.15 MHz | 4 to 8 | model, phase modulation in lock |
-| peaking | 1.14 dB | 1.22 dB | 1.28 dB | at most 2 | model |
-| cold-start lock, worst N and phase | 4.29 us | 4.64 us | 4.05 us | at most 6 | model |
-| relock after a frequency step of 1% or 2%, either sign | 1.07 us | 0.84 us | 0.87 us | | model |
-| integrated jitter, 100 kHz to 156.25 MHz | 2.77 ps | 3.72 ps | 2.17 ps | at most 5 (stretch 4) | model with the noise budget |
+| bandwidth over N = 8 to 16 | 5.49 to 5.86 MHz | 5.50 to 5.80 MHz | 5.45 to 5.96 MHz | 4 to 8 | model, phase modulation in lock |
+| peaking | 1.16 dB | 1.20 dB | 1.15 dB | at most 2 | model |
+| cold-start lock, worst N and phase | 4.19 us | 4.47 us | 3.96 us | at most 6 | model |
+| relock after a frequency step of 1% or 2%, either sign | 1.17 us | 0.78 us | 0.85 us | | model |
+| integrated jitter, 100 kHz to 156.25 MHz | 2.80 ps | 3.73 ps | 2.18 ps | at most 5 (stretch 4) | model with the noise budget |
 | lock (`lock_typical`, `lock_corners`) | 1 | 1 | 1 | 1 | loop |
-| lock time from a preset 24 LSB fast and a 14-step phase error | 278 ns | 73.6 ns | 320 ns | | loop, settling run |
-| rms phase error over the hold window | 0.44 ps | 1.07 ps | 0.66 ps | | loop, settling run |
-| reference spur | -72.6 dBc | -73.8 dBc | -76.1 dBc | at most -30 | loop, transistor run |
+| lock time from a preset 24 LSB fast and a 14-step phase error | 108.8 ns | 80.0 ns | 147.2 ns | | loop, settling run |
+| rms phase error over the hold window | 0.90 ps | 0.51 ps | 0.44 ps | | loop, settling run |
+| reference spur | -67.6 dBc | -76.2 dBc | -73.9 dBc | at most -30 | loop, transistor run |
 | power at 5 GHz, analog blocks | 1.21 mW | 1.03 mW | 1.50 mW | at most 32 (tt) | loop, transistor run |
 | power of the logic at 312.5 MHz | 2.33 mW | | | | routed scratch run of the flow (doc/flow.rst), typical library, vectorless |
-| model agreement (loop gain fitted from each trajectory) | 1.86% | 7.31% | 3.77% | at most 20 | loop, transistor run against the model |
+| model agreement (loop gain fitted from each trajectory) | 3.31% | 5.38% | 3.94% | at most 20 | loop, transistor run against the model |
 | TDC step, range | 5.60 ps, 17.11 | 7.82 ps, 16.75 | 4.12 ps, 17.17 | at most 12 ps, at least 16 steps (own rows) | tdc |
 | wrong lead bits, at 15% frequency offset | 0, 0 | 0, 0 | 0, 0 | 0 (own rows) | tdc |
 | bias current drift, -40 to 125 C | 2.73% | 1.30% | 3.87% | at most 5 (own row) | bias |
@@ -85,7 +85,7 @@ all three corners: it powered up, relocked at every N from 8 to 16, refused N = 
 registers unchanged, and reported a silent divider, a ring too fast for every band and a bound too
 short for calibration, each with the IP put back as it was, with no failed check. With every wire
 load doubled, band 0 still reaches 5.46 GHz at ss and 125 C (stretch row, ring). The stretch jitter
-of 4 ps is met at every corner (3.72 ps at ss); with every wire load doubled it was missed at ss in
+of 4 ps is met at every corner (3.73 ps at ss); with every wire load doubled it was missed at ss in
 release 0.4's `make wire2` (4.47 ps).
 
 The logic is not yet routed in CI. Scratch runs of `flow/run.sh` to the end on one thread (doc/flow.rst)
@@ -93,7 +93,7 @@ route the committed RTL's 10553 placed cells (9561 in synthesis) with no violati
 of +0.059 ns at the slow corner and +0.322 ns at the fast one and hold slack of +0.034 and
 +0.020 ns (5% derate, timed with the flow bench's own script), and a power estimate of 2.33 mW at
 312.5 MHz (typical library, vectorless). Such a run takes about 54 CPU minutes, 44 of them in the
-detailed router, and CI already uses 197.2 of its 200 without it, so bench `flow` and its layout
+detailed router, and CI already uses 176.6 of its 200 without it, so bench `flow` and its layout
 fault are not entered and the three flow rows stand on the pending list. `make flow
 FLOW_TARGET=grt` and `make flow-estimate` on the RTL before the filter's factors moved ahead of the
 capture gave 9575 cells after synthesis, 10599 placed and 2.42 mW after global routing. The aim of
@@ -101,9 +101,9 @@ about 8,000 cells and 1 mW is not met. doc/layout.png shows the routed logic of 
 
 doc/tuning_bands.png shows the 16 bands at tt and 125 C (ring bench), doc/cold_start.png a model
 cold start at N = 16 at tt, and doc/phase_noise.png the phase noise at 5 GHz by source at tt (model
-bench, estimate). At tt the budget gives 1.09 ps from the ring's devices, 0.85 ps from the DAC and
-bias, 2.34 ps from the DAC's quantization (its code steps measured with mismatch), 0.48 ps from the
-TDC's quantization and 0.08 ps from the TDC's and divider's devices.
+bench, estimate). At tt the budget gives 1.07 ps from the ring's devices, 0.83 ps from the DAC and
+bias, 2.40 ps from the DAC's quantization (its code steps measured with mismatch), 0.47 ps from the
+TDC's quantization and 0.08 ps from the TDC's and divider's devices (CI run of release 0.5).
 The reference is taken as noise-free. The DAC quantization leads, because the sigma-delta dithers
 the code across steps whose size the mismatch spreads.
 
@@ -145,7 +145,7 @@ capacitor. doc/design.rst explains each move.
 The loop bench measures its corner first. A sweep of a few ring points and two short probes find the
 band and code for 5 GHz (band 1 code 404 at tt, band 0 code 459 at ss, band 3 code 431 at ff), and
 a TDC run fits the step. From those it sets g, Kp and KI as the logic would. A whole loop on
-transistors would take about 90 to 130 CPU minutes a corner (priced from the transistor run's CPU per
+transistors would take about 80 to 110 CPU minutes a corner (priced from the transistor run's CPU per
 simulated nanosecond), so the bench uses the specification's two-run form.
 
 The settling run has the ring, DAC, bank and divider as a behavioural oscillator and counter fitted
@@ -154,16 +154,19 @@ order. It starts 24 LSB fast of the fitted code (428 against 404 at tt) with the
 TDC steps late (doc/lock_transient.png, tt), so the computed jump has a real frequency error to
 cancel on the transistor TDC. The filter reads the phase ramp from its first unsaturated samples,
 runs the proportional path while the shared unit forms the jump, and jumps the integrator in cycle
-12 at tt and ss and cycle 11 at ff (428 to 395 at tt, with the phase 24.6 steps early). The jump
-leaves a little of the frequency error, which the integrator works off with a time constant of
-Kp/2KI, about 67 cycles: the phase passes zero and peaks 4.0 steps late at tt (1.4 at ss, 4.3 at
-ff) before it creeps back. Lock, counted from the first reference edge to the first cycle after
-which every cycle stays within 3 TDC steps with 16 ring cycles, comes at 278 ns at tt, 73.6 ns at
-ss and 320 ns at ff, and the run lasts 176 cycles, so that the 64 cycles of the lock rule fit
-after the slowest corner's lock. The hold window opens once the error has stopped drifting (cycle
-142 at tt) and closes at the run's end; its rms (0.44 ps at tt) is a noiseless run's residue, the
-sigma-delta's code toggling between neighbouring codes, and the jitter figure comes from the
-model with noise. The settling run also keeps the TDC word of every cycle, and no word after the
+12 at tt and ss and cycle 11 at ff (428 to 395 at tt, with the phase 24.8 steps early). KI rests
+from the ramp's reading until the proportional path has brought the phase within 2.5 steps, so
+the integrator does not wind up on the pull-in, and the phase comes in without passing zero by more
+than 0.9 step at tt (0.45 at ss, 0.26 at ff). Lock, counted from the first reference edge to the
+first cycle after which every cycle stays within 3 TDC steps with 16 ring cycles, comes at 108.8 ns
+at tt, 80.0 ns at ss and 147.2 ns at ff (cycles 34, 25 and 46). Before KI rested, the windup came
+back as a phase overshoot of 4 steps that decayed with Kp/2KI, about 67 cycles, and lock came at
+278, 73.6 and 320 ns (note "Loop filter: the integrator wound up while the jump waited and the phase
+was pulled in"). The run lasts 144 cycles, so that the 64 cycles of the lock rule and a hold window
+of 32 fit after the slowest corner's lock. The hold window opens once the error has stopped
+drifting (cycle 98 at tt) and closes at the run's end; its rms (0.90 ps at tt) is a noiseless
+run's residue, the sigma-delta's code toggling between neighbouring codes while the integrator
+works off the last 0.5 step of offset, and the jitter figure comes from the model with noise. The settling run also keeps the TDC word of every cycle, and no word after the
 first read the wrong lead bit at any corner. It runs at a reltol of 3e-3, which took a third off
 its CPU; at tt its words matched a run at the default 1e-3 for the first 60 cycles, after which
 the two closed loops part by one step now and then.
@@ -172,55 +175,55 @@ The transistor run has every analog block on transistors for ten reference cycle
 node voltages at the locked code, with the divided edge 14 steps late again and vdd through 1 ohm of
 grid (times res_scale) with 20 pF of decoupling (times cap_scale). The counts are right in every
 divided period, the code's first answer goes the right way (8 LSB up at tt), and the error falls
-from 14.7 to 6.9 steps in ten cycles at tt (14.3 to 6.9 at ss, 14.0 to 3.2 at ff). The spur is the
+from 14.6 to 6.9 steps in ten cycles at tt (14.2 to 6.9 at ss, 13.3 to 2.9 at ff). The spur is the
 largest reference line in the period pattern of the ring over the last eight cycles, with the
 supply ripple it sees (0.39 mV at tt). Power counts every analog block and the logic's output cells
 from the supply current; the logic itself runs in Verilator, so its power is not in the figure.
 The model is run from the same start with the same words, and the loop gain fitted from each
-trajectory agrees within 1.9 to 7.3%; the model against itself at g + 5% reads 5.0%, which shows
+trajectory agrees within 3.3 to 5.4%; the model against itself at g + 5% reads 5.0%, which shows
 that the comparison can see such a change.
 
 ### CPU time of the CI run
 
-The CI run on a clean clone (8 cores, benches side by side, faults included, nothing else running)
-took 44 minutes and 197.2 CPU minutes in all (`times` at the end of `.ci/run`: 196.1 min user,
-1.1 min system), inside the 200 allowed with little to spare. The benches printed these `cpu_s`;
-the rest is the build, the tests and signoff itself. A second run on a clean clone of the next
-commits, whose benches printed the same figures to the last digit, took 53 minutes and 226.5 CPU
-minutes, with every bench's `cpu_s` 10 to 40% higher (loop 4533 s, the bias fault 1459 s), on the
-same machine with nothing else of ours running. The 200 CPU minutes are therefore not held with
-any margin: the run needs to be about 30 CPU minutes cheaper before it can be counted on.
+The CI run on a clean clone of release 0.5 (8 cores, at most four benches side by side, faults
+included, nothing else running) took 56 minutes and 176.6 CPU minutes in all (`times` at the end
+of `.ci/run`: 175.6 min user, 1.0 min system), 23.4 inside the 200 allowed. The benches printed
+these `cpu_s`; the rest is the build, the tests and signoff itself.
 
 | Bench | Runs | tt | ss | ff | CPU minutes |
 |---|---|---|---|---|---|
-| loop | 3 | 1317 s | 1246 s | 1638 s | 70.0 |
-| ring (125 C + -40 C, and ss at doubled wire load, ff with passives x1.2) | 9 | 162 + 215 s | 150 + 188, 187 + 181 s | 140 + 184, 252 s | 27.6 |
-| model | 3 | 398 s | 384 s | 495 s | 21.3 |
-| divider_onthefly | 3 | 221 s | 138 s | 477 s | 13.9 |
-| divider | 3 | 228 s | 178 s | 371 s | 12.9 |
-| phases | 3 | 129 s | 111 s | 173 s | 6.9 |
-| tdc | 3 | 102 s | 68 s | 135 s | 5.1 |
-| startup, startup_latched | 6 | 34, 28 s | 40, 34 s | 73, 25 s | 3.9 |
-| bias, dac | 7 | 25, 7 s | 34, 9 s | 32, 7 + 16 s | 2.2 |
-| logic | 1 | 27 s | | | 0.5 |
-| driver (with its build) | 1 | 27 s | | | 0.4 |
-| fault bias_filter_resistor (model) | 3 | 347 s | 338 s | 347 s | 17.2 |
-| fault divider_modulus_bit (divider) | 3 | 183 s | 162 s | 253 s | 10.0 |
-| fault logic_jump_sign (logic) | 1 | 36 s | | | 0.6 |
-| all benches | 49 | | | | 192.5 |
+| loop | 3 | 1215 s | 1111 s | 1507 s | 63.9 |
+| model | 3 | 395 s | 381 s | 453 s | 20.5 |
+| ring (125 C + -40 C, and ss at doubled wire load, ff with passives x1.2) | 9 | 112 + 164 s | 112 + 161, 38 + 58 s | 140 + 189, 97 s | 17.8 |
+| divider_onthefly | 3 | 150 s | 126 s | 463 s | 12.3 |
+| divider | 3 | 235 s | 204 s | 281 s | 12.0 |
+| phases | 3 | 131 s | 130 s | 152 s | 6.9 |
+| tdc | 3 | 101 s | 68 s | 111 s | 4.7 |
+| startup, startup_latched | 6 | 32, 22 s | 31, 24 s | 57, 38 s | 3.4 |
+| bias, dac | 7 | 29, 10 s | 23, 9 s | 29, 7 + 24 s | 2.2 |
+| logic | 1 | 39 s | | | 0.6 |
+| driver (with its build) | 1 | 28 s | | | 0.5 |
+| fault bias_filter_resistor (model) | 3 | 390 s | 296 s | 350 s | 17.3 |
+| fault divider_modulus_bit (divider) | 3 | 184 s | 185 s | 215 s | 9.7 |
+| fault logic_jump_sign (logic) | 1 | 35 s | | | 0.6 |
+| all benches | 49 | | | | 172.4 |
 
-The loop bench spends most of its time in its settling run (783, 684 and 950 s) and its transistor
-run (286, 263 and 404 s). Its settling run grew from 128 to 176 cycles in this release, and the
-divider gained its on-the-fly bench. The CI run before this one took 222.5 CPU minutes, with a
-flow run of the logic sharing the machine; since then the settling run runs at reltol 3e-3 and
-the divider benches at a largest step of 8 ps, each of which took about a third off its bench's
-CPU in a run of its own (see the benches' comments). At ff every divider run at
-8 ps stopped on a time step too small and was repeated at 4 ps, which is why ff costs most there.
-A 2-core machine would need about 100 minutes for the whole run, inside CI's 120 but far over the
-30 aimed at, which stands on the pending list. The logic's OpenROAD flow is not in the run: it
-takes about 54 CPU minutes to the end on one thread, 44 of them in the detailed router (scratch
-runs of this release's RTL, doc/flow.rst), more than the whole run has left.
-`make wire2` takes about 150 CPU minutes more, outside CI.
+Two earlier runs of release 0.5 with eight benches side by side took 197.2 and 226.5 CPU minutes
+for the same work, with every bench 10 to 40% dearer in the second. On this machine a simulation
+costs about 20% more CPU with four cores busy and about 40% more with all eight than alone (note
+"CI: the same run costs 197 to 227 CPU minutes"), so CI and `make signoff` now run at most four
+benches at a time, which took its wall time to 56 minutes against 44 and 53. The run was also made cheaper where it did
+work that no row needs: the settling run lasts 144 cycles in place of 176, since lock now comes by
+cycle 46 at every corner; at ff the divider, settling and transistor runs start at the settings
+that their repeats used, since their first settings stopped there in the earlier CI runs; and off the
+process corners the ring bench reads only the two outer bands, which give the range that those
+rows judge (the full sweep runs there in `make crossings` and `make wire2`). The loop bench spends
+most of its time in its settling run (642, 496 and 803 s) and its transistor run (357, 333 and
+453 s). A 2-core machine would need about 90 minutes for the whole run, inside CI's 120 but far
+over the 30 aimed at, which stands on the pending list. The logic's OpenROAD flow is not in the
+run: it takes about 54 CPU minutes to the end on one thread, 44 of them in the detailed router
+(scratch runs of this release's RTL, doc/flow.rst), and with its layout fault it would need about
+80 CPU minutes where the run has 23 left. `make wire2` takes about 150 CPU minutes more, outside CI.
 
 ## Sign-off
 
