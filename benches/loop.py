@@ -57,6 +57,8 @@ REPEAT_FIRST = ("ff",)
 
 def starts_at_repeat(corner):
     return corner.params.get("process") in REPEAT_FIRST
+
+
 # The settling run's TDC spends nine tenths of its time points within 0.3 ns of the reference
 # edges. With reltol at 3e-3 the 176-cycle run at tt took 555 s of CPU against 805 s at the
 # default 1e-3; its words matched for the first 60 cycles, after which the two closed loops part
