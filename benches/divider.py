@@ -39,15 +39,20 @@ EDGE = 15e-12
 # 0.5 ps and the load margin by 0.4 ps. At ff every run at 8 ps stopped so and was repeated at 4 ps
 # in the CI run, which still took the on-the-fly run there from 569 s to 477 s. All nine did so
 # again in the second CI run of release 0.5 (the deck of N = 12 stops 0.38 ns in, after 7.8 s of
-# CPU), so at ff the runs start at 4 ps.
+# CPU). At 6 ps all nine decks of that run ran through at ff, in 184 s against about 255 s at 4 ps,
+# so at ff the runs start at 6 ps. The on-the-fly run at ff stopped at 4 ps in the CI run of release
+# 0.5 and took 315 s at 2 ps; at 6 and 5 ps it stops 23 ns in on the clock's source node, at 3 ps it
+# ran through in 256 s, so it starts there at 3 ps.
 OPTIONS = ".option reltol=2e-3 rshunt=1e9"
-LARGEST_STEPS = (8e-12, 4e-12, 2e-12, 1e-12)
-FIRST_STEP = {"ff": 4e-12}
+LARGEST_STEPS = (8e-12, 6e-12, 4e-12, 3e-12, 2e-12, 1e-12)
+FIRST_STEP = {"ff": 6e-12}
+ONTHEFLY_FIRST_STEP = {"ff": 3e-12}
 
 
-def largest_steps(process):
-    """The largest steps to try in turn at PROCESS, the first one from FIRST_STEP where it has one."""
-    first = FIRST_STEP.get(process, LARGEST_STEPS[0])
+def largest_steps(process, first_steps=None):
+    """The largest steps to try in turn at PROCESS, the first one from FIRST_STEPS (FIRST_STEP
+    unless given) where it has one."""
+    first = (FIRST_STEP if first_steps is None else first_steps).get(process, LARGEST_STEPS[0])
     return tuple(step for step in LARGEST_STEPS if step <= first)
 # The operating point passes a singular matrix on its way through gmin stepping, which then
 # completes, so that warning alone does not void the run.
@@ -158,9 +163,9 @@ def case_lines(corner, clock, release, bits, saves, stop, largest, netlist=None)
     return "\n".join(lines)
 
 
-def simulate(folder, build, saves, stop):
+def simulate(folder, build, saves, stop, first_steps=None):
     """Waveforms of one deck, built by BUILD(largest step), and how many times the step shrank."""
-    steps = largest_steps(os.environ.get("SIGNOFF_PROCESS", ""))
+    steps = largest_steps(os.environ.get("SIGNOFF_PROCESS", ""), first_steps)
     for retries, largest in enumerate(steps):
         try:
             spice.run(build(largest), folder, "divider", tolerate=TOLERATED)
@@ -276,13 +281,13 @@ def measure_changes(time, table, half, n, steps):
     return changes
 
 
-def run_case(corner, folder, n, edges, release, steps, saves):
+def run_case(corner, folder, n, edges, release, steps, saves, first_steps=None):
     """One run's waveforms, clock and divided edges, release and launching edges."""
     half = corner.vdd / 2
     stop = edges[-1] + FAST / 2
     table, retries = simulate(folder, lambda largest: case_lines(
         corner, clock_source(edges), release, bit_sources(n, steps), saves, stop, largest),
-        saves, stop)
+        saves, stop, first_steps)
     time = table["time"]
     fb = crossings(time, table["v(fb)"], half)
     clock = crossings(time, table["v(clk)"], half)
@@ -355,7 +360,7 @@ def onthefly_main():
     n = 8
     edges, release, steps, planned = plan(n, 0, load_delay, bit_delay, CHANGES)
     table, fb, _, _, launch, retries = run_case(corner, corner.folder / "changes", n, edges,
-                                                release, steps, saves)
+                                                release, steps, saves, ONTHEFLY_FIRST_STEP)
     time = table["time"]
     changes = measure_changes(time, table, half, n, steps)
     loads = crossings(time, table["v(xcase.xdivider.ld)"], half)

@@ -168,5 +168,8 @@ def test_largest_steps_start_smaller_only_where_asked():
 
     assert largest_steps("tt") == LARGEST_STEPS
     assert largest_steps("") == LARGEST_STEPS
-    assert largest_steps("ff") == (4e-12, 2e-12, 1e-12)
+    assert largest_steps("ff") == (6e-12, 4e-12, 3e-12, 2e-12, 1e-12)
     assert largest_steps("ff")[-1] == LARGEST_STEPS[-1]
+    on_the_fly = {"ff": 3e-12}
+    assert largest_steps("ff", on_the_fly) == (3e-12, 2e-12, 1e-12)
+    assert largest_steps("ss", on_the_fly) == LARGEST_STEPS
