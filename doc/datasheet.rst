@@ -64,7 +64,9 @@ Ports
 
 The IP is the analog top ``oliphase_analog`` (``circuits/oliphase_analog.sp``) and the logic top
 ``oliphase_logic`` (``rtl/oliphase_logic.sv``), joined by the DAC code, band, divider ratio, TDC
-word and the three start-up controls. The pins that the PHY sees are these:
+word and the three start-up controls. Every code and control pin of ``oliphase_analog`` is active
+high and takes the logic output of the same name unchanged, and q0 to q15, lead and sat go to
+``tdc_q``, ``tdc_lead`` and ``tdc_sat`` directly. The pins that the PHY sees are these:
 
 .. list-table::
    :header-rows: 1

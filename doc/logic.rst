@@ -11,8 +11,10 @@ Ports
 -----
 
 Every port is sampled or driven on the rising edge of ``ref_clk`` unless the table says otherwise.
-Outputs are logic levels. The driver cells that invert them on the way to the DAC, bank and divider
-belong to the wrappers, not to this top.
+Outputs are logic levels. Each output drives the analog top's pin of the same meaning at the same
+level (``dac_code[k]`` to dk, ``band[k]`` to bk, ``div_n[k]`` to nk, and ``settle``, ``ring_rst``
+and ``div_rst`` to the pins of those names). A wrapper that drives these pins through inverting
+cells feeds those cells the complement.
 
 .. list-table::
    :header-rows: 1
