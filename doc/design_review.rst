@@ -390,3 +390,90 @@ them on the pending list where a row exists.
      - major
      - Open with the unary DAC (release 0.6).
      - Not yet run.
+
+Review of release 0.5
+---------------------
+
+Release 0.5 was reviewed from a CI run on a clean clone, the RTL, the divider netlist, the flow
+document, the transistor run's waveforms, scratch runs of the stock flow, and model runs that the
+project had not made. The plan as changed for finding 39 was then read once more (findings 44 to
+48). None of these fixes is built yet. Each row names the test or run that must cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 39
+     - The logic is 9561 generic cells after synthesis and 2.33 mW (run 2 of the stock flow on the
+       committed RTL, typical library, "Logic flow on ASAP7"), so the flow and its fault do not fit
+       in CI beside the benches.
+     - blocking
+     - Open: at most 5,000 generic cells and 1 mW, with a microcoded sequencer on the shared
+       unit's adder, and a flow bench that stops early on an unrepairable slip.
+     - Not yet run. Must be covered by the generic cell count and the flow estimate in the README,
+       the flow bench's cpu_s, the logic, model and driver benches at every corner, and the
+       ``cold_lock`` row. Rows ``flow_routing``, ``flow_setup`` and ``flow_hold`` are on the pending
+       list.
+   * - 40
+     - The slow side's quotient divides the ramp meter's live span and cycles, so a late close
+       followed by one unsaturated sample divides by zero and ends in cause 3.
+     - major
+     - Open: latch span and cycles at the verdict, as the fast side does.
+     - Not yet run. Must be covered by a sequencer test with the extra sample after a late close,
+       which must lock.
+   * - 41
+     - The trimmed gains are cleared only on a start, so a relock after a band move runs on the
+       old band's gains.
+     - major
+     - Open: clear them when a new gain step begins.
+     - Not yet run. Must be covered by a logic bench case with a band move and relock, and the
+       model bandwidth row after a band move.
+   * - 42
+     - The fast side's ramp and the doubled step offset can wrap.
+     - moderate
+     - Open: widen or saturate both.
+     - Not yet run. Must be covered by unit cases at both extremes.
+   * - 43
+     - The logic and flow documents misstate the gain override's anchor, the rail-loss
+       recalibration under the code override, the reason for ``SYNTH_MEMORY_MAX_BITS`` and what
+       ``div_rst`` clears, and CI's CPU minutes are stated without the machine.
+     - minor
+     - Open: correct the documents, and give the CPU seconds of one fixed reference deck beside
+       the benches in the README.
+     - Not yet run. Must be covered by this table and the README.
+   * - 44
+     - A jump on a serial unit of a few tens of cycles lets the edge stray far from the cold-start
+       preset.
+     - blocking
+     - Open: the jump's product takes at most 8 unit cycles and pre-empts any calibration step.
+     - Not yet run. Must be covered by the logic bench's jump latency in cycles and the
+       ``cold_lock`` row at every N and corner.
+   * - 45
+     - The CI budget does not close with the flow and its fault.
+     - blocking
+     - Open: a CI budget by part in the plan, and faults aimed at short benches.
+     - Not yet run. Must be covered by the README's CPU table with the reference deck, against the
+       budget. The ``ci-time`` aim is on the pending list.
+   * - 46
+     - A microcoded slow-side code step lets every gain step time out.
+     - major
+     - Open: work out the slow side's offset during the fast run, and scale the timeouts to the
+       unit's latency.
+     - Not yet run. Must be covered by the logic bench's cold-start cycles at every N and corner,
+       and gain steps at g forced to 0.5 and 2 times.
+   * - 47
+     - With one active gain pair a loss relocks on the trimmed gains and can pass the 2,000-cycle
+       limit.
+     - major
+     - Open: keep both pairs, and load the ramp pair at every acquisition and loss.
+     - Not yet run. Must be covered by a logic bench loss after a trim at gain ratio 3.6.
+   * - 48
+     - A multi-level dither makes each trim sample a product and holds the unit for milliseconds.
+     - major
+     - Open: the trim keeps its own accumulator and uses the unit only at the end of a window.
+     - Not yet run. Must be covered by a logic bench loss during a trim window.
